@@ -1,0 +1,51 @@
+# NAVDET build. Run from the project root; build/ is never committed.
+PDK_ROOT ?= /opt/pdk
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+YOSYS    ?= yosys
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+export PDK_ROOT
+
+.PHONY: setup run test pytest seq test-seq-rtl signoff clean
+.DELETE_ON_ERROR:
+
+# The two commands of the README. Both do their own set-up.
+#   make run   the main job: the whole circuit on transistors at the typical corner (power-up,
+#              plateaus, brown-outs, dips, release, power-down), figures printed
+#   make test  every test: measurement code, the counter's RTL, then signoff run (whole)
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+run: setup seq
+	signoff sim signoff/navdet.toml func --corner tt --samples 0
+
+test: setup seq pytest test-seq-rtl signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq
+	@echo "--- signoff/pending (open items, printed by CI)"
+	@cat signoff/pending
+	signoff run signoff/navdet.toml
+
+# navdet_seq: RTL -> Yosys (sky130_fd_sc_hd, tt Liberty) -> SPICE subcircuit on the kit's cells.
+seq: build/navdet_seq.spice
+
+build/navdet_seq.json: rtl/navdet_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build
+	TMPDIR=/tmp $(YOSYS) -q -l build/navdet_seq.yosys.log -c scripts/synth_seq.tcl
+
+build/navdet_seq.spice: build/navdet_seq.json scripts/json2spice.py
+	$(PYTHON) scripts/json2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice navdet_seq $@ \
+	    clk=CLK ok=OK rst_n=RST_N
+
+# RTL alone in Icarus: the 64-edge release at several ok phases, a mid-count glitch.
+test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/seq_rtl_tb.vvp tests/seq_rtl_tb.sv rtl/navdet_seq.sv
+	$(VVP) -N build/seq_rtl_tb.vvp
+
+clean:
+	rm -rf build

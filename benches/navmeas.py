@@ -1,0 +1,464 @@
+#!/usr/bin/env python3
+"""NAVDET bench post-processing: reads the waveforms a deck wrote with wrdata and prints the
+bench's figures as "name = number". Product code: tests in tests/test_navmeas.py.
+
+Usage (as a signoff post step, from the project root):  python3 benches/navmeas.py BENCH
+The deck writes its files into $SIGNOFF_DIR (wrdata with wr_singlescale and wr_vecnames).
+Any missing file, missing column, unparsed line or missing event is an error (exit 1).
+"""
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    """A figure could not be measured; the bench must fail, never pass or print zero."""
+
+
+# ------------------------------------------------------------------ reading
+def load(path):
+    """Read an ngspice wrdata file (single scale, names in the first line) into a dict of
+    column name -> list of floats. Column names are lower-cased."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as fh:
+        lines = [ln for ln in fh if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = [n.lower() for n in lines[0].split()]
+    cols = {n: [] for n in names}
+    if len(cols) != len(names):
+        raise MeasureError(f"{path}: repeated column name")
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{k}: {len(parts)} fields, expected {len(names)}")
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{k}: unparsed line") from exc
+        if any(math.isnan(v) or math.isinf(v) for v in vals):
+            raise MeasureError(f"{path}:{k}: nan or inf")
+        for n, v in zip(names, vals):
+            cols[n].append(v)
+    t = cols[names[0]]
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time goes backwards")
+    return cols
+
+
+def column(data, name):
+    key = name.lower()
+    if key not in data:
+        raise MeasureError(f"no column {name} (have {', '.join(data)})")
+    return data[key]
+
+
+# ------------------------------------------------------------------ events
+def crossings(t, y, level, edge="either", start=None, stop=None):
+    """Times at which y crosses level, linearly interpolated. edge: rise, fall or either."""
+    if edge not in ("rise", "fall", "either"):
+        raise ValueError(edge)
+    out = []
+    for i in range(1, len(t)):
+        if start is not None and t[i] < start:
+            continue
+        if stop is not None and t[i - 1] > stop:
+            break
+        a, b = y[i - 1] - level, y[i] - level
+        rising = a < 0 <= b
+        falling = a > 0 >= b
+        if (rising and edge in ("rise", "either")) or (falling and edge in ("fall", "either")):
+            tc = t[i - 1] + (t[i] - t[i - 1]) * (a / (a - b)) if a != b else t[i]
+            if (start is None or tc >= start) and (stop is None or tc <= stop):
+                out.append(tc)
+    return out
+
+
+def first_crossing(t, y, level, edge, start=None, stop=None, what="event"):
+    c = crossings(t, y, level, edge, start, stop)
+    if not c:
+        raise MeasureError(f"{what}: no {edge} crossing of {level:g} in [{start}, {stop}]")
+    return c[0]
+
+
+def value_at(t, y, tq):
+    """y at time tq, linearly interpolated; tq must lie inside the record."""
+    if not t or tq < t[0] or tq > t[-1]:
+        raise MeasureError(f"time {tq:g} outside the record")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tq:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (y[hi] - y[lo]) * (tq - t[lo]) / (t[hi] - t[lo])
+
+
+def slope_at(t, y, tq, span):
+    """Average slope of y over [tq - span/2, tq + span/2]."""
+    a, b = value_at(t, y, tq - span / 2), value_at(t, y, tq + span / 2)
+    return (b - a) / span
+
+
+def extreme(t, y, start, stop, kind):
+    """Minimum or maximum of y over [start, stop], with the window's interpolated ends."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    vals = [value_at(t, y, start), value_at(t, y, stop)]
+    vals += [v for tt, v in zip(t, y) if start < tt < stop]
+    return min(vals) if kind == "min" else max(vals)
+
+
+def worst(values, target):
+    """The value farthest from target (either side); ties keep the first."""
+    if not values:
+        raise MeasureError("no values")
+    best = values[0]
+    for v in values[1:]:
+        if abs(v - target) > abs(best - target):
+            best = v
+    return best
+
+
+def spread(values):
+    """Highest minus lowest."""
+    if len(values) < 2:
+        raise MeasureError("need two or more values")
+    return max(values) - min(values)
+
+
+def release(t, rail, ok18, rst_n, clk, vtrip, vdd18, period):
+    """Release figures of a rising ramp. The lag runs from the rail crossing its static rising
+    trip to OK18 rising; the release from the same moment to RST_N rising. The counter needs
+    64 clock edges from OK18, so the release depends on the clock phase phi (OK18 rising to
+    the next rising CLK edge, 0 < phi <= period). Both phase extremes follow from the measured
+    run: release(phi) = release_measured - phi_measured + phi (review case 3)."""
+    t0 = first_crossing(t, rail, vtrip, "rise", what="rail at the rising trip")
+    t_ok = first_crossing(t, ok18, 0.5 * vdd18, "rise", what="OK18 rising")
+    t_rel = first_crossing(t, rst_n, 0.5 * vdd18, "rise", start=t_ok, what="RST_N release")
+    edges = crossings(t, clk, 0.5 * vdd18, "rise", start=t_ok)
+    if not edges:
+        raise MeasureError("no clock edge after OK18")
+    phi = edges[0] - t_ok
+    if not 0 < phi <= period * 1.01:
+        raise MeasureError(f"clock phase {phi:g} outside (0, period]")
+    rel = t_rel - t0
+    lo, hi = rel - phi, rel - phi + period
+    return {"lag_ns": 1e9 * (t_ok - t0), "phase_ns": 1e9 * phi,
+            "release_meas_us": 1e6 * rel, "release_min_us": 1e6 * lo,
+            "release_max_us": 1e6 * hi, "release_us": 1e6 * worst([lo, hi], 6.4e-6)}
+
+
+# ------------------------------------------------------------------ building blocks
+OKR_LEVEL = 1.5          # V: rail-domain logic threshold of OKR (rail 2.7 to 3.6 V)
+SLOW_RATE = 105.0        # V/s: 0.1 mV/us plus 5 %, the fine passes' slope limit
+COARSE_RATE = 1050.0     # V/s: 1 mV/us plus 5 %
+PERIOD = 100e-9          # s: CLK period (10 MHz)
+EDGES = 64               # CLK edges from OK18 rising to release
+BOUNCE_WINDOW = 20e-6    # s: crossings this close after a trip are the same decision bouncing
+
+
+def trip_at(t, rail, okr, edge, start, max_rate, what, before=None):
+    """Rail voltage at OKR's first crossing (edge) after start. The rail's average slope over
+    `before` seconds ahead of the crossing (default: 4 mV's worth at max_rate) and over 10 us
+    after it (each less 1 us next to the event) must stay within max_rate (V/s), so that a trip outside a slow window, or one
+    dragged late out of a fast segment into the slow one, is never reported."""
+    tc = first_crossing(t, okr, OKR_LEVEL, edge, start=start, what=what)
+    before = before if before is not None else 4e-3 / max_rate
+    # the windows leave out 1 us either side of the event: the circuit's own current step there
+    # moves the pin voltage through the 1 ohm source resistance
+    t_a, t_b = tc - before, min(tc + 10e-6, t[-1])
+    if t_a < t[0] or t_b <= tc + 2e-6:
+        raise MeasureError(f"{what}: too close to the record's ends")
+    for a, b in ((t_a, tc - 1e-6), (tc + 1e-6, t_b)):
+        rate = abs(value_at(t, rail, b) - value_at(t, rail, a)) / (b - a)
+        if rate > max_rate:
+            raise MeasureError(f"{what} at a rail slope of {rate * 1e-3:.3g} mV/us (limit "
+                               f"{max_rate * 1e-3:.3g}): not inside the slow window")
+    return tc, value_at(t, rail, tc)
+
+
+def runts(t, y, vhigh):
+    """Excursions of a logic signal that start at one level and do not reach the other:
+    a dip below 90 % that never goes under 10 %, or a rise above 10 % that never reaches 90 %.
+    Returns their count."""
+    lo, hi = 0.1 * vhigh, 0.9 * vhigh
+    count, state, extreme_seen = 0, None, None
+    for v in y:
+        if state is None:
+            state = "high" if v >= hi else ("low" if v <= lo else None)
+            continue
+        if state == "high":
+            if v < hi and extreme_seen is None:
+                extreme_seen = v
+            elif extreme_seen is not None:
+                extreme_seen = min(extreme_seen, v)
+                if v <= lo:
+                    state, extreme_seen = "low", None
+                elif v >= hi:
+                    count, extreme_seen = count + 1, None
+        else:
+            if v > lo and extreme_seen is None:
+                extreme_seen = v
+            elif extreme_seen is not None:
+                extreme_seen = max(extreme_seen, v)
+                if v >= hi:
+                    state, extreme_seen = "high", None
+                elif v <= lo:
+                    count, extreme_seen = count + 1, None
+    return count
+
+
+def edges_between(t, clk, level, t_from, t_to):
+    """Rising CLK edges in (t_from, t_to]."""
+    return len(crossings(t, clk, level, "rise", start=t_from, stop=t_to))
+
+
+def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks):
+    """RST_N's first rise after `after` comes on the 64th CLK edge after OK18's last rise
+    before it (an edge within 1 ns of OK18's rise may or may not count: 64 or 65 pass)."""
+    try:
+        t_rel = first_crossing(t, rst_n, 0.5 * vdd18, "rise", start=after, what=what + " release")
+        oks = crossings(t, ok18, 0.5 * vdd18, "rise", start=after, stop=t_rel)
+        if not oks:
+            raise MeasureError(f"{what}: no OK18 rise before the release")
+        n = edges_between(t, clk, 0.5 * vdd18, oks[-1], t_rel + 2e-9)
+        first = crossings(t, clk, 0.5 * vdd18, "rise", start=oks[-1])
+        close = bool(first) and first[0] - oks[-1] < 1e-9
+        checks[what + "_release_64"] = n == EDGES or (close and n == EDGES + 1)
+    except MeasureError:
+        checks[what + "_release_64"] = False
+
+
+# ------------------------------------------------------------------ bench recipes
+def bench_trip(run):
+    fine, coarse = load(os.path.join(run, "trip.dat")), load(os.path.join(run, "trip_coarse.dat"))
+    t, rail, okr = fine["time"], column(fine, "v(vdd33)"), column(fine, "v(xdut.okr)")
+    tf, vf = trip_at(t, rail, okr, "fall", 30e-6, SLOW_RATE, "falling trip")
+    # the rising trip lies ~50 mV (hundreds of us) later; a bounce of OKR right after the
+    # falling trip (counted in chatter) is not a rising trip
+    tr, vr = trip_at(t, rail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "rising trip")
+    ep = column(fine, "v(xdut.xcore.ep)")
+    tc = coarse["time"]
+    _, vfc = trip_at(tc, column(coarse, "v(vdd33)"), column(coarse, "v(xdut.okr)"), "fall",
+                     30e-6, COARSE_RATE, "coarse falling trip")
+    # chatter: OKR crossings beyond the two decisions (bounces within BOUNCE_WINDOW of a trip)
+    extra = len(crossings(t, okr, OKR_LEVEL, "either", start=30e-6)) - 2
+    return {"falling_v": vf, "rising_v": vr, "hysteresis_mv": 1e3 * (vr - vf),
+            "headroom_v": vf - value_at(t, ep, tf), "rate_shift_mv": 1e3 * (vfc - vf),
+            "chatter": float(extra)}
+
+
+DRIFT_TEMPS = (-40, -15, 10, 27, 50, 80, 105)
+
+
+def bench_drift(run):
+    trips = {}
+    for temp in DRIFT_TEMPS:
+        d = load(os.path.join(run, f"drift_t{temp}"))
+        _, trips[temp] = trip_at(d["time"], column(d, "v(vdd33)"), column(d, "v(xdut.okr)"),
+                                 "fall", 30e-6, COARSE_RATE, f"falling trip at {temp} C")
+    out = {"trip_drift_mv": 1e3 * spread(list(trips.values()))}
+    for temp, v in trips.items():
+        out[f"trip_{'m' if temp < 0 else ''}{abs(temp)}c_v"] = v
+    return out
+
+
+def _released_before(t, rst_n, vdd18, when, what):
+    if value_at(t, rst_n, when) < 0.9 * vdd18:
+        raise MeasureError(f"{what}: reset had not released by {when * 1e6:g} us")
+
+
+def bench_ripple(run):
+    own = load(os.path.join(run, "ripple_trip.dat"))
+    _, vf = trip_at(own["time"], column(own, "v(vdd33)"), column(own, "v(xdut.okr)"), "fall",
+                    30e-6, COARSE_RATE, "own falling trip")
+    out = {"own_falling_v": vf}
+    for name, fname, start in (("rst_n_min_pct", "ripple_nom.dat", 30e-6),
+                               ("at_trip_min_pct", "ripple_at_trip.dat", 40e-6)):
+        d = load(os.path.join(run, fname))
+        t, rst = d["time"], column(d, "v(rst_n)")
+        vdd18 = value_at(t, column(d, "v(vdd18)"), start)
+        _released_before(t, rst, vdd18, start - 0.1e-6, name)
+        if t[-1] < start + 7.9e-6:
+            raise MeasureError(f"{fname}: record ends before the ripple window does")
+        out[name] = 100.0 * extreme(t, rst, start, start + 8e-6, "min") / vdd18
+    return out
+
+
+def bench_fall(run):
+    d = load(os.path.join(run, "fall.dat"))
+    t, rst = d["time"], column(d, "v(rst_n)")
+    vdd18 = value_at(t, column(d, "v(vdd18)"), 39e-6)
+    _released_before(t, rst, vdd18, 39.9e-6, "fall")
+    ta = first_crossing(t, rst, 0.1 * vdd18, "fall", start=40e-6, what="reset assert")
+    return {"assert_us": 1e6 * (ta - 40e-6)}
+
+
+def bench_ramp(run):
+    st = load(os.path.join(run, "ramp_static.dat"))
+    _, vtrip = trip_at(st["time"], column(st, "v(vdd33)"), column(st, "v(xdut.okr)"), "rise",
+                       40e-6, SLOW_RATE, "static rising trip")
+    d = load(os.path.join(run, "ramp.dat"))
+    t, rst = d["time"], column(d, "v(rst_n)")
+    vdd18 = value_at(t, column(d, "v(vdd18)"), 5e-6)
+    fig = release(t, column(d, "v(vdd33)"), column(d, "v(xdut.ok18)"), rst,
+                  column(d, "v(clk)"), vtrip, vdd18, PERIOD)
+    t_rel = first_crossing(t, rst, 0.5 * vdd18, "rise", what="RST_N release")
+    fig["rst_n_peak_pct"] = 100.0 * extreme(t, rst, 3e-6, t_rel - 20e-9, "max") / vdd18
+    fig["static_rising_v"] = vtrip
+    return fig
+
+
+def last_outside(t, y, centre, band):
+    """Last time y is outside centre +- band (the record's start if never outside)."""
+    last = t[0]
+    for tt, v in zip(t, y):
+        if abs(v - centre) > band:
+            last = tt
+    return last
+
+
+def bench_startup(run):
+    d = load(os.path.join(run, "startup_step.dat"))
+    t = d["time"]
+    diff = [a - b for a, b in zip(column(d, "v(xdut.ep)"), column(d, "v(xdut.en)"))]
+    nb, pg, bv = column(d, "v(xdut.nb)"), column(d, "v(xdut.xbias.pg)"), column(d, "v(bv)")
+    rail = column(d, "v(vdd33)")
+    if bv[-1] < 0.5 * rail[-1]:
+        raise MeasureError("BV never became valid after the step")
+    bv_low = [tt for tt, b, r in zip(t, bv, rail) if b < 0.5 * r]
+    parts = {"settle_diff_us": last_outside(t, diff, diff[-1], 0.5e-3),
+             "settle_nb_us": last_outside(t, nb, nb[-1], 0.01 * nb[-1]),
+             "settle_pg_us": last_outside(t, pg, pg[-1], 0.01 * pg[-1]),
+             "settle_bv_us": bv_low[-1] if bv_low else t[0]}
+    out = {k: 1e6 * v for k, v in parts.items()}
+    out["settle_us"] = max(out.values())
+    r = load(os.path.join(run, "startup_ramp.dat"))
+    nb_r, pg_r = column(r, "v(xdut.nb)")[-1], column(r, "v(xdut.xbias.pg)")[-1]
+    rail_r = column(r, "v(vdd33)")[-1]
+    ok = (abs(nb_r - nb[-1]) <= 0.01 * nb[-1] and abs(pg_r - pg[-1]) <= 0.01 * pg[-1]
+          and column(r, "v(bv)")[-1] > 0.5 * rail_r and column(r, "v(okr)")[-1] > 0.5 * rail_r)
+    out["slow_ok"] = 1.0 if ok else 0.0
+    return out
+
+
+def func_checks(trip, a, b):
+    """Every check of the function bench; returns an ordered dict name -> bool."""
+    checks = {}
+    t0 = trip["time"]
+    _, vf = trip_at(t0, column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)"), "fall", 30e-6,
+                    COARSE_RATE, "own falling trip")
+    _, vr = trip_at(t0, column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)"), "rise",
+                    0.5 * t0[-1], COARSE_RATE, "own rising trip")
+    t, rail, rst = a["time"], column(a, "v(vdd33)"), column(a, "v(rst_n)")
+    ok18, clk = column(a, "v(xdut.ok18)"), column(a, "v(clk)")
+    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
+    low, us = 0.1 * v18, 1e-6
+
+    def stays_low(name, t1, t2):
+        checks[name] = extreme(t, rst, t1, t2, "max") <= low
+
+    def asserts(name, t_fall):
+        c = crossings(t, rst, low, "fall", start=t_fall, stop=t_fall + 5 * us)
+        checks[name] = bool(c) or value_at(t, rst, t_fall) <= low
+
+    stays_low("plateaus_low", 3 * us, 41.5 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 41 * us, "powerup", checks)
+    asserts("brownout_assert", 52 * us)
+    # until 6.3 us after the recovery starts: no legal release can come earlier
+    stays_low("midway_after_brownout_low", 57 * us, 72.3 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 66 * us, "recovery1", checks)
+    asserts("dip27_assert", 77 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 80 * us, "dip27", checks)
+    asserts("fall12_assert", 91 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 95 * us, "fall12", checks)
+    asserts("fall10_assert", 108 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 112 * us, "fall10", checks)
+    for k, width in enumerate((200, 240, 280, 320)):
+        t_k = (125 + 9 * k) * us
+        lowest = extreme(t, rst, t_k, t_k + 9 * us, "min")
+        if lowest >= 0.9 * v18:
+            checks[f"dip{width}ns_clean"] = True
+        else:
+            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + 9 * us)
+            ok_edges = {}
+            release_edges_ok(t, clk, ok18, rst, v18, t_k, "d", ok_edges)
+            checks[f"dip{width}ns_clean"] = (lowest <= low and len(falls) == 1
+                                             and ok_edges["d_release_64"])
+    asserts("zero_assert", 161 * us)
+    stays_low("midway_from_zero_low", 166 * us, 182.3 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 176 * us, "recovery2", checks)
+    t_f = first_crossing(t, rail, vf, "fall", start=188 * us, what="power-down at f")
+    asserts("powerdown_assert", t_f)
+    stays_low("powerdown_low", t_f + 5 * us, t[-1])
+    # runts once VDD18 is up (3 us on); below that the flops do not work yet, and OK18 is held
+    # low for the next 40 us of plateaus, which plateaus_low checks
+    after = [i for i, tt in enumerate(t) if tt >= 3 * us]
+    checks["no_runt_rst_n"] = runts(t[after[0]:], rst[after[0]:], v18) == 0
+    checks["no_runt_ok18"] = runts(t[after[0]:], ok18[after[0]:], v18) == 0
+    # sequence B: VDD18 arrives last (12..32 us), then dips to 0.9 V (36..46 us)
+    t, rst = b["time"], column(b, "v(rst_n)")
+    ok18, clk, vdd18 = column(b, "v(xdut.ok18)"), column(b, "v(clk)"), column(b, "v(vdd18)")
+    v18 = value_at(t, vdd18, 35 * us)
+    try:
+        t1 = first_crossing(t, ok18, 0.5 * v18, "rise", start=12 * us, what="OK18 (VDD18 last)")
+        checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * us, "max") <= 0.1 * v18
+    except MeasureError:
+        checks["vdd18_last_low"] = False
+    release_edges_ok(t, clk, ok18, rst, v18, 12 * us, "vdd18_last", checks)
+    checks["vdd18_last_high"] = value_at(t, rst, 35.5 * us) >= 0.9 * v18
+    checks["vdd18_dip_low"] = extreme(t, rst, 39 * us, 40 * us, "max") <= 0.1 * v18
+    release_edges_ok(t, clk, ok18, rst, v18, 40 * us, "vdd18_dip", checks)
+    checks["vdd18_dip_high"] = value_at(t, rst, 53.5 * us) >= 0.9 * v18
+    checks["own_trips_ordered"] = vr > vf
+    return checks
+
+
+def bench_func(run):
+    checks = func_checks(load(os.path.join(run, "func_trip.dat")),
+                         load(os.path.join(run, "func_a.dat")),
+                         load(os.path.join(run, "func_b.dat")))
+    failed = [k for k, v in checks.items() if not v]
+    for k in failed:
+        print(f"navmeas: func: check failed: {k}", file=sys.stderr)
+    out = {"sequence_ok": 0.0 if failed else 1.0, "failed_checks": float(len(failed))}
+    out.update({f"check_{k}": 1.0 if v else 0.0 for k, v in checks.items()})
+    return out
+
+
+BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
+           "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
+           "func": bench_func}
+
+
+def emit(figures, out=None):
+    out = out or sys.stdout
+    for k, v in figures.items():
+        if v is None or (isinstance(v, float) and (math.isnan(v) or math.isinf(v))):
+            raise MeasureError(f"figure {k} has no value")
+        print(f"{k} = {v:.6g}", file=out)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: navmeas.py BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if bench not in BENCHES:
+            raise MeasureError(f"unknown bench {bench}")
+        emit(BENCHES[bench](run_dir))
+    except MeasureError as exc:
+        print(f"navmeas: {bench}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

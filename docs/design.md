@@ -1,0 +1,109 @@
+# NAVDET design notes
+
+What was built, why each value is what it is, and which run gave each number. All numbers here
+come from the schematic (kit devices, junction areas, estimated wire loads); nothing is extracted
+yet. Commands run from the project root after `make seq`.
+
+## 1. The technique, reworked for a grounded-collector PNP
+
+The source paper ("A Design of Bias Circuit in Temperature-Independent Voltage Detect Circuit",
+Section II.1) builds the detector from a bipolar process: a VBE multiplier sets a voltage that
+falls with temperature, a resistor string adds a part that rises with it, and a 1:8 pair compares
+the string's ΔVBE with the tap difference, so one pair is both reference and decision. Its two
+constants (1.65 /V and 0.77 /V) are k2 and k1 below, for its diffused resistors.
+
+SKY130's only bipolar here is pnp_05v5, a substrate device whose collector is VSS. What changed
+from the original, and why:
+
+| original | here | why |
+|---|---|---|
+| NPN pair with collectors loaded | PNP pair with bases on string taps TA (8x) and VM (1x), emitters fed by matched PMOS sources, the comparator on the emitters | the collector is the substrate: only base and emitter are free |
+| Q1 and Q2 in the multiplier | one multiplier (four W3p40 units in parallel) with R2 across its emitter-base junction and R1 from base to VSS | VM = VEB1·(1 + R1/R2) + I_B1·R1, so n + 2 = 1 + R1/R2 |
+| no base-current term | I_B1·R1 and the pair's base currents kept in the derivation | β of pnp_05v5 is only ~14 at the multiplier's current and moves ×1.28/×0.81 with the res corners |
+| resistor taps only | R_hys at the top and a slice dR1 of R1, each shorted by a switch while OK | two switched slices, one PTAT and one CTAT, give a flat hysteresis (F7) |
+| no validity flag | BV: a replica of the pair's worst branch with a headroom detector, an alive test of the reference, a start-up test, a ~2 us settling delay | a starved pair reads EP = EN and its offset decides (F2); a collapsing rail must not freeze OK (F3); a start-up error must not latch OK (review case 2) |
+| — | R5 = 0 (the 1x base on VM itself) | saves 27 mV of cold headroom (F4) |
+
+## 2. Kit coefficients (benches/coeffs.sp)
+
+`signoff sim signoff/navdet.toml coeffs --corner tt` (schematic, kit devices, tt):
+
+| quantity | value |
+|---|---|
+| VEB1, one W3p40 unit at 375 nA (the multiplier's unit current at the trip), 27 C | 0.654 V |
+| dVEB1/dT at constant current, -40 to 105 C | -2.01 mV/K (curved: -1.94 below 27 C, -2.06 above) |
+| VEB, W3p40 at 80 nA (the 1x device) | 0.613 V |
+| ΔVBE of 1:8 at equal 80 nA: -40 / 27 / 105 C | 42.54 / 54.64 / 68.77 mV (ideal VT·ln 8: 41.78 / 53.79 / 67.77 mV; the excess, 0.5 to 1 mV, comes from the kit's non-ideal base current at 10 nA a unit) |
+| β of the multiplier unit at 375 nA: -40 / 27 / 105 C | 8.7 / 13.8 / 21.3 (ss: 10.7 / 16.8 / 26.1; ff: 7.3 / 11.4 / 17.8) |
+| res_high_po unit (w = 1.41 um, l = 28.7 um): R at -40 / 27 / 105 C | 6.70 / 6.89 / 7.20 kOhm (+503 ppm/K) |
+
+## 3. First-order derivation
+
+With equal emitter currents the pair's emitters differ by V(EP) - V(EN) = I·R4 - VT·ln 8, so the
+comparator flips when I·R4 = VT·ln 8 and the falling trip is
+
+    Vs = (n+2)·VEB1 + I_B1·R1 + (R_A/R4)·VT·ln 8 + ε_B + (R_A/R4)·Vos,   R_A = R3 + R4 (+ R_hys rising)
+
+Zero first-order drift with I = VT·ln 8/R4 (the resistors' own coefficient cancels in R_A/R4):
+
+    k2 = 1/(T0·|dVEB1/dT|) = 1/(300 K · 2.01 mV/K) = 1.66 /V
+    k1 = k2/(1 + k2·VEB1) = 1.66/(1 + 1.66·0.654) = 0.796 /V
+    n + 2 = k1·Vs = 0.796 · 2.95 V = 2.35
+    R_A = (n+2)/(k2·I) = 2.35/(1.66 /V · 3.9 uA) = 363 kOhm
+
+(coeffs bench: k2_per_v = 1.659, k1_per_v = 0.796, n_plus_2 = 2.348.)
+
+## 4. Closing the derivation by simulation
+
+The first-order values tilt the trip strongly upward with temperature. The reason is the
+multiplier's own current: the string current at the trip is PTAT (I = ΔVBE/R4), while R2 takes a
+CTAT share VEB1/R2, so the multiplier's emitter current I_E1 = I - VEB1/R2 rises about fourfold
+from -40 to 105 C (coeffs bench, string at the falling trip: 0.77 / 1.90 / 3.27 uA), and VEB1
+falls by less than at constant current. A first split with R2 taking 2.5 of 3.9 uA made I_E1
+collapse nearly to zero at -40 C and bowed the trip by ~70 mV (docs/failures.md); R2 was raised to
+48 units so that it takes ~2.0 uA. The β rule of the review (I_R2 ≥ 15·I_B1) then holds at 27 C
+(16.4) and at -40 C (30.7), not at 105 C (10.9), where β is high and the base-current term is
+smallest in its β-corner swing.
+
+The ratio R1/R2 and R3 were then set by sweeping the static trip of the bias core alone over
+temperature (a DC sweep of the rail with the switches' taps shorted, seven temperatures):
+
+| R1 above MTAP / R3 (units) | falling trip, -40 / 27 / 105 C | drift |
+|---|---|---|
+| 47 / 49 (R2 = 38) | 2.740 / 2.872 / 2.937 V | 197 mV |
+| 60 / 43 (R2 = 38) | 2.872 / 2.945 / 2.924 V | 73 mV |
+| 70 / 43 (R2 = 48) | 2.878 / 2.908 / 2.889 V | 30 mV |
+| 72 / 43 + fine (R2 = 48), chosen | 2.925 / 2.956 / 2.937 V | 31 mV |
+
+Chosen: R2 = 48 units, R1 = 72 + 2 units (the 2-unit slice is dR1), R4 = 2 units, R3 = 44 units +
+a 32 um fine segment, R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and R_A/R4 ≈ 23.6. The
+multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
+71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
+×1.23 at ff/res-low), about ∓13 to ±14 mV at 27 C: inside the ±20 mV of F5. The static trip of
+the core alone at 27 C: 2.956 V (tt), 2.951 V (ss), 2.963 V (ff).
+
+The remaining bow (~30 mV, concave) is the curvature of VEB1 with the kit's large xti (5) and the
+super-PTAT multiplier current; it is inside the 60 mV limit, outside the 30 mV stretch row and
+the 25 mV budget, and is open work (curvature correction).
+
+## 5. Hysteresis
+
+R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units of R1, CTAT part:
+(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. Core alone, static: 53.4 / 56.8 / 58.2 mV at
+-40 / 27 / 105 C (tt).
+
+## 6. Bias, start-up, BV
+
+- Reference: a PTAT β-multiplier, 200 nA a branch at tt (MN0 W=4 L=4 is the NB diode every NB
+  mirror copies; MN2 is its 8x partner over RS ≈ 400 kOhm). PG, its PMOS gate line, feeds the
+  emitter sources (W=12 L=20, 2.5x smaller than the mirror, ~80 nA), the BV replica and the alive
+  test. A PMOS gate capacitor ties PG to VDD33 so that the sources' VSG holds under ripple (F10).
+- Start-up assist: SU is pulled up by a weak L=20 PMOS and pulled down by an NB copy; while SU is
+  high MST pulls PG to VSS (sources full on: EP/EN pre-charged, NB driven up). Once NB is up the
+  assist is off. A first assist (an NMOS from PG into NB gated by the multiplier's base) never
+  started the reference in a transient from 0 V (docs/failures.md).
+- BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~2 us on its rise by
+  a bias-free current (eight L=20 PMOS in series) into a PMOS gate capacitor, and dropping at once.
+  The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
+  above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
+  within n·VT·ln 20 ≈ 0.1 V of the rail.

@@ -1,0 +1,126 @@
+# Design failures met
+
+Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
+
+## Bias core
+
+1. **Trip bowed ~70 mV over temperature.** Symptom: with R2 taking 2.5 of the 3.9 uA string
+   current, the falling trip of the core alone ran 2.872 / 2.945 / 2.924 V at -40 / 27 / 105 C
+   after the tilt was nulled. Cause: the string current at the trip is PTAT while R2 draws the CTAT
+   share VEB1/R2, so the multiplier's own current I_E1 = I - VEB1/R2 nearly vanished at -40 C
+   (0.03·I) and VEB1 gained a strong extra curvature. Fix: R2 raised from 38 to 48 units (~2.0 uA at
+   27 C, I_E1 = 0.77 / 1.90 / 3.27 uA); the bow fell to ~31 mV, with I_R2/I_B1 = 16.4 at 27 C.
+2. **Reference never started in a transient.** Symptom: after a 1 us rail step, PG stayed at 3.2 V
+   and NB crept up over tens of us; the operating point had hidden it (gmin stepping found the
+   running state). Cause: the first assist, an NMOS from PG into NB gated by the multiplier's base
+   (~0.9 V), conducted only a few nA against the ~4 pF gate line. Fix: a real assist: SU pulled
+   up by a bias-free L=20 stack, pulled down by an NB copy, drives MST (PG to VSS).
+3. **BV rose at once at power-up.** Symptom: BV high 1.07 us into a 1 us step, while EP - EN was
+   still -1.6 mV off; OKR went high briefly. Cause: the settling delay discharged a node that
+   starts at 0 V, so at power-up it was already "done". Fix: the delay node now charges from 0 V
+   while valid, so every node at 0 V means BV low.
+4. **BV delay timed by the gate line.** Symptom: the delay node charged in 0.2 us. Cause: its
+   current came from a PG copy, and PG is pulled to VSS by the assist just before. Fix: a bias-free
+   current (eight L=20 PMOS in series with their gates on VSS). The first delay capacitor, an NMOS
+   gate with its body at VSS, gave almost no capacitance below its threshold: a PMOS gate
+   (inverted while the node is low) replaced it.
+5. **NB settled in 5.0 us after a step.** Cause: the gate line PG carried ~4 pF (the W=30 L=20
+   mirror pair alone 1,200 um2) behind ~6 uS. Fix: mirror pair W=15 L=10: 3.7 us at tt.
+6. **EP/EN charged for ~10 us at -40 C after a slow power-up.** Symptom: with a 20 us rail ramp
+   at -40 C the reference started only at ~30 us, the assist let go as soon as NB rose, EP/EN then
+   charged on their own 65 nA into ~0.8 pF, and BV (whose replica emitter has little capacitance)
+   went valid while EP was still at 1.5 V. Cause: a weak assist pull-up (L=20, gate on a string
+   tap) at -40 C, and an assist that ended with NB. Fix: the assist pull-up is bias-free with its
+   gate on VSS, and the assist holds for a ~1 us timer after NB is up, so the strong current
+   charges EP/EN; BV follows 2 us later.
+
+## Comparator
+
+7. **First cut far too slow.** Symptom: a -10 mV step took ~7 us to OKR, a 1.4 mV/us ramp lagged
+   ~14 us. Cause: the mirror output node swung ~1.5 V on ~0.3 pF (L=20 stage-2 gates) with tens of
+   nA, and Miller multiplication of the input pair's Cgd behind ~260 kOhm. Fix: second cut, a
+   low-gain 5T core (diode-shunted mirror, N1 = D1 at balance), two small low-gain stages and a
+   small 5T, then the inverter: step 0.81 us, ramp lag ~1.2 us at tt (still over the release
+   budget: open).
+8. **Input capacitance far above plan.** Symptom: ~0.7 pF per input whatever the pair's shape.
+   Cause: the g5v0d10v5 model gives ~2 fF/um2 of gate capacitance, ~80 % of it gate to source,
+   even near weak inversion; the plan assumed small Cgs there. Fix: none inside the cell; the pair
+   keeps the area the offset needs (320 um2 a side). Lowering the emitters' source impedance
+   (more emitter current) is the open path.
+9. **Common-mode ramp turned into lag.** Symptom: ~90 ns more lag on the ramp. Cause: a 20 fF
+   difference between EP and EN behind 320 kOhm with a 20 mV/us common-mode ramp. Fix: ~18 fF of
+   MOS gate on INN inside the comparator (and the EN balance capacitor in the bias core).
+10. **Crowbar at ff_hot.** Symptom: 6.4 uA at ff_hot in the OK state. Cause: the last 5T's output
+    only falls to its tail node (~1 V), so a plain inverter after it conducts (F6 again). Fix: the
+    inverter is a PMOS on that node with a 200 nA NB sink: 2.2 uA.
+11. **Gain resistor between the mirror drains, regenerative third stage.** Symptoms: 2 of 5 seeds
+    never flipped within +-5 mV; cross-coupled ratios of 1.15 to 1.6 gave 0.5 to 1.4 mV of input
+    hysteresis with no faster release. Cause: too little gain ahead of stages whose mismatch and
+    hysteresis then reach the input. Fix: removed; the cross-coupled loads are equal to the
+    diodes (K = 1).
+12. **Bounce on OKR at the trips at -40 and 105 C.** Symptom: in the slow trip pass OKR crosses
+    three times within ~0.4 us (trip bench, chatter = 2). Cause: when the hysteresis switches
+    toggle, both emitters and the string taps step by ~30 mV in common mode, and the comparator's
+    internal nodes take a differential kick that briefly outruns the regenerative input step.
+    Status: open; the deglitch's ~250 ns rejection hides it from OKF and RST_N.
+
+## Deglitch and level shifter
+
+13. **Slow level-shifter release.** Symptom: 174 ns at tt. Cause: a pull-down stack of 6 x L=20
+    (transit time grows with L²). Fix: 3 x L=8: 20 ns.
+14. **Runt on OK18 at ss_cold.** Symptom: a 100 ns OKF pulse left OUT at 82 % of VDD18. Cause: a
+    6T Schmitt of 5 V devices has too little loop gain at 1.62 V, -40 C. Fix: a regenerative PMOS
+    on X and a weaker feedback NMOS (L=2).
+15. **OUT latched low at ff_hot.** Cause: that regenerative PMOS (L=4) out-sank the stack at
+    1.98 V. Fix: L=16.
+16. **OUT not held low below the VDD18 threshold at ss_cold.** Symptom: 0.61 V on OUT with VDD18
+    low, and OUT followed VDD18 down on a dropout. Cause: the 1.8 V-domain stages are below
+    threshold there. Fix: a clamp NMOS on OUT driven from the 3.3 V domain by the VDD18 detector.
+17. **Deglitch edge marginal at ff_hot.** Symptom: ~1 ns of margin on the 200 ns rejection. Cause:
+    RF·CF too short. Fix: a tenth resistor segment (~23 ns of margin).
+
+## Logic and synthesis
+
+18. **Power-gating cells in the counter.** Symptom: ABC used lpflow_isobufsrc_1. Cause: Yosys read
+    the dont_use list as one pattern. Fix: one -dont_use per pattern.
+19. **check -assert on a driven net.** Symptom: "rst_n is used but has no driver". Cause: no pin
+    directions for the kit cells. Fix: read_liberty -lib before synthesis.
+
+## Benches
+
+20. **Trip dragged out of a fast segment.** Symptom: a rising trip 18 mV high at 27 C with the
+    first comparator. Cause: the coarse pass (1 mV/us) was 15 mV late, so the fine window began
+    above the true trip and the comparator flipped during the fast segment before it. Fix: the
+    post-processing refuses any trip whose rail moved faster than the window's rate in the 40 us
+    ahead of it.
+21. **Slope check tripped by the circuit's own current step.** Symptom: rising trips refused at
+    0.116 mV/us. Cause: the decision's current step moves the pin voltage through the 1 ohm source
+    right at the event. Fix: the slope windows leave out 1 us either side of the event.
+
+## Found in the whole-circuit benches
+
+22. **OK latched at a level between the trips after a fall to 0 V.** Symptom: func at tt, rail
+    3.3 V -> 0 V, 4 us, then a 1 us rise to (f + r)/2: OK18 rose 3 us later and reset released
+    while the rail sat below the rising trip (review case 2). Cause: BV rose 2 us after the assist
+    ended, while the comparator's first stage was still recovering from the start-up overdrive
+    (its mirror nodes climbed from ~0 V through 0.84 MOhm source resistors); with the inputs
+    -0.6 mV apart it drifted to OK and the switches then held it. Fix: BV's delay capacitor
+    doubled (BV ~5 us after the step), and while BV is low the comparator's third stage is
+    preset to "not OK" (MBV0 takes its tail current on the P3 side).
+23. **Counter miscounted in simulation.** Symptom: release 4.3 to 11.5 us after OK18 instead of
+    6.32 us, changing with the time-step settings; a flop took D on the falling clock edge.
+    Cause: coarse time steps (gear or trap with 1 to 20 ns maximum steps) mis-resolve the kit
+    flop's internal clock phases; the helper bench with 0.2 ns steps had been right. A clock
+    buffer in front of the flops did not help. Fix: every clocked bench runs gear with trtol=1 and
+    at most 5 ns a step (release 6.32 us, checked against the 0.2 ns run); the function bench's
+    64-edge checks catch a relapse.
+24. **OK18 rose to ~1.4 V at power-up with VDD18 first.** Symptom: in the ramp bench OK18 went
+    high for 0.4 us while VDD18 ramped (0.98 -> 1.38 V) and the rail was ~0.04 V. Cause: the VDD18
+    detector's clamp lives in the rail domain, and X starts at 0 V with a nearly-off L=40 pull-up.
+    Fix: X pulled to VDD18 while VDD33 is absent (PMOS gated by VDD33), a second OUT clamp driven
+    by NOT VDD33 in the 1.8 V domain, and a gate capacitor from X to VDD18; what remains is a bump
+    of 0.25 to 0.42 V while VDD18 is below ~1 V, which the function bench does not count as a runt
+    (the flops do not work yet there, and OK18 is then held low for tens of us).
+25. **Slow switch drives did not stop the bounce.** Symptom: OKR still bounced with the switch
+    gates driven by six-device L=20 stacks. Cause: the long devices' gate capacitance kicked the
+    switch gates above the rail at each edge. Fix: reverted; the bounce is open (item 12).
