@@ -14,7 +14,7 @@
 *      fall to 0 V at 162, 1 us rise to (f+r)/2 at 167..176            stays low (case 2)
 *      recovery at 177, slow power-down 188 -> 228 (83 mV/us)          asserts at f, stays low
 * 2) sequence B (review case 1): VDD33 up first (0 -> vdd in 10 us); VDD18 and CLK 0 until
-*    12 us, VDD18 0 -> vdd18 in 20 us; then a VDD18 dip to 0.9 V (36..46 us) with the rail up:
+*    12 us, VDD18 0 -> vdd18 in 20 us; then a VDD18 dip to 0.9 V (42..52 us) with the rail up:
 *    reset stays low until the 64th edge after OK18 rises, both times.
 * Post: navmeas.py func checks every step and prints sequence_ok (1 only if all pass), the
 * number of failed checks and one 0/1 figure a check (names in navmeas.py).
@@ -26,7 +26,7 @@
 .param mode = 0 vlo = 2.70 fw = 2.95 rw = 3.01
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}
 .param vmid = {(fw + rw)/2} tdn = {30u + (vdd - vlo)*1m}
-.csparam tstop = {m0*(2*tdn - 25u) + m1*230u + m2*54u}
+.csparam tstop = {m0*(2*tdn - 25u) + m1*230u + m2*62u}
 * rail: three PWLs in series; only the mode's own is on
 Vr0 vrail_src r1 PWL(0 0 20u {m0*vdd} 30u {m0*vdd} {tdn} {m0*vlo} {2*tdn - 30u} {m0*vdd}
 + {2*tdn - 25u} {m0*vdd})
@@ -42,12 +42,12 @@ Vr1 r1 r2 PWL(0 0 2u {m1*1.0} 9u {m1*1.0} 10u {m1*1.5} 17u {m1*1.5} 18u {m1*2.0}
 + 152.02u {m1*2.6} 152.34u {m1*2.6} 152.36u {m1*vdd} 161u {m1*vdd}
 + 162u 0 166u 0 167u {m1*vmid} 176u {m1*vmid} 177u {m1*vdd} 188u {m1*vdd}
 + 228u 0 230u 0)
-Vr2 r2 0 PWL(0 0 10u {m2*vdd} 54u {m2*vdd})
+Vr2 r2 0 PWL(0 0 10u {m2*vdd} 62u {m2*vdd})
 Rrail vrail_src VDD33 1
 * VDD18: up at 0..2 us in modes 0 and 1; late, and dipping, in mode 2
 Vd18a vdd18_src d1 PWL(0 0 2u {(1 - m2)*vdd18} 230u {(1 - m2)*vdd18})
-Vd18b d1 0 PWL(0 0 12u 0 32u {m2*vdd18} 36u {m2*vdd18} 38u {m2*0.9} 40u {m2*0.9}
-+ 46u {m2*vdd18} 54u {m2*vdd18})
+Vd18b d1 0 PWL(0 0 12u 0 32u {m2*vdd18} 42u {m2*vdd18} 44u {m2*0.9} 46u {m2*0.9}
++ 52u {m2*vdd18} 62u {m2*vdd18})
 Rdd18 vdd18_src VDD18 1
 * CLK from the 1.8 V domain: held low in mode 0, from 0 in mode 1, from 12 us (VDD18) in mode 2
 Vclk clk_src 0 PULSE(0 {vdd18} {m0*1 + m2*12u} 1n 1n 49n 100n)

@@ -401,20 +401,20 @@ def func_checks(trip, a, b):
     after = [i for i, tt in enumerate(t) if tt >= 3 * us]
     checks["no_runt_rst_n"] = runts(t[after[0]:], rst[after[0]:], v18) == 0
     checks["no_runt_ok18"] = runts(t[after[0]:], ok18[after[0]:], v18) == 0
-    # sequence B: VDD18 arrives last (12..32 us), then dips to 0.9 V (36..46 us)
+    # sequence B: VDD18 arrives last (12..32 us), then dips to 0.9 V (42..52 us)
     t, rst = b["time"], column(b, "v(rst_n)")
     ok18, clk, vdd18 = column(b, "v(xdut.ok18)"), column(b, "v(clk)"), column(b, "v(vdd18)")
-    v18 = value_at(t, vdd18, 35 * us)
+    v18 = value_at(t, vdd18, 41 * us)
     try:
         t1 = first_crossing(t, ok18, 0.5 * v18, "rise", start=12 * us, what="OK18 (VDD18 last)")
         checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * us, "max") <= 0.1 * v18
     except MeasureError:
         checks["vdd18_last_low"] = False
     release_edges_ok(t, clk, ok18, rst, v18, 12 * us, "vdd18_last", checks)
-    checks["vdd18_last_high"] = value_at(t, rst, 35.5 * us) >= 0.9 * v18
-    checks["vdd18_dip_low"] = extreme(t, rst, 39 * us, 40 * us, "max") <= 0.1 * v18
-    release_edges_ok(t, clk, ok18, rst, v18, 40 * us, "vdd18_dip", checks)
-    checks["vdd18_dip_high"] = value_at(t, rst, 53.5 * us) >= 0.9 * v18
+    checks["vdd18_last_high"] = value_at(t, rst, 41.5 * us) >= 0.9 * v18
+    checks["vdd18_dip_low"] = extreme(t, rst, 45 * us, 46 * us, "max") <= 0.1 * v18
+    release_edges_ok(t, clk, ok18, rst, v18, 46 * us, "vdd18_dip", checks)
+    checks["vdd18_dip_high"] = value_at(t, rst, 61.5 * us) >= 0.9 * v18
     checks["own_trips_ordered"] = vr > vf
     return checks
 
