@@ -278,8 +278,8 @@ def bench_ripple(run):
     _, vf = trip_at(own["time"], column(own, "v(vdd33)"), column(own, "v(xdut.okr)"), "fall",
                     30e-6, COARSE_RATE, "own falling trip")
     out = {"own_falling_v": vf}
-    for name, fname, start in (("rst_n_min_pct", "ripple_nom.dat", 30e-6),
-                               ("at_trip_min_pct", "ripple_at_trip.dat", 40e-6)):
+    for name, fname, start in (("rst_n_min_pct", "ripple_nom.dat", 40e-6),
+                               ("at_trip_min_pct", "ripple_at_trip.dat", 60e-6)):
         d = load(os.path.join(run, fname))
         t, rst = d["time"], column(d, "v(rst_n)")
         vdd18 = value_at(t, column(d, "v(vdd18)"), start)

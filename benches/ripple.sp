@@ -1,9 +1,9 @@
 * NAVDET ripple bench (navdet + counter on kit cells, CLK at 10 MHz). Three transients from 0 V:
 * 0) a falling pass at 1 mV/us (CLK low) finds this part's own falling trip f;
-* 1) the specification's case: 0 -> 3.15 V in 20 us, release, then from 30 us to 36 us a
+* 1) the specification's case: 0 -> 3.15 V in 20 us, release, then from 40 us to 46 us a
 *    200 mVpp 100 MHz square ripple with 0.5 ns edges centred on 3.15 V, fed through 1 ohm;
-* 2) review case F10: the same after the DC is lowered (28 -> 38 us) to f + 0.1 V, so the
-*    ripple's troughs sit on the part's own falling trip; ripple from 40 us to 46 us.
+* 2) review case F10: the same after the DC is lowered (40 -> 50 us) to f + 0.1 V, so the
+*    ripple's troughs sit on the part's own falling trip; ripple from 60 us to 66 us.
 * Post: navmeas.py ripple prints rst_n_min_pct (pass 1) and at_trip_min_pct (pass 2): lowest
 * RST_N from the ripple's start to 2 us after its end, in % of vdd18, and fails if reset had
 * not released before the ripple.
@@ -14,14 +14,14 @@
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}
 .param tclk = {mode < 0.5 ? 1 : 0}
 .param vdc = {3.15 + 0} tdn = {30u + (vdc - vlo)*1m}
-.csparam tstop = {m0*(tdn + 5u) + m1*38u + m2*48u}
+.csparam tstop = {m0*(tdn + 5u) + m1*48u + m2*68u}
 * the rail source: three PWLs and two ripple pulses in series; only the mode's own are on
 Vr0 vrail_src r1 PWL(0 0 20u {m0*vdc} 30u {m0*vdc} {tdn} {m0*vlo} {tdn + 5u} {m0*vlo})
-Vr1 r1 r2 PWL(0 0 20u {m1*vdc} 30u {m1*vdc} 30.0005u {m1*(vdc - 0.1)} 38u {m1*(vdc - 0.1)})
-Vp1 r2 r3 PULSE(0 {m1*0.2} 30u 0.5n 0.5n 4.5n 10n 600)
-Vr2 r3 r4 PWL(0 0 20u {m2*vdc} 28u {m2*vdc} 38u {m2*(fw + 0.1)} 40u {m2*(fw + 0.1)}
-+ 40.0005u {m2*fw} 48u {m2*fw})
-Vp2 r4 0 PULSE(0 {m2*0.2} 40u 0.5n 0.5n 4.5n 10n 600)
+Vr1 r1 r2 PWL(0 0 20u {m1*vdc} 40u {m1*vdc} 40.0005u {m1*(vdc - 0.1)} 48u {m1*(vdc - 0.1)})
+Vp1 r2 r3 PULSE(0 {m1*0.2} 40u 0.5n 0.5n 4.5n 10n 600)
+Vr2 r3 r4 PWL(0 0 20u {m2*vdc} 40u {m2*vdc} 50u {m2*(fw + 0.1)} 60u {m2*(fw + 0.1)}
++ 60.0005u {m2*fw} 68u {m2*fw})
+Vp2 r4 0 PULSE(0 {m2*0.2} 60u 0.5n 0.5n 4.5n 10n 600)
 .include benches/fixture.spi
 .options method=gear klu trtol=1
 .control

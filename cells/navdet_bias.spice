@@ -96,14 +96,19 @@ Cw_nb NB VSS 20f   $ wire load, estimated: 200 um to the comparator
 * SU = NAND(A1, TD): high until the reference runs (A1) and then for ~1 us more (TD), so that EP
 * and EN are charged by the strong current, not by their own 80 nA (a first assist that let go
 * as soon as NB rose left them charging for ~10 us at -40 C: docs/failures.md).
-* SUA, "reference not running": pulled up by five L=20 PMOS in series with their gates on VSS
-* (bias-free, ~0.15 uA), pulled down by MSS, two copies of the NB diode (400 nA) once NB is up.
+* SUA, "reference not running": pulled up by eight L=20 PMOS in series with their gates on VSS
+* (bias-free, ~0.1 uA, ~0.25 uA at ff -40 C), pulled down by MSS, four copies of the NB diode
+* (800 nA at tt, ~600 nA at -40 C) once NB is up. With five devices and two copies the pull-up
+* won at ff -40 C, and the assist cycled every ~3.7 us (docs/failures.md).
 XMU1 U1 VSS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMU2 U2 VSS U1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMU3 U3 VSS U2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMU4 U4 VSS U3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XMU5 SUA VSS U4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XMSS SUA NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.4 as=2.4 pd=8.6 ps=8.6
+XMU5 U5 VSS U4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMU6 U6 VSS U5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMU7 U7 VSS U6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMU8 SUA VSS U7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XMSS SUA NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.8 as=4.8 pd=16.6 ps=16.6
 XA1P A1 SUA VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XA1N A1 SUA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 * assist timer: while A1 is high T charges through a bias-free stack (eight L=20 PMOS, gates on

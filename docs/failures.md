@@ -124,3 +124,11 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 25. **Slow switch drives did not stop the bounce.** Symptom: OKR still bounced with the switch
     gates driven by six-device L=20 stacks. Cause: the long devices' gate capacitance kicked the
     switch gates above the rail at each edge. Fix: reverted; the bounce is open (item 12).
+26. **Start-up assist cycling at ff, -40 C.** Symptom: OKR toggled every ~3.7 us at the top of the
+    rail in the trip bench at ff_hot with -40 C. Cause: SUA's bias-free pull-up (five L=20 PMOS)
+    out-drove its pull-down (two NB copies, ~300 nA there): "reference not running" came back
+    each time the assist ended and NB relaxed. Fix: eight devices in the pull-up and four NB
+    copies in the pull-down.
+27. **Ripple started before the release at ss_cold.** Symptom: ripple bench, "reset had not
+    released by 29.9 us". Cause: BV's longer delay (item 22) and a ~2 us lag put the release at
+    ~31 us. Fix: the ripple passes start at 40 and 60 us.
