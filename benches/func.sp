@@ -2,17 +2,19 @@
 * 10 MHz through 50 ohm with 1 ns edges, RST_N into 20 fF and an hd inverter). Three transients
 * from 0 V:
 * 0) trips: a pass at 1 mV/us down and up (CLK low) finds this part's own trips f and r;
-* 1) sequence A (times in us; rail edges 1 us unless said; CLK running throughout):
+* 1) sequence A (times in us; rail edges 1 us unless said; CLK running throughout). After an
+*    event that drops BV the release needs BV's ~6.5 us delay, the lag and 64 edges: up to
+*    ~16 us at ss_cold, so such events are 17 us apart.
 *      plateaus 1.0, 1.5, 2.0, 2.4, 2.7 V, 7 us each (2..41)       reset stays low (F2)
 *      power-up to vdd at 42                                       release on the 64th edge
-*      brown-out to 2.5 V at 53, then up to (f+r)/2 at 57..66        asserts; stays low (case 2)
-*      recovery to vdd at 67                                       release
-*      dip to 2.7 V 78..81                                          asserts, releases
-*      falls to 1.2 V (92) and 1.0 V (109), 3 us, recovery           assert within 5 us, release (F3)
-*      four dips to 2.6 V, 20 ns edges, 200/240/280/320 ns wide at 125, 134, 143, 152: reset
+*      brown-out to 2.5 V at 60, then up to (f+r)/2 at 64..73        asserts; stays low (case 2)
+*      recovery to vdd at 74                                       release
+*      dip to 2.7 V 92..95                                          asserts, releases
+*      falls to 1.2 V (113) and 1.0 V (135), 3 us, recovery          assert within 5 us, release (F3)
+*      four dips to 2.6 V, 20 ns edges, 200/240/280/320 ns wide at 156, 172, 188, 204: reset
 *      either stays >= 90 % or asserts and releases on the 64th edge, no runt (F9)
-*      fall to 0 V at 162, 1 us rise to (f+r)/2 at 167..176            stays low (case 2)
-*      recovery at 177, slow power-down 188 -> 228 (83 mV/us)          asserts at f, stays low
+*      fall to 0 V at 221, 1 us rise to (f+r)/2 at 226..235            stays low (case 2)
+*      recovery at 236, slow power-down 253 -> 293 (78 mV/us)          asserts at f, stays low
 * 2) sequence B (review case 1): VDD33 up first (0 -> vdd in 10 us); VDD18 and CLK 0 until
 *    12 us, VDD18 0 -> vdd18 in 20 us; then a VDD18 dip to 0.9 V (42..52 us) with the rail up:
 *    reset stays low until the 64th edge after OK18 rises, both times.
@@ -26,26 +28,26 @@
 .param mode = 0 vlo = 2.70 fw = 2.95 rw = 3.01
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}
 .param vmid = {(fw + rw)/2} tdn = {30u + (vdd - vlo)*1m}
-.csparam tstop = {m0*(2*tdn - 25u) + m1*230u + m2*62u}
+.csparam tstop = {m0*(2*tdn - 25u) + m1*295u + m2*62u}
 * rail: three PWLs in series; only the mode's own is on
 Vr0 vrail_src r1 PWL(0 0 20u {m0*vdd} 30u {m0*vdd} {tdn} {m0*vlo} {2*tdn - 30u} {m0*vdd}
 + {2*tdn - 25u} {m0*vdd})
 Vr1 r1 r2 PWL(0 0 2u {m1*1.0} 9u {m1*1.0} 10u {m1*1.5} 17u {m1*1.5} 18u {m1*2.0} 25u {m1*2.0}
-+ 26u {m1*2.4} 33u {m1*2.4} 34u {m1*2.7} 41u {m1*2.7} 42u {m1*vdd} 52u {m1*vdd}
-+ 53u {m1*2.5} 56u {m1*2.5} 57u {m1*vmid} 66u {m1*vmid} 67u {m1*vdd} 77u {m1*vdd}
-+ 78u {m1*2.7} 80u {m1*2.7} 81u {m1*vdd} 91u {m1*vdd}
-+ 92u {m1*1.2} 95u {m1*1.2} 96u {m1*vdd} 108u {m1*vdd}
-+ 109u {m1*1.0} 112u {m1*1.0} 113u {m1*vdd} 125u {m1*vdd}
-+ 125.02u {m1*2.6} 125.22u {m1*2.6} 125.24u {m1*vdd} 134u {m1*vdd}
-+ 134.02u {m1*2.6} 134.26u {m1*2.6} 134.28u {m1*vdd} 143u {m1*vdd}
-+ 143.02u {m1*2.6} 143.30u {m1*2.6} 143.32u {m1*vdd} 152u {m1*vdd}
-+ 152.02u {m1*2.6} 152.34u {m1*2.6} 152.36u {m1*vdd} 161u {m1*vdd}
-+ 162u 0 166u 0 167u {m1*vmid} 176u {m1*vmid} 177u {m1*vdd} 188u {m1*vdd}
-+ 228u 0 230u 0)
++ 26u {m1*2.4} 33u {m1*2.4} 34u {m1*2.7} 41u {m1*2.7} 42u {m1*vdd} 59u {m1*vdd}
++ 60u {m1*2.5} 63u {m1*2.5} 64u {m1*vmid} 73u {m1*vmid} 74u {m1*vdd} 91u {m1*vdd}
++ 92u {m1*2.7} 94u {m1*2.7} 95u {m1*vdd} 112u {m1*vdd}
++ 113u {m1*1.2} 116u {m1*1.2} 117u {m1*vdd} 134u {m1*vdd}
++ 135u {m1*1.0} 138u {m1*1.0} 139u {m1*vdd} 156u {m1*vdd}
++ 156.02u {m1*2.6} 156.22u {m1*2.6} 156.24u {m1*vdd} 172u {m1*vdd}
++ 172.02u {m1*2.6} 172.26u {m1*2.6} 172.28u {m1*vdd} 188u {m1*vdd}
++ 188.02u {m1*2.6} 188.30u {m1*2.6} 188.32u {m1*vdd} 204u {m1*vdd}
++ 204.02u {m1*2.6} 204.34u {m1*2.6} 204.36u {m1*vdd} 220u {m1*vdd}
++ 221u 0 225u 0 226u {m1*vmid} 235u {m1*vmid} 236u {m1*vdd} 253u {m1*vdd}
++ 293u 0 295u 0)
 Vr2 r2 0 PWL(0 0 10u {m2*vdd} 62u {m2*vdd})
 Rrail vrail_src VDD33 1
 * VDD18: up at 0..2 us in modes 0 and 1; late, and dipping, in mode 2
-Vd18a vdd18_src d1 PWL(0 0 2u {(1 - m2)*vdd18} 230u {(1 - m2)*vdd18})
+Vd18a vdd18_src d1 PWL(0 0 2u {(1 - m2)*vdd18} 295u {(1 - m2)*vdd18})
 Vd18b d1 0 PWL(0 0 12u 0 32u {m2*vdd18} 42u {m2*vdd18} 44u {m2*0.9} 46u {m2*0.9}
 + 52u {m2*vdd18} 62u {m2*vdd18})
 Rdd18 vdd18_src VDD18 1

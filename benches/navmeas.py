@@ -218,11 +218,13 @@ def edges_between(t, clk, level, t_from, t_to):
     return len(crossings(t, clk, level, "rise", start=t_from, stop=t_to))
 
 
-def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks):
-    """RST_N's first rise after `after` comes on the 64th CLK edge after OK18's last rise
-    before it (an edge within 1 ns of OK18's rise may or may not count: 64 or 65 pass)."""
+def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks, before=None):
+    """RST_N's first rise after `after` (and before `before`, the next event) comes on the 64th
+    CLK edge after OK18's last rise before it (an edge within 1 ns of OK18's rise may or may not
+    count: 64 or 65 pass)."""
     try:
-        t_rel = first_crossing(t, rst_n, 0.5 * vdd18, "rise", start=after, what=what + " release")
+        t_rel = first_crossing(t, rst_n, 0.5 * vdd18, "rise", start=after, stop=before,
+                               what=what + " release")
         oks = crossings(t, ok18, 0.5 * vdd18, "rise", start=after, stop=t_rel)
         if not oks:
             raise MeasureError(f"{what}: no OK18 rise before the release")
@@ -368,32 +370,36 @@ def func_checks(trip, a, b):
         checks[name] = bool(c) or value_at(t, rst, t_fall) <= low
 
     stays_low("plateaus_low", 3 * us, 41.5 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 41 * us, "powerup", checks)
-    asserts("brownout_assert", 52 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 41 * us, "powerup", checks, before=60 * us)
+    asserts("brownout_assert", 59 * us)
     # until 6.3 us after the recovery starts: no legal release can come earlier
-    stays_low("midway_after_brownout_low", 57 * us, 72.3 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 66 * us, "recovery1", checks)
-    asserts("dip27_assert", 77 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 80 * us, "dip27", checks)
-    asserts("fall12_assert", 91 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 95 * us, "fall12", checks)
-    asserts("fall10_assert", 108 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 112 * us, "fall10", checks)
+    stays_low("midway_after_brownout_low", 64 * us, 79.3 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 73 * us, "recovery1", checks, before=92 * us)
+    asserts("dip27_assert", 91 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 94 * us, "dip27", checks, before=113 * us)
+    asserts("fall12_assert", 112 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 116 * us, "fall12", checks, before=135 * us)
+    asserts("fall10_assert", 134 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 138 * us, "fall10", checks, before=156 * us)
     for k, width in enumerate((200, 240, 280, 320)):
-        t_k = (125 + 9 * k) * us
-        lowest = extreme(t, rst, t_k, t_k + 9 * us, "min")
+        t_k = (156 + 16 * k) * us
+        # reset must be high when the dip comes, or the dip proves nothing
+        if value_at(t, rst, t_k) < 0.9 * v18:
+            checks[f"dip{width}ns_clean"] = False
+            continue
+        lowest = extreme(t, rst, t_k, t_k + 16 * us, "min")
         if lowest >= 0.9 * v18:
             checks[f"dip{width}ns_clean"] = True
         else:
-            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + 9 * us)
+            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + 16 * us)
             ok_edges = {}
-            release_edges_ok(t, clk, ok18, rst, v18, t_k, "d", ok_edges)
+            release_edges_ok(t, clk, ok18, rst, v18, t_k, "d", ok_edges, before=t_k + 16 * us)
             checks[f"dip{width}ns_clean"] = (lowest <= low and len(falls) == 1
                                              and ok_edges["d_release_64"])
-    asserts("zero_assert", 161 * us)
-    stays_low("midway_from_zero_low", 166 * us, 182.3 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 176 * us, "recovery2", checks)
-    t_f = first_crossing(t, rail, vf, "fall", start=188 * us, what="power-down at f")
+    asserts("zero_assert", 220 * us)
+    stays_low("midway_from_zero_low", 225 * us, 241.3 * us)
+    release_edges_ok(t, clk, ok18, rst, v18, 235 * us, "recovery2", checks, before=253 * us)
+    t_f = first_crossing(t, rail, vf, "fall", start=253 * us, what="power-down at f")
     asserts("powerdown_assert", t_f)
     stays_low("powerdown_low", t_f + 5 * us, t[-1])
     # runts once VDD18 is up (3 us on); below that the flops do not work yet, and OK18 is held
@@ -410,10 +416,10 @@ def func_checks(trip, a, b):
         checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * us, "max") <= 0.1 * v18
     except MeasureError:
         checks["vdd18_last_low"] = False
-    release_edges_ok(t, clk, ok18, rst, v18, 12 * us, "vdd18_last", checks)
+    release_edges_ok(t, clk, ok18, rst, v18, 12 * us, "vdd18_last", checks, before=42 * us)
     checks["vdd18_last_high"] = value_at(t, rst, 41.5 * us) >= 0.9 * v18
     checks["vdd18_dip_low"] = extreme(t, rst, 45 * us, 46 * us, "max") <= 0.1 * v18
-    release_edges_ok(t, clk, ok18, rst, v18, 46 * us, "vdd18_dip", checks)
+    release_edges_ok(t, clk, ok18, rst, v18, 46 * us, "vdd18_dip", checks, before=62 * us)
     checks["vdd18_dip_high"] = value_at(t, rst, 61.5 * us) >= 0.9 * v18
     checks["own_trips_ordered"] = vr > vf
     return checks
