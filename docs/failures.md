@@ -132,3 +132,10 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 27. **Ripple started before the release at ss_cold.** Symptom: ripple bench, "reset had not
     released by 29.9 us". Cause: BV's longer delay (item 22) and a ~2 us lag put the release at
     ~31 us. Fix: the ripple passes start at 40 and 60 us.
+28. **A late release credited to the wrong event (bench).** Symptom: func at ss_cold failed the
+    200 ns dip, and the power-up release check had passed although reset only released 31 us
+    later. Cause: after an event that drops BV, the release needs BV's ~6.5 us delay, ~2.3 us of
+    lag and 64 edges (~16 us at ss_cold), longer than the sequence allowed, and the check took the
+    first release after the event whenever it came. Fix: such events are 17 us apart, each
+    release must come before the next event, and a dip is judged only if reset was high when it
+    came.
