@@ -23,13 +23,30 @@ plus SystemVerilog synthesised to sky130_fd_sc_hd. The design notes are in docs/
 
 ## Results
 
-Schematic (kit devices, junction areas, estimated wire loads; no layout yet), from
-`signoff run signoff/navdet.toml` (the README's test command) unless a row names another command.
+Schematic (kit devices, junction areas, estimated wire loads; no layout yet), all from one run of
+`make test` (`signoff run signoff/navdet.toml`, verdict SIGNOFF OPEN) on a clean clone; that run
+took 32 min on 8 cores. Corners: tt 3.3 V 27 C; ss_cold ss 3.135 V -40 C res/cap high; ff_hot ff
+3.465 V 105 C res/cap low (the trip rows at -40, 27 and 105 C at each).
 Limits are the specification's (signoff/navdet.limits.toml, a byte copy of the locked file).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.927 / 2.958 / 2.940 | 2.926 / 2.952 / 2.931 | 2.927 / 2.964 / 2.949 | met |
+| falling trip, 30 fixed-seed mismatch samples (tt) | 2.85 to 3.05 V | 2.876 to 3.030 (σ 33 mV) | | | met |
+| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 53.7 / 55.0 / 55.7 | 53.8 / 55.0 / 55.6 | 53.5 / 55.1 / 55.7 | met |
+| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 32.5 | | | met; stretch missed |
+| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.90 | | | met |
+| ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
+| the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
+| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.83 | 3.19 | 1.56 | met |
+| 100 us ramp: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 7.50 | 8.70 | 7.32 | **missed** (lag 1.10 / 2.30 / 0.92 us) |
+| 100 us ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
+| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 8.63 (VDD18: 0.97) | | | met |
+| bias core settled after a 1 us step | ≤ 5 us | 6.88 | 7.35 | 6.76 | **missed** (BV's deliberate delay) |
+| whole circuit with the counter (func.sequence_ok, 31 checks) | 1 | 1 | 1 | 1 | met (function_typical and function) |
+| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.220 | 0.221 | 0.219 | met |
+| trip jitter, an estimate from .noise (no limit) | — | 4.5 mV rms | 2.5 | 5.2 | estimate |
+| model agreement; logic bench; OpenROAD flow | see the lock | | | | not built yet |
 
 Open items, each with its reason: signoff/pending (printed by CI). The review table is
 docs/review.md; design failures and their fixes are in docs/failures.md.
