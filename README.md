@@ -43,7 +43,7 @@ Limits are the specification's (signoff/navdet.limits.toml, a byte copy of the l
 | 100 us ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | quiescent current at 3.3 V, 27 C | ≤ 20 uA | 8.63 (VDD18: 0.97) | | | met |
 | bias core settled after a 1 us step | ≤ 5 us | 6.88 | 7.35 | 6.76 | **missed** (BV's deliberate delay) |
-| whole circuit with the counter (func.sequence_ok, 31 checks) | 1 | 1 | 1 | 1 | met (function_typical and function) |
+| whole circuit with the counter (func.sequence_ok, 29 checks) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.220 | 0.221 | 0.219 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 4.5 mV rms | 2.5 | 5.2 | estimate |
 | model agreement; logic bench; OpenROAD flow | see the lock | | | | not built yet |

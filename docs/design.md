@@ -21,7 +21,7 @@ from the original, and why:
 | Q1 and Q2 in the multiplier | one multiplier (four W3p40 units in parallel) with R2 across its emitter-base junction and R1 from base to VSS | VM = VEB1·(1 + R1/R2) + I_B1·R1, so n + 2 = 1 + R1/R2 |
 | no base-current term | I_B1·R1 and the pair's base currents kept in the derivation | β of pnp_05v5 is only ~14 at the multiplier's current and moves ×1.28/×0.81 with the res corners |
 | resistor taps only | R_hys at the top and a slice dR1 of R1, each shorted by a switch while OK | two switched slices, one PTAT and one CTAT, give a flat hysteresis (F7) |
-| no validity flag | BV: a replica of the pair's worst branch with a headroom detector, an alive test of the reference, a start-up test, a ~2 us settling delay | a starved pair reads EP = EN and its offset decides (F2); a collapsing rail must not freeze OK (F3); a start-up error must not latch OK (review case 2) |
+| no validity flag | BV: a replica of the pair's worst branch with a headroom detector, an alive test of the reference, a start-up test, a ~5 us settling delay, and a preset of the comparator to "not OK" while BV is low | a starved pair reads EP = EN and its offset decides (F2); a collapsing rail must not freeze OK (F3); a start-up error must not latch OK (review case 2) |
 | — | R5 = 0 (the 1x base on VM itself) | saves 27 mV of cold headroom (F4) |
 
 ## 2. Kit coefficients (benches/coeffs.sp)
@@ -98,12 +98,14 @@ R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units o
   mirror copies; MN2 is its 8x partner over RS ≈ 400 kOhm). PG, its PMOS gate line, feeds the
   emitter sources (W=12 L=20, 2.5x smaller than the mirror, ~80 nA), the BV replica and the alive
   test. A PMOS gate capacitor ties PG to VDD33 so that the sources' VSG holds under ripple (F10).
-- Start-up assist: SU is pulled up by a weak L=20 PMOS and pulled down by an NB copy; while SU is
-  high MST pulls PG to VSS (sources full on: EP/EN pre-charged, NB driven up). Once NB is up the
-  assist is off. A first assist (an NMOS from PG into NB gated by the multiplier's base) never
-  started the reference in a transient from 0 V (docs/failures.md).
-- BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~2 us on its rise by
+- Start-up assist: SUA ("reference not running") is pulled up by eight bias-free L=20 PMOS in
+  series and pulled down by four NB copies; SU = NAND(NOT SUA, TD) keeps MST pulling PG to VSS
+  until the reference runs and then for ~1 us more (timer TD), so the sources charge EP/EN with
+  their full current (docs/failures.md 2, 6, 26).
+- BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~5 us on its rise by
   a bias-free current (eight L=20 PMOS in series) into a PMOS gate capacitor, and dropping at once.
+  While BV is low the comparator's third stage is preset to "not OK", so that it leaves start-up
+  from the safe side (docs/failures.md 22).
   The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
   above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
   within n·VT·ln 20 ≈ 0.1 V of the rail.
