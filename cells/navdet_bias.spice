@@ -11,7 +11,8 @@
 *   MTAP top of the dR1 slice of R1 (the comparator's NMOS switch shorts MTAP-VSS while OK)
 *   NB   NMOS bias: gate of a W=4 L=4 diode carrying ~200 nA at tt
 *   BV   bias valid, rail-domain logic: high only while the replica of the pair has headroom
-*        and the reference runs, after a ~1 us settling delay; low by default.
+*        and the reference runs and the start-up assist is off, after a ~5 us settling delay;
+*        low by default (every node at 0 V means BV low).
 
 .subckt navdet_bias VDD33 VSS EP EN HTAP MTAP NB BV
 
@@ -162,10 +163,10 @@ XD1N D V1 DN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.4
 XD2N DN1 AL DN2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XD3N DN2 SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 * settling delay: while valid (D low) C charges through a bias-free source, eight PMOS of
-* L=20 in series with their gates on VSS (~0.4 uA; the gate line PG is still far from its bias
-* just after the assist, so no PG copy may time this), and the switch MCP, into ~0.3 pF (a PMOS gate, inverted while C is low): BV
-* rises ~1.5 us after the assist is off, once EP/EN have settled (review case 2). Not valid
-* (D high): MCN empties C at once, BV falls.
+* L=20 in series with their gates on VSS (~0.2 uA; the gate line PG is still far from its bias
+* just after the assist, so no PG copy may time this), and the switch MCP, into ~0.7 pF (a PMOS
+* gate, inverted while C is low): BV rises ~5 us after a step, once EP/EN and the comparator's own
+* bias have settled (review case 2). Not valid (D high): MCN empties C at once, BV falls.
 XMC1 K1 VSS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMC2 K2 VSS K1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMC3 K3 VSS K2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
