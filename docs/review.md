@@ -27,3 +27,6 @@ Other things seen and left open: trip drift 32.5 mV of curvature (tt), inside th
 outside the 30 mV stretch row; noise.trip_jitter_est_mv 4.5 mV rms (tt; 2.5 ss_cold, 5.2 ff_hot),
 an estimate from .noise without the comparator's own noise, whose operating point signoff notes
 as converged by the transient fallback.
+The falling trip over the 30-sample mismatch run (tt) spans 2.876 to 3.030 V with a sigma of
+33 mV, inside the row but twice the 16 mV budget: the comparator's 0.90 mV offset sigma, scaled by
+the string ratio (~25), is most of it.
