@@ -66,7 +66,10 @@ collapse nearly to zero at -40 C and bowed the trip by ~70 mV (docs/failures.md)
 smallest in its β-corner swing.
 
 The ratio R1/R2 and R3 were then set by sweeping the static trip of the bias core alone over
-temperature (a DC sweep of the rail with the switches' taps shorted, seven temperatures):
+temperature (a DC sweep of the rail with the switches' taps shorted by ideal sources, seven
+temperatures; schematic; a design-time deck that is not kept in the repository, so these figures
+are not reproduced by any committed bench; the committed trip and drift benches give the whole
+circuit's figures in the README):
 
 | R1 above MTAP / R3 (units) | falling trip, -40 / 27 / 105 C | drift |
 |---|---|---|
@@ -80,7 +83,8 @@ a 32 um fine segment, R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and R_A/R4 ≈
 multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
 71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
 ×1.23 at ff/res-low), about ∓13 to ±14 mV at 27 C: inside the ±20 mV of F5. The static trip of
-the core alone at 27 C: 2.956 V (tt), 2.951 V (ss), 2.963 V (ff).
+the core alone at 27 C, from the same design-time sweep: 2.956 V (tt), 2.951 V (ss), 2.963 V (ff);
+the whole circuit's falling trip at 27 C (trip bench, `make test`): 2.958 / 2.952 / 2.964 V.
 
 The remaining bow (~30 mV, concave) is the curvature of VEB1 with the kit's large xti (5) and the
 super-PTAT multiplier current; it is inside the 60 mV limit, outside the 30 mV stretch row and
@@ -89,8 +93,8 @@ the 25 mV budget, and is open work (curvature correction).
 ## 5. Hysteresis
 
 R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units of R1, CTAT part:
-(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. Core alone, static: 53.4 / 56.8 / 58.2 mV at
--40 / 27 / 105 C (tt).
+(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. Core alone, static (design-time sweep above): 53.4 / 56.8 / 58.2 mV at
+-40 / 27 / 105 C (tt); the whole circuit (trip bench, `make test`): 53.7 / 55.0 / 55.7 mV.
 
 ## 6. Bias, start-up, BV
 

@@ -2,8 +2,10 @@
 
 Each serious finding of the plan review (F1 to F10) and of the second review (cases 1 to 4,
 doc/design_review.rst), with the bench and figure that shows it and its status now. Figures are
-from the schematic (kit devices, junction areas, estimated wire loads), from the runs named in
-the README's results table; nothing is extracted yet. "met" means shown at the corners named,
+from the schematic (kit devices, junction areas, estimated wire loads), from the `make test` run
+named in the README's results table, except the coeffs figures (`signoff sim
+signoff/navdet.toml coeffs --corner tt`) and the offset bench's single tt figures (`signoff sim
+signoff/navdet.toml offset --corner tt --samples 0`); nothing is extracted yet. "met" means shown at the corners named,
 not over mismatch unless said.
 
 | # | finding | bench: figure | status now |
