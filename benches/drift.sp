@@ -5,7 +5,6 @@
 * difference to its 0.1 mV/us pass as rate_shift_mv). Post: navmeas.py drift prints
 * trip_drift_mv (highest minus lowest) and each temperature's trip.
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param t18on = 0 tclk = 1 vlo = 2.70
 .param tdn = {30u + (vdd - vlo)*1m}

@@ -3,7 +3,6 @@
 * Post: navmeas.py fall prints assert_us, from the start of the fall to RST_N below 10 % of
 * vdd18 (fully asserted), and checks that reset had released before the fall.
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param t18on = 0 tclk = 0
 Vrail vrail_src 0 PWL(0 0 20u {3.3 + 0} 40u {3.3 + 0} 41u {2.7 + 0} 55u {2.7 + 0})

@@ -23,7 +23,6 @@
 * Integration: gear, trtol=1, at most 5 ns a step. Coarser steps made the kit's flops take D on
 * the falling clock edge in simulation (docs/failures.md); the release checks catch that.
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param mode = 0 vlo = 2.70 fw = 2.95 rw = 3.01
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}

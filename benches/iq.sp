@@ -3,7 +3,6 @@
 * number of clock periods, long after release). Figures: rail_ua (from the 3.3 V rail) and
 * vdd18_ua (1.8 V domain with the clock running; reported, not locked).
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param t18on = 0 tclk = 0
 Vrail vrail_src 0 PWL(0 0 20u {vdd} 50u {vdd})

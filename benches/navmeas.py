@@ -244,7 +244,7 @@ def bench_trip(run):
     # the rising trip lies ~50 mV (hundreds of us) later; a bounce of OKR right after the
     # falling trip (counted in chatter) is not a rising trip
     tr, vr = trip_at(t, rail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "rising trip")
-    ep = column(fine, "v(xdut.xcore.ep)")
+    ep = column(fine, "v(xdut.ep)")
     tc = coarse["time"]
     _, vfc = trip_at(tc, column(coarse, "v(vdd33)"), column(coarse, "v(xdut.okr)"), "fall",
                      30e-6, COARSE_RATE, "coarse falling trip")
@@ -328,8 +328,8 @@ def last_outside(t, y, centre, band):
 def bench_startup(run):
     d = load(os.path.join(run, "startup_step.dat"))
     t = d["time"]
-    diff = [a - b for a, b in zip(column(d, "v(xdut.ep)"), column(d, "v(xdut.en)"))]
-    nb, pg, bv = column(d, "v(xdut.nb)"), column(d, "v(xdut.xbias.pg)"), column(d, "v(bv)")
+    diff = [a - b for a, b in zip(column(d, "v(ep)"), column(d, "v(en)"))]
+    nb, pg, bv = column(d, "v(nb)"), column(d, "v(pg)"), column(d, "v(bv)")
     rail = column(d, "v(vdd33)")
     if bv[-1] < 0.5 * rail[-1]:
         raise MeasureError("BV never became valid after the step")
@@ -341,7 +341,7 @@ def bench_startup(run):
     out = {k: 1e6 * v for k, v in parts.items()}
     out["settle_us"] = max(out.values())
     r = load(os.path.join(run, "startup_ramp.dat"))
-    nb_r, pg_r = column(r, "v(xdut.nb)")[-1], column(r, "v(xdut.xbias.pg)")[-1]
+    nb_r, pg_r = column(r, "v(nb)")[-1], column(r, "v(pg)")[-1]
     rail_r = column(r, "v(vdd33)")[-1]
     ok = (abs(nb_r - nb[-1]) <= 0.01 * nb[-1] and abs(pg_r - pg[-1]) <= 0.01 * pg[-1]
           and column(r, "v(bv)")[-1] > 0.5 * rail_r and column(r, "v(okr)")[-1] > 0.5 * rail_r)

@@ -7,10 +7,11 @@
 * rail to EP - EN is the string ratio in both places. Not in this figure: the comparator's own
 * input noise. KLU is not used here (it breaks .noise).
 * Figure: trip_jitter_est_mv (rms, rail-referred).
-.include cells/navdet_core.spice
 Vrail rail 0 dc {vdd} ac 1
 Rrail rail VDD33 1
-Xdut VDD33 0 okr bv navdet_core
+Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
+Xbias VDD33 0 pg vm mb mtap eb nb bv navdet_bias
+Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cl okr 0 5f   $ deglitch input and wire, estimated
 .nodeset v(okr)={vdd} v(bv)={vdd}
 .control
@@ -20,7 +21,7 @@ let bv_v = v(bv)
 * the figure only from the OK state with BV high
 if okr_v > 1.5
   if bv_v > 1.5
-    noise v(xdut.ep,xdut.en) Vrail dec 20 10 10meg
+    noise v(ep,en) Vrail dec 20 10 10meg
     setplot noise2
     let jit = 1000*inoise_total
     echo "trip_jitter_est_mv = $&jit"

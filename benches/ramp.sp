@@ -8,7 +8,6 @@
 * lag_ns (rail at the static rising trip -> OK18), phase_ns, rst_n_peak_pct (highest RST_N
 * before release, % of vdd18) and static_rising_v.
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param t18on = 0 vstart = 2.80 rw = 3.01 mode = 0
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}

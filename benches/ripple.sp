@@ -8,7 +8,6 @@
 * RST_N from the ripple's start to 2 us after its end, in % of vdd18, and fails if reset had
 * not released before the ripple.
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 .param t18on = 0 mode = 0 vlo = 2.70 fw = 2.95
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}

@@ -4,25 +4,26 @@
 * any of EP-EN (+-0.5 mV, about 12 mV at the rail), NB (+-1 %), PG (+-1 %) is outside its band
 * about its value at 30 us, or BV is low; and slow_ok (1 if after the 10 ms ramp NB and PG sit
 * within 1 % of the step's final values, BV and OKR are high).
-.include cells/navdet_core.spice
 .param mode = 0 m0 = {mode < 0.5 ? 1 : 0} m1 = {1 - m0}
 .csparam tstop = {m0*30u + m1*10.1m}
 Vr0 vrail_src r1 PWL(0 0 1u {m0*vdd} 30u {m0*vdd})
 Vr1 r1 0 PWL(0 0 10m {m1*vdd} 10.1m {m1*vdd})
 Rrail vrail_src VDD33 1
-Xdut VDD33 0 okr bv navdet_core
+Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
+Xbias VDD33 0 pg vm mb mtap eb nb bv navdet_bias
+Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cl okr 0 5f   $ deglitch input and wire, estimated
 .options method=gear klu trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.ep) v(xdut.en) v(xdut.nb) v(xdut.xbias.pg) v(bv) v(okr) v(vdd33)
+save v(ep) v(en) v(nb) v(pg) v(bv) v(okr) v(vdd33)
 tran 2n 30u 0 20n
-wrdata startup_step.dat v(xdut.ep) v(xdut.en) v(xdut.nb) v(xdut.xbias.pg) v(bv) v(okr) v(vdd33)
+wrdata startup_step.dat v(ep) v(en) v(nb) v(pg) v(bv) v(okr) v(vdd33)
 alterparam mode = 1
 reset
-save v(xdut.ep) v(xdut.en) v(xdut.nb) v(xdut.xbias.pg) v(bv) v(okr) v(vdd33)
+save v(ep) v(en) v(nb) v(pg) v(bv) v(okr) v(vdd33)
 tran 1u $&tstop 0 5u
-wrdata startup_ramp.dat v(xdut.ep) v(xdut.en) v(xdut.nb) v(xdut.xbias.pg) v(bv) v(okr) v(vdd33)
+wrdata startup_ramp.dat v(ep) v(en) v(nb) v(pg) v(bv) v(okr) v(vdd33)
 .endc
 .end

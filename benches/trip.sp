@@ -5,7 +5,6 @@
 * hysteresis_mv, rising_v, headroom_v (rail - V(EP) at the falling trip, F4), rate_shift_mv
 * (coarse minus fine falling trip, F7) and chatter (extra OKR crossings).
 .include cells/navdet.spice
-.include cells/navdet_core.spice
 .include build/navdet_seq.spice
 * coarse pass (mode 0): 0 -> vdd in 20 us, hold, down to 2.70 V and back to vdd at 1 mV/us.
 * fine pass (mode 1): 0 -> vdd in 20 us, hold, 10 mV/us to fw + 20 mV, 0.1 mV/us to fw - 20 mV,
@@ -28,17 +27,17 @@ Vr1 r1 0 PWL(0 0 20u {m1*vdd} 30u {m1*vdd} {ta} {m1*(fw + 0.02)} {tb} {m1*(fw - 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd33) v(xdut.okr) v(xdut.xcore.ep)
+save v(vdd33) v(xdut.okr) v(xdut.ep)
 tran 0.1u $&tstop 0 1u
-wrdata trip_coarse.dat v(vdd33) v(xdut.okr) v(xdut.xcore.ep)
+wrdata trip_coarse.dat v(vdd33) v(xdut.okr) v(xdut.ep)
 meas tran vfc find v(vdd33) when v(xdut.okr)=1.5 fall=1 td=30u
 meas tran vrc find v(vdd33) when v(xdut.okr)=1.5 rise=1 td=$&tdn
 alterparam fw = $&vfc
 alterparam rw = $&vrc
 alterparam mode = 1
 reset
-save v(vdd33) v(xdut.okr) v(xdut.xcore.ep)
+save v(vdd33) v(xdut.okr) v(xdut.ep)
 tran 0.1u $&tstop 0 1u
-wrdata trip.dat v(vdd33) v(xdut.okr) v(xdut.xcore.ep)
+wrdata trip.dat v(vdd33) v(xdut.okr) v(xdut.ep)
 .endc
 .end

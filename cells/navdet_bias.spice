@@ -14,29 +14,19 @@
 *        and the reference runs and the start-up assist is off, after a ~5 us settling delay;
 *        low by default (every node at 0 V means BV low).
 
-.subckt navdet_bias VDD33 VSS EP EN HTAP MTAP NB BV
+.subckt navdet_bias VDD33 VSS PG VM MB MTAP EB NB BV
 
 * ---------------------------------------------------------------- string
 * VDD33 -> R_hys -> HTAP -> R3 -> TA -> R4 -> VM -> R5 -> VM -> multiplier -> VSS
 * R_hys: one unit; PTAT part of the hysteresis, I*RU = 3.9 uA * 6.9 k = 27 mV at the rail
-XRH VDD33 HTAP VSS sky130_fd_pr__res_high_po w=1.41 l=28.7   $ one unit: PTAT hysteresis slice
 * R3: bulk of R_A = (Vs - VM)/I; 44 units plus a fine segment (~1.1 unit) that centres the
 * falling trip at 2.95 V at tt, 27 C (closed by simulation, docs/design.md)
-XR3A HTAP S1 VSS sky130_fd_pr__res_high_po w=1.41 l={44*28.7+43*0.247}   $ bulk of R_A
-XR3F S1 TA VSS sky130_fd_pr__res_high_po w=1.41 l=32   $ fine segment: trip centring
 * R4: two units in series, I*R4 = VT*ln8 at the trip; 80 um2 for 0.23 % sigma
-XR4A TA S2 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7   $ R4 unit 1 of 2
-XR4B S2 VM VSS sky130_fd_pr__res_high_po w=1.41 l=28.7   $ R4 unit 2 of 2
 * R5 = 0: the 1x base sits on VM itself (TB = VM), which saves 27 mV of cold headroom (F4)
-Cw_ta TA VSS 10f   $ wire load, estimated: 100 um of route to the pair
 
 * ---------------------------------------------------------------- VBE multiplier
 * VM = VEB1*(1 + R1/R2) + I_B1*R1. Four W3p40 units in parallel at ~0.37 uA each (low current
 * density: lower VEB1, more cold headroom). R2 carries ~2.5 uA, I_R2/I_B1 ~ 25 at 27 C (>= 15, F5).
-XQM1 VSS MB VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ multiplier unit: low current density
-XQM2 VSS MB VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ multiplier unit: low current density
-XQM3 VSS MB VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ multiplier unit: low current density
-XQM4 VSS MB VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ multiplier unit: low current density
 * R2 across the emitter-base junction: 38 units (~263 k, VEB1/2.5 uA)
 XR2 VM MB VSS sky130_fd_pr__res_high_po w=1.41 l={48*28.7+47*0.247}   $ 48 units, ~2.0 uA at the trip
 * R1 from base to VSS: 47 units above MTAP plus the 2-unit dR1 slice (CTAT part of the
@@ -46,34 +36,16 @@ XR1S MTAP VSS VSS sky130_fd_pr__res_high_po w=1.41 l={2*28.7+0.247}   $ dR1: CTA
 
 * ---------------------------------------------------------------- 1:8 pair
 * 8x on TA (eight separate W3p40 units), 1x on VM; collectors are the substrate (VSS).
-XQP1 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP2 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP3 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP4 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP5 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP6 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP7 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQP8 VSS TA EP sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 8x unit, 10 nA each
-XQN1 VSS VM EN sky130_fd_pr__pnp_05v5_W3p40L3p40   $ 1x device
 * four dummies on VM, emitter tied to base: with the four multiplier units and the 1x device
 * they give VM the same nine base-collector junctions as TA (eight pair units and the BV
 * replica), so both bases follow a rail ramp alike
-XQD1 VSS VM VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ dummy: base capacitance only
-XQD2 VSS VM VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ dummy: base capacitance only
-XQD3 VSS VM VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ dummy: base capacitance only
-XQD4 VSS VM VM sky130_fd_pr__pnp_05v5_W3p40L3p40   $ dummy: base capacitance only
 * EN balance: the 8x emitter has seven more emitter-base junctions (to TA) than the 1x; a PMOS
 * in accumulation (gate EN, well and S/D on VM) adds ~70 fF from EN to its own base, so EP and
 * EN settle alike after a step and follow a ramp alike (review case: start-up with unequal C)
-XCEN VM EN VM VM sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.2 ps=6.2   $ ~70 fF accumulation cap to its base
-Cw_ep EP VSS 15f   $ wire load, estimated: 150 um of route to the comparator
-Cw_en EN VSS 15f   $ wire load, estimated: 150 um of route to the comparator
 
 * ---------------------------------------------------------------- matched emitter sources
 * I_E = 80 nA each (2 % of the string current: base-current error <= 3 mV). W=12 L=20
 * (240 um2, the kit's longest L): moderate inversion, sigma(dI/I) about 1 %, works with 0.15 V.
-XMSP EP PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.6 as=3.6 pd=12.6 ps=12.6   $ matched source: 240 um2
-XMSN EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.6 as=3.6 pd=12.6 ps=12.6   $ matched source: 240 um2
 
 * ---------------------------------------------------------------- reference (beta multiplier)
 * PTAT: I = dVGS(NB diode vs 8x device)/RS. Branch current 200 nA at tt.
@@ -139,8 +111,6 @@ XMST PG SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=2.6 ps=
 * ---------------------------------------------------------------- bias valid
 * Replica of the pair's worst branch: one W3p40 on TA (54 mV less headroom than the 8x, more
 * than the 1x) fed by a copy of the emitter source.
-XMSR EB PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.6 as=3.6 pd=12.6 ps=12.6   $ replica source = matched source
-XQR VSS TA EB sky130_fd_pr__pnp_05v5_W3p40L3p40   $ replica 1x on TA
 * Common-gate headroom detector: MD1 (diode, 50 nA) sets G1 = VDD33 - VSG; MD2 (4x, source on
 * EB) conducts > 10 nA only while EB is within n*VT*ln(20) ~ 0.1 V of the rail (starved).
 XMD1 G1 G1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ detector diode, 50 nA

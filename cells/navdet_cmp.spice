@@ -31,7 +31,7 @@
 * BV preset (MBV0): while BV is low stage 3 is held on its "not OK" side (docs/failures.md 22).
 * KNOWN OPEN: the 100 ns ramp-lag target is not reachable with a 320 um2 pair behind 320 kOhm.
 
-.subckt navdet_cmp VDD33 VSS INP INN NB BV HTAP MTAP OKR
+.subckt navdet_cmp VDD33 VSS D1 N1 NT NB BV HTAP MTAP OKR
 
 * ---- stage 1 tail: 4 copies of the NB diode, 800 nA at tt ---------------------------------------
 XMT1  NT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9   ; tail unit 1 (200 nA)
@@ -40,10 +40,6 @@ XMT3  NT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9   ;
 XMT3B NT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9   ; tail unit 4: 400 nA a side sets gm/C of N1
 
 * ---- input pair: 2 separate instances a side (common centroid ABBA in layout) -------------------
-XM1A D1 INP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=5 as=5 pd=11 ps=11   ; INP half 1: 320 um2 a side, ~0.65 mV sigma; area is also the input C
-XM1B D1 INP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=5 as=5 pd=11 ps=11   ; INP half 2
-XM2A N1 INN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=5 as=5 pd=11 ps=11   ; INN half 1
-XM2B N1 INN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=5 as=5 pd=11 ps=11   ; INN half 2
 
 * ---- mirror with diode shunt: four equal degenerated PMOS units (200 nA each) -------------------
 XM3A D1 D1 S3A VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9   ; diode unit 1: L=8 keeps gm/I low (mismatch) at moderate Cgs
@@ -109,11 +105,8 @@ XSWP HTAP OKB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=3
 XSWN MTAP OKR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13       ; shorts dR1: Ron ~0.4 kOhm at ss -40 C, 2.8 V (<= 1 kOhm)
 
 * ---- input capacitance balance -------------------------------------------------------------
-XCB VSS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=1.5 as=1.5 pd=6 ps=6   ; ~18 fF MOS cap: EN side matches EP's extra 20 fF
 
 * ---- wire loads, estimated ------------------------------------------------------------------
-CWP INP VSS 4f   ; wire load, estimated (40 um, pair to core edge)
-CWN INN VSS 4f   ; wire load, estimated (40 um, pair to core edge)
 CW1 N1 VSS 2f    ; wire load, estimated (20 um, mirror to stage 2)
 CWD D1 VSS 2f    ; wire load, estimated (20 um, pair to mirror)
 CWH HTAP VSS 5f  ; wire load, estimated (50 um, to the string)

@@ -172,7 +172,7 @@ def trip_files(tmp_path, vf, vr, rate_fine=0.1e3):
         if v >= vr:
             state = v
         rows.append((t, v, state, v - 0.8))
-    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.xcore.ep)"]
+    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.ep)"]
     write(tmp_path, "trip.dat", cols, rows)
     # coarse pass: the same at 1 mV/us, its trip 0.4 mV lower
     t, v, state = 30e-6, vdd, vdd
@@ -240,7 +240,7 @@ def test_bench_trip_dragged_out_of_fast_segment_fails(tmp_path):
         v -= 0.1e-3
         state = 0.0 if v < 2.950 else state
         rows.append((t, v, state, 2.5))
-    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.xcore.ep)"]
+    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.ep)"]
     d = nm.load(write(tmp_path, "x.dat", cols, rows))
     with pytest.raises(nm.MeasureError):
         nm.trip_at(d["time"], d["v(vdd33)"], d["v(xdut.okr)"], "fall", 30e-6, nm.SLOW_RATE,
