@@ -153,6 +153,18 @@ def release(t, rail, ok18, rst_n, clk, vtrip, vdd18, period):
             "release_max_us": 1e6 * hi, "release_us": 1e6 * worst([lo, hi], 6.4e-6)}
 
 
+def lead(t, rail, flag, vtrip, level):
+    """How long a flag has been high when the rail first crosses vtrip rising: from the flag's
+    last rise through level before that moment. The flag must be high then."""
+    t0 = first_crossing(t, rail, vtrip, "rise", what="rail at the rising trip")
+    if value_at(t, flag, t0) < level:
+        raise MeasureError("flag still low when the rail reaches the trip")
+    rises = crossings(t, flag, level, "rise", stop=t0)
+    if not rises:
+        raise MeasureError("flag never rose before the trip")
+    return t0 - rises[-1]
+
+
 # ------------------------------------------------------------------ building blocks
 OKR_LEVEL = 1.5          # V: rail-domain logic threshold of OKR (rail 2.7 to 3.6 V)
 SLOW_RATE = 105.0        # V/s: 0.1 mV/us plus 5 %, the fine passes' slope limit
@@ -313,6 +325,9 @@ def bench_ramp(run):
     t_rel = first_crossing(t, rst, 0.5 * vdd18, "rise", what="RST_N release")
     fig["rst_n_peak_pct"] = 100.0 * extreme(t, rst, 3e-6, t_rel - 20e-9, "max") / vdd18
     fig["static_rising_v"] = vtrip
+    rail = column(d, "v(vdd33)")
+    fig["bv_lead_us"] = 1e6 * lead(t, rail, column(d, "v(xdut.bv)"), vtrip,
+                                   0.5 * value_at(t, rail, t[-1]))
     return fig
 
 

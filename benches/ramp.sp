@@ -6,7 +6,8 @@
 * Post: navmeas.py ramp prints release_us (the release extreme farthest from 6.4 us over the
 * whole clock phase, from the measured lag: review case 3), release_min_us, release_max_us,
 * lag_ns (rail at the static rising trip -> OK18), phase_ns, rst_n_peak_pct (highest RST_N
-* before release, % of vdd18) and static_rising_v.
+* before release, % of vdd18), static_rising_v and bv_lead_us (BV high before the rail reaches
+* the static rising trip).
 .include cells/navdet.spice
 .include build/navdet_seq.spice
 .param t18on = 0 vstart = 2.80 rw = 3.01 mode = 0
@@ -34,8 +35,8 @@ tran 0.1u $&tstop 0 1u
 wrdata ramp_static.dat v(vdd33) v(xdut.okr)
 alterparam mode = 2
 reset
-save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18)
+save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv)
 tran 1n $&tstop 0 5n
-wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18)
+wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv)
 .endc
 .end

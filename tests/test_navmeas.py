@@ -149,6 +149,26 @@ def test_release_without_reset_rise_fails():
         nm.release(t, rail, ok, rst, clk, 0.33, 1.8, 100e-9)
 
 
+def test_lead_known_answer():
+    # rail crosses 0.33 V at 10 us; the flag rises at 4 us, dips at 6 us, rises again at 7 us
+    t, rail, _, _, _ = ramp_record(10e-6, 10.06e-6, 16.34e-6, 0.0)
+    flag = [3.3 if (4e-6 <= tt < 6e-6 or tt >= 7e-6) else 0.0 for tt in t]
+    assert nm.lead(t, rail, flag, 0.33, 1.65) * 1e6 == pytest.approx(3.0, abs=2e-3)
+
+
+def test_lead_flag_late_fails():
+    t, rail, _, _, _ = ramp_record(10e-6, 10.06e-6, 16.34e-6, 0.0)
+    flag = [3.3 if tt >= 12e-6 else 0.0 for tt in t]
+    with pytest.raises(nm.MeasureError):
+        nm.lead(t, rail, flag, 0.33, 1.65)
+
+
+def test_lead_flag_never_rises_fails():
+    t, rail, _, _, _ = ramp_record(10e-6, 10.06e-6, 16.34e-6, 0.0)
+    with pytest.raises(nm.MeasureError):
+        nm.lead(t, rail, [3.3] * len(t), 0.33, 1.65)
+
+
 def trip_files(tmp_path, vf, vr, rate_fine=0.1e3):
     """A fine pass: rail down at rate_fine through vf (OKR falls there) and up through vr."""
     rows, coarse = [], []
