@@ -153,6 +153,18 @@ def release(t, rail, ok18, rst_n, clk, vtrip, vdd18, period):
             "release_max_us": 1e6 * hi, "release_us": 1e6 * worst([lo, hi], 6.4e-6)}
 
 
+def lag_after(t, rail, vtrip, y, level):
+    """From the rail's first rising crossing of vtrip to y's first rise through level after
+    it (negative if y was already above level then: it led)."""
+    t0 = first_crossing(t, rail, vtrip, "rise", what="rail at the rising trip")
+    if value_at(t, y, t0) >= level:
+        rises = crossings(t, y, level, "rise", stop=t0)
+        if not rises:
+            raise MeasureError("signal above its level from the start")
+        return rises[-1] - t0
+    return first_crossing(t, y, level, "rise", start=t0, what="signal at its level") - t0
+
+
 def lead(t, rail, flag, vtrip, level):
     """How long a flag has been high when the rail first crosses vtrip rising: from the flag's
     last rise through level before that moment. The flag must be high then."""
@@ -315,8 +327,10 @@ def bench_fall(run):
 
 def bench_ramp(run):
     st = load(os.path.join(run, "ramp_static.dat"))
-    _, vtrip = trip_at(st["time"], column(st, "v(vdd33)"), column(st, "v(xdut.okr)"), "rise",
-                       40e-6, SLOW_RATE, "static rising trip")
+    t_st, vtrip = trip_at(st["time"], column(st, "v(vdd33)"), column(st, "v(xdut.okr)"), "rise",
+                          40e-6, SLOW_RATE, "static rising trip")
+    diff_st = [a - b for a, b in zip(column(st, "v(xdut.ep)"), column(st, "v(xdut.en)"))]
+    vth = value_at(st["time"], diff_st, t_st)
     d = load(os.path.join(run, "ramp.dat"))
     t, rst = d["time"], column(d, "v(rst_n)")
     vdd18 = value_at(t, column(d, "v(vdd18)"), 5e-6)
@@ -325,6 +339,8 @@ def bench_ramp(run):
     t_rel = first_crossing(t, rst, 0.5 * vdd18, "rise", what="RST_N release")
     fig["rst_n_peak_pct"] = 100.0 * extreme(t, rst, 3e-6, t_rel - 20e-9, "max") / vdd18
     fig["static_rising_v"] = vtrip
+    diff = [a - b for a, b in zip(column(d, "v(xdut.ep)"), column(d, "v(xdut.en)"))]
+    fig["emitter_lag_ns"] = 1e9 * lag_after(t, column(d, "v(vdd33)"), vtrip, diff, vth)
     rail = column(d, "v(vdd33)")
     fig["bv_lead_us"] = 1e6 * lead(t, rail, column(d, "v(xdut.bv)"), vtrip,
                                    0.5 * value_at(t, rail, t[-1]))

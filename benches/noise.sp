@@ -13,7 +13,17 @@ Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
 Xbias VDD33 0 pg vm mb mtap eb nb bv navdet_bias
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cl okr 0 5f   $ deglitch input and wire, estimated
-.nodeset v(okr)={vdd} v(bv)={vdd}
+.nodeset v(okr)={vdd} v(bv)={vdd} v(htap)={vdd} v(mtap)=0
+* the reference running, the assist off and BV's logic settled: a guess close enough that the
+* operating point converges by Newton's method alone (no transient fallback)
+.nodeset v(nb)=0.82 v(xbias.pr)={vdd - 1.1} v(pg)={vdd - 1.13} v(ep)={vdd - 0.87} v(en)={vdd - 0.88}
++ v(eb)={vdd - 0.86} v(ta)=1.83 v(vm)=1.76 v(mb)=1.09 v(xbias.g1)={vdd - 1.08}
+.nodeset v(xbias.su)=0 v(xbias.sua)=0 v(xbias.a1)={vdd} v(xbias.t)={vdd} v(xbias.td)={vdd}
++ v(xbias.c)={vdd} v(xbias.j1)=0 v(xbias.v1)={vdd} v(xbias.w1)=0 v(xbias.xs)=0 v(xbias.al)={vdd}
++ v(xbias.d)=0 v(xbias.sub)={vdd}
+* more Newton iterations from the guess, and a 1 TOhm shunt on every node: with both the
+* operating point converges without the transient fallback (3 pA of leakage at most)
+.options itl1=500 rshunt=1e12
 .control
 op
 let okr_v = v(okr)

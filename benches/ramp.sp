@@ -7,7 +7,8 @@
 * whole clock phase, from the measured lag: review case 3), release_min_us, release_max_us,
 * lag_ns (rail at the static rising trip -> OK18), phase_ns, rst_n_peak_pct (highest RST_N
 * before release, % of vdd18), static_rising_v and bv_lead_us (BV high before the rail reaches
-* the static rising trip).
+* the static rising trip) and emitter_lag_ns (rail at the static rising trip -> EP - EN at the
+* value it had at that trip in the fine pass).
 .include cells/navdet.spice
 .include build/navdet_seq.spice
 .param t18on = 0 vstart = 2.80 rw = 3.01 mode = 0
@@ -30,13 +31,13 @@ meas tran vrc find v(vdd33) when v(xdut.okr)=1.5 rise=1 td=30u
 alterparam rw = $&vrc
 alterparam mode = 1
 reset
-save v(vdd33) v(xdut.okr)
+save v(vdd33) v(xdut.okr) v(xdut.ep) v(xdut.en)
 tran 0.1u $&tstop 0 1u
-wrdata ramp_static.dat v(vdd33) v(xdut.okr)
+wrdata ramp_static.dat v(vdd33) v(xdut.okr) v(xdut.ep) v(xdut.en)
 alterparam mode = 2
 reset
-save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv)
+save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en)
 tran 1n $&tstop 0 5n
-wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv)
+wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en)
 .endc
 .end

@@ -169,6 +169,22 @@ def test_lead_flag_never_rises_fails():
         nm.lead(t, rail, [3.3] * len(t), 0.33, 1.65)
 
 
+def test_lag_after_known_answer_and_lead():
+    t, rail, _, _, _ = ramp_record(10e-6, 10.06e-6, 16.34e-6, 0.0)
+    late = [1.0 if tt >= 10.04e-6 else -1.0 for tt in t]
+    early = [1.0 if tt >= 9.97e-6 else -1.0 for tt in t]
+    assert nm.lag_after(t, rail, 0.33, late, 0.0) * 1e9 == pytest.approx(40, abs=1.5)
+    assert nm.lag_after(t, rail, 0.33, early, 0.0) * 1e9 == pytest.approx(-30, abs=1.5)
+
+
+def test_lag_after_never_crossing_fails():
+    t, rail, _, _, _ = ramp_record(10e-6, 10.06e-6, 16.34e-6, 0.0)
+    with pytest.raises(nm.MeasureError):
+        nm.lag_after(t, rail, 0.33, [-1.0] * len(t), 0.0)
+    with pytest.raises(nm.MeasureError):
+        nm.lag_after(t, rail, 0.33, [1.0] * len(t), 0.0)
+
+
 def trip_files(tmp_path, vf, vr, rate_fine=0.1e3):
     """A fine pass: rail down at rate_fine through vf (OKR falls there) and up through vr."""
     rows, coarse = [], []
