@@ -5,15 +5,17 @@ YOSYS    ?= yosys
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl signoff clean
+.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
 #   make run   the main job: the whole circuit on transistors at the typical corner (power-up,
 #              plateaus, brown-outs, dips, release, power-down), figures printed
-#   make test  every test: measurement code, the counter's RTL, then signoff run (whole)
+#   make test  every test: measurement code, the counter's RTL, then signoff run of both
+#              configurations (the whole monitor, and the drawn core from its GDS)
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -25,10 +27,11 @@ test: setup seq pytest test-seq-rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@echo "--- signoff/pending (open items, printed by CI)"
 	@cat signoff/pending
 	signoff run signoff/navdet.toml
+	signoff run signoff/navdet_core.toml
 
 # navdet_seq: RTL -> Yosys (sky130_fd_sc_hd, tt Liberty) -> SPICE subcircuit on the kit's cells.
 seq: build/navdet_seq.spice
@@ -46,6 +49,13 @@ test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/seq_rtl_tb.vvp tests/seq_rtl_tb.sv rtl/navdet_seq.sv
 	$(VVP) -N build/seq_rtl_tb.vvp
+
+# navdet_core's GDS from its script (klayout.db), rewritten every time.
+layout:
+	$(KLAYOUT_PYTHON) layout/navdet_core.py build/gds/navdet_core.gds
+
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/navdet_core.gds doc/navdet_core_layout.png
 
 clean:
 	rm -rf build

@@ -72,6 +72,11 @@ While designing, one bench at one corner:
 
     make seq && signoff sim signoff/navdet.toml trip --corner tt --samples 0
 
+The drawn core (layout/navdet_core.py, klayout.db under $PYTHON_EXE) has its own configuration:
+
+    make seq layout && signoff run signoff/navdet_core.toml   # DRC, LVS, its trip row, the layout fault
+    signoff extract signoff/navdet_core.toml navdet_core     # the match alone, in seconds
+
 ## Files
 
 | path | what |
@@ -79,6 +84,7 @@ While designing, one bench at one corner:
 | cells/ | one block a file: navdet_bias, navdet_cmp, navdet_deglitch, navdet_ls; the levels navdet_core and navdet |
 | rtl/navdet_seq.sv | the reset counter; scripts/ synthesises it and writes its SPICE (build/, not committed) |
 | benches/ | the ngspice decks (one per bench), their fixture, and navmeas.py, the post-processing that turns waveforms into figures |
-| signoff/ | navdet.toml (configuration), navdet.limits.toml (locked copy), pending |
-| tests/ | pytest of navmeas.py, the counter's Icarus bench; tests/cases/ holds the inputs written here |
+| layout/ | navdet_core.py draws the core's GDS (`make layout`, into build/); plot_core.py plots it into doc/navdet_core_layout.png |
+| signoff/ | navdet.toml and navdet_core.toml (configurations), their locked limits files, pending |
+| tests/ | pytest of navmeas.py, the counter's Icarus bench; tests/cases/ holds the inputs written here; tests/faults/ the planted faults |
 | docs/ | design.md (derivation and choices), review.md, failures.md; doc/design_review.rst (second review's cases) |

@@ -113,3 +113,54 @@ R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units o
   The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
   above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
   within n·VT·ln 20 ≈ 0.1 V of the rail.
+
+## 7. Layout of navdet_core (layout/navdet_core.py)
+
+The core is drawn by a klayout.db script (`make layout` writes build/gds/navdet_core.gds) and
+signed off by signoff/navdet_core.toml. It measures about 209 × 95 um. The picture is
+doc/navdet_core_layout.png, plotted from the GDS by layout/plot_core.py.
+
+The top row holds the PNP array and the string, the bottom row the emitter sources and the input
+pair, and a channel of horizontal met3 buses runs between them. Every terminal reaches its bus
+on a straight met2 stub with a via2 at the crossing, so no wire bends. The top row's stubs land
+on the upper half of the channel and the bottom row's on the lower half, so stubs from the two
+rows never meet. Nets needed by both halves (VDD33, VSS, EP, EN, EB) are joined by met2 jumpers
+past the right end of the buses. Each port is labelled once, on its met3 bus.
+
+| block | contents | arrangement |
+|---|---|---|
+| PNP array | 25 instances of the kit's sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 | 5 × 5 at 6.44 um, neighbours share the collector ring |
+| string | 52 res_high_po w = 1.41 segments at a 2.0 um pitch | XRD1, XRD2, R_hys, R3 with XR4A and XR4B inserted after its 16th and 30th chain positions, XR3T, XRD3, XRD4 |
+| emitter sources | XMSP1, XMSN1, XMSN2, XMSP2 (ABBA), then XMSR | one row in one NWELL with an n-tap ring on VDD33 |
+| input pair | XM1A, XM2A, XM2B, XM1B (ABBA) | one row in a p-tap ring on VSS |
+
+The array places the 1x device (XQN1) in the centre and the eight 8x units around it, so both
+sides share one centroid. The outer ring holds the multiplier units at the corners, the VM
+dummies at the edge midpoints, the BV replica (XQR) and seven dummies. Each column of the array
+carries one met2 track for every net of its units (at most four), and each unit drops a via1 from
+its emitter and from a met1 strap on the top side of its base ring onto the right track. The
+collector rings are tied to VSS by a met1 strap along the bottom of the array.
+
+The string is a serpentine, strapped on li between neighbours, with chain node j on the top
+terminals when j is even. R4's two units sit where a top node falls, so the R3 strap across each
+of them is drawn on met1 and passes over the R4 terminal without a contact. R4's top terminals
+rise past the poly end on li and are joined (S4) on met2 above the string, while TA and VM leave
+from their bottom terminals. The trim segment stands at the right end and grows upwards, so its
+length can change without moving anything else. The string sits in a p-tap guard ring on VSS.
+
+Every device size is a named constant at the top of the script. DRC and LVS were also run clean
+with SOURCE_WIDTH = 16, RESISTOR_TRIM_LENGTH = 26.5 and PAIR_LENGTH = 12 (the schematic edited
+to match), so a resizing needs only the constants and the schematic.
+
+The MOS devices have 0.6 um of diffusion beyond the gate, as in the device recipe, so the
+extraction reports ad = as = 0.6·W and pd = ps = 2·W + 1.2 (12 um² and 41.2 um for W = 20),
+twice what the schematic lines assume. LVS does not compare these. The extracted core gives the
+same falling trip as the schematic within 0.1 mV at tt (2.9481 / 2.9889 / 2.9800 V at
+-40 / 27 / 105 C).
+
+The trip bench runs on the whole monitor with the extracted core. The configuration lists only
+navdet_core as a cell and hands the other blocks to ngspice through [spice] include; the deck
+itself includes cells/navdet.spice and build/navdet_seq.spice (`make seq`) as before.
+
+The planted layout fault (tests/faults/open_emitter.patch) leaves XQP5's emitter off its EP
+track, and signoff must report it caught by LVS.

@@ -139,3 +139,14 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     first release after the event whenever it came. Fix: such events are 17 us apart, each
     release must come before the next event, and a dip is judged only if reset was high when it
     came.
+
+## Layout (navdet_core)
+
+29. **Floating bases in the top rows of the PNP array.** Symptom: LVS found five pnp_05v5 with
+    their base on a net of its own, all dummies or VM dummies in the two top rows. Cause: a
+    column's met2 track started at the first via of its net from the top, which for a unit whose
+    emitter and base share the net was the emitter via, below the base strap. Fix: each track
+    starts at the highest via of its net in the column.
+30. **Via enclosures.** Symptom: KLayout via.5a and m2.4_a, Magic met2.5 and via.5a on the first
+    full cut. Cause: single vias on 0.29 um met1 columns and half-covered by stubs that started at
+    the via's centre. Fix: every via1 gets its own 0.4 um met1 and met2 squares.
