@@ -7,18 +7,20 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl signoff clean
+.PHONY: setup run test pytest seq test-seq-rtl signoff crossings clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
 #   make run   the main job: the whole circuit on transistors at the typical corner (power-up,
-#              plateaus, brown-outs, dips, release, power-down), figures printed
+#              plateaus, brown-outs, deep falls, dips, VDD18 order, release, power-down)
 #   make test  every test: measurement code, the counter's RTL, then signoff run (whole)
+FUNC_BENCHES := func func_deep func_dips func_midway func_vdd18
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 run: setup seq
-	signoff sim signoff/navdet.toml func --corner tt --samples 0
+	signoff sim signoff/navdet.toml $(FUNC_BENCHES) --corner tt --samples 0 -j 2
 
 test: setup seq pytest test-seq-rtl signoff
 
@@ -40,6 +42,23 @@ build/navdet_seq.json: rtl/navdet_seq.sv scripts/synth_seq.tcl
 build/navdet_seq.spice: build/navdet_seq.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice navdet_seq $@ \
 	    clk=CLK ok=OK rst_n=RST_N
+
+# Each block's shortest bench at the corners the ranges allow, outside CI (benches/crossings.toml).
+# Each corner is run at its own temperature, which replaces the trip rows' three.
+CROSSINGS         := ss_cold:-40 ff_hot_low:105 ss_res_low:-40 ff_res_high:105
+CROSSINGS_BENCHES := trip startup offset fall
+
+crossings: setup seq
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do corner=$${c%%:*}; temp=$${c##*:}; \
+	    echo "signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $$corner --at temp=$$temp"; \
+	    signoff sim benches/crossings.toml $(CROSSINGS_BENCHES) --corner $$corner --at temp=$$temp \
+	        --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	        || echo "signoff sim failed at $$corner (build/crossings/$$corner.log)"; \
+	done
+	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings \
+	    $(foreach c,$(CROSSINGS),$(firstword $(subst :, ,$(c)))) > build/crossings.md
+	@cat build/crossings.md
 
 # RTL alone in Icarus: the 64-edge release at several ok phases, a mid-count glitch.
 test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv

@@ -349,97 +349,197 @@ def bench_startup(run):
     return out
 
 
-def func_checks(trip, a, b):
-    """Every check of the function bench; returns an ordered dict name -> bool."""
+def own_trips(trip, rising=True):
+    """This part's own falling trip (and rising trip) from a function bench's trip pass at
+    1 mV/us, CLK low."""
+    t, rail, okr = trip["time"], column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)")
+    _, vf = trip_at(t, rail, okr, "fall", 30e-6, COARSE_RATE, "own falling trip")
+    if not rising:
+        return vf, None
+    _, vr = trip_at(t, rail, okr, "rise", 0.5 * t[-1], COARSE_RATE, "own rising trip")
+    return vf, vr
+
+
+class Sequence:
+    """Checks on one clocked transient of the whole circuit: rail, RST_N, OK18, CLK, VDD18."""
+
+    def __init__(self, data, checks, vdd18_at=5e-6):
+        self.t = data["time"]
+        self.rail = column(data, "v(vdd33)")
+        self.rst = column(data, "v(rst_n)")
+        self.ok18 = column(data, "v(xdut.ok18)")
+        self.clk = column(data, "v(clk)")
+        self.v18 = value_at(self.t, column(data, "v(vdd18)"), vdd18_at)
+        self.low = 0.1 * self.v18
+        self.checks = checks
+
+    def stays_low(self, name, t1, t2):
+        self.checks[name] = extreme(self.t, self.rst, t1, t2, "max") <= self.low
+
+    def asserts(self, name, t_fall):
+        """RST_N below 10 % within 5 us of t_fall (or already there)."""
+        c = crossings(self.t, self.rst, self.low, "fall", start=t_fall, stop=t_fall + 5e-6)
+        self.checks[name] = bool(c) or value_at(self.t, self.rst, t_fall) <= self.low
+
+    def releases(self, name, after, before):
+        release_edges_ok(self.t, self.clk, self.ok18, self.rst, self.v18, after, name,
+                         self.checks, before=before)
+
+    def no_runts(self, start=3e-6):
+        """No runt on RST_N or OK18 once VDD18 is up (3 us on); below that the flops do not
+        work yet."""
+        after = [i for i, tt in enumerate(self.t) if tt >= start]
+        if not after:
+            raise MeasureError("record ends before the runt window")
+        i = after[0]
+        self.checks["no_runt_rst_n"] = runts(self.t[i:], self.rst[i:], self.v18) == 0
+        self.checks["no_runt_ok18"] = runts(self.t[i:], self.ok18[i:], self.v18) == 0
+
+
+US = 1e-6
+
+
+def func_checks(trip, a):
+    """Main sequence: plateaus, power-up, brown-out to 2.5 V, recovery, slow power-down."""
     checks = {}
-    t0 = trip["time"]
-    _, vf = trip_at(t0, column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)"), "fall", 30e-6,
-                    COARSE_RATE, "own falling trip")
-    _, vr = trip_at(t0, column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)"), "rise",
-                    0.5 * t0[-1], COARSE_RATE, "own rising trip")
-    t, rail, rst = a["time"], column(a, "v(vdd33)"), column(a, "v(rst_n)")
-    ok18, clk = column(a, "v(xdut.ok18)"), column(a, "v(clk)")
-    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
-    low, us = 0.1 * v18, 1e-6
+    vf, _ = own_trips(trip, rising=False)
+    s = Sequence(a, checks)
+    s.stays_low("plateaus_low", 3 * US, 41.5 * US)
+    s.releases("powerup", 41 * US, 60 * US)
+    s.asserts("brownout_assert", 59 * US)
+    s.releases("recovery", 63 * US, 82 * US)
+    t_f = first_crossing(s.t, s.rail, vf, "fall", start=81 * US, what="power-down at f")
+    s.asserts("powerdown_assert", t_f)
+    s.stays_low("powerdown_low", t_f + 5 * US, s.t[-1])
+    s.no_runts()
+    return checks
 
-    def stays_low(name, t1, t2):
-        checks[name] = extreme(t, rst, t1, t2, "max") <= low
 
-    def asserts(name, t_fall):
-        c = crossings(t, rst, low, "fall", start=t_fall, stop=t_fall + 5 * us)
-        checks[name] = bool(c) or value_at(t, rst, t_fall) <= low
+def func_deep_checks(a):
+    """1 us falls to 2.7 V (2 us at the bottom), 1.2 and 1.0 V (3 us each), 17 us apart (F3)."""
+    checks = {}
+    s = Sequence(a, checks)
+    s.releases("powerup", 2 * US, 21 * US)
+    # name, fall starts, recovery starts, next event (us)
+    for name, t_fall, t_up, t_next in (("dip27", 20, 23, 41), ("fall12", 41, 45, 63),
+                                       ("fall10", 63, 67, 85)):
+        s.asserts(name + "_assert", t_fall * US)
+        s.releases(name, t_up * US, (t_next + 1) * US)
+    s.no_runts()
+    return checks
 
-    stays_low("plateaus_low", 3 * us, 41.5 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 41 * us, "powerup", checks, before=60 * us)
-    asserts("brownout_assert", 59 * us)
-    # until 6.3 us after the recovery starts: no legal release can come earlier
-    stays_low("midway_after_brownout_low", 64 * us, 79.3 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 73 * us, "recovery1", checks, before=92 * us)
-    asserts("dip27_assert", 91 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 94 * us, "dip27", checks, before=113 * us)
-    asserts("fall12_assert", 112 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 116 * us, "fall12", checks, before=135 * us)
-    asserts("fall10_assert", 134 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 138 * us, "fall10", checks, before=156 * us)
-    for k, width in enumerate((200, 240, 280, 320)):
-        t_k = (156 + 16 * k) * us
+
+DIP_WIDTHS_NS = (200, 240, 280, 320)
+DIP_FIRST, DIP_PITCH = 20e-6, 16e-6
+
+
+def func_dips_checks(a):
+    """Dips to 2.6 V with 20 ns edges, 200 to 320 ns wide: RST_N either stays above 90 % or
+    asserts fully once and releases on the 64th edge, with no runt (F9)."""
+    checks = {}
+    s = Sequence(a, checks)
+    t, rst, v18 = s.t, s.rst, s.v18
+    s.releases("powerup", 2 * US, DIP_FIRST + 1 * US)
+    for k, width in enumerate(DIP_WIDTHS_NS):
+        t_k = DIP_FIRST + k * DIP_PITCH
         # reset must be high when the dip comes, or the dip proves nothing
         if value_at(t, rst, t_k) < 0.9 * v18:
             checks[f"dip{width}ns_clean"] = False
             continue
-        lowest = extreme(t, rst, t_k, t_k + 16 * us, "min")
+        lowest = extreme(t, rst, t_k, t_k + DIP_PITCH, "min")
         if lowest >= 0.9 * v18:
             checks[f"dip{width}ns_clean"] = True
         else:
-            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + 16 * us)
+            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + DIP_PITCH)
             ok_edges = {}
-            release_edges_ok(t, clk, ok18, rst, v18, t_k, "d", ok_edges, before=t_k + 16 * us)
-            checks[f"dip{width}ns_clean"] = (lowest <= low and len(falls) == 1
+            release_edges_ok(t, s.clk, s.ok18, rst, v18, t_k, "d", ok_edges,
+                             before=t_k + DIP_PITCH)
+            checks[f"dip{width}ns_clean"] = (lowest <= s.low and len(falls) == 1
                                              and ok_edges["d_release_64"])
-    asserts("zero_assert", 220 * us)
-    stays_low("midway_from_zero_low", 225 * us, 241.3 * us)
-    release_edges_ok(t, clk, ok18, rst, v18, 235 * us, "recovery2", checks, before=253 * us)
-    t_f = first_crossing(t, rail, vf, "fall", start=253 * us, what="power-down at f")
-    asserts("powerdown_assert", t_f)
-    stays_low("powerdown_low", t_f + 5 * us, t[-1])
-    # runts once VDD18 is up (3 us on); below that the flops do not work yet, and OK18 is held
-    # low for the next 40 us of plateaus, which plateaus_low checks
-    after = [i for i, tt in enumerate(t) if tt >= 3 * us]
-    checks["no_runt_rst_n"] = runts(t[after[0]:], rst[after[0]:], v18) == 0
-    checks["no_runt_ok18"] = runts(t[after[0]:], ok18[after[0]:], v18) == 0
-    # sequence B: VDD18 arrives last (12..32 us), then dips to 0.9 V (42..52 us)
-    t, rst = b["time"], column(b, "v(rst_n)")
-    ok18, clk, vdd18 = column(b, "v(xdut.ok18)"), column(b, "v(clk)"), column(b, "v(vdd18)")
-    v18 = value_at(t, vdd18, 41 * us)
-    try:
-        t1 = first_crossing(t, ok18, 0.5 * v18, "rise", start=12 * us, what="OK18 (VDD18 last)")
-        checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * us, "max") <= 0.1 * v18
-    except MeasureError:
-        checks["vdd18_last_low"] = False
-    release_edges_ok(t, clk, ok18, rst, v18, 12 * us, "vdd18_last", checks, before=42 * us)
-    checks["vdd18_last_high"] = value_at(t, rst, 41.5 * us) >= 0.9 * v18
-    checks["vdd18_dip_low"] = extreme(t, rst, 45 * us, 46 * us, "max") <= 0.1 * v18
-    release_edges_ok(t, clk, ok18, rst, v18, 46 * us, "vdd18_dip", checks, before=62 * us)
-    checks["vdd18_dip_high"] = value_at(t, rst, 61.5 * us) >= 0.9 * v18
+    s.no_runts()
+    return checks
+
+
+def func_midway_checks(trip, a):
+    """1 us rises to midway between this part's own trips, after a brown-out to 2.5 V and from
+    0 V: reset stays low until 6.3 us after the recovery starts (review case 2)."""
+    checks = {}
+    vf, vr = own_trips(trip)
+    s = Sequence(a, checks)
+    s.releases("powerup", 2 * US, 21 * US)
+    s.asserts("brownout_assert", 20 * US)
+    # until 6.3 us after the recovery starts: no legal release can come earlier
+    s.stays_low("midway_after_brownout_low", 25 * US, 40.3 * US)
+    s.releases("recovery1", 34 * US, 53 * US)
+    s.asserts("zero_assert", 52 * US)
+    s.stays_low("midway_from_zero_low", 57 * US, 73.3 * US)
+    s.releases("recovery2", 67 * US, s.t[-1])
+    s.no_runts()
     checks["own_trips_ordered"] = vr > vf
     return checks
 
 
-def bench_func(run):
-    checks = func_checks(load(os.path.join(run, "func_trip.dat")),
-                         load(os.path.join(run, "func_a.dat")),
-                         load(os.path.join(run, "func_b.dat")))
+def func_vdd18_checks(b):
+    """Sequence B (review case 1): VDD33 up first, VDD18 from 0 V at 12..32 us, then a dip of
+    VDD18 to 0.9 V at 42..52 us with the rail up. Reset stays low until the 64th edge after
+    OK18 rises, both times."""
+    checks = {}
+    t, rst = b["time"], column(b, "v(rst_n)")
+    ok18, clk, vdd18 = column(b, "v(xdut.ok18)"), column(b, "v(clk)"), column(b, "v(vdd18)")
+    v18 = value_at(t, vdd18, 41 * US)
+    try:
+        t1 = first_crossing(t, ok18, 0.5 * v18, "rise", start=12 * US, what="OK18 (VDD18 last)")
+        checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * US, "max") <= 0.1 * v18
+    except MeasureError:
+        checks["vdd18_last_low"] = False
+    release_edges_ok(t, clk, ok18, rst, v18, 12 * US, "vdd18_last", checks, before=42 * US)
+    checks["vdd18_last_high"] = value_at(t, rst, 41.5 * US) >= 0.9 * v18
+    checks["vdd18_dip_low"] = extreme(t, rst, 45 * US, 46 * US, "max") <= 0.1 * v18
+    release_edges_ok(t, clk, ok18, rst, v18, 46 * US, "vdd18_dip", checks, before=62 * US)
+    checks["vdd18_dip_high"] = value_at(t, rst, 61.5 * US) >= 0.9 * v18
+    return checks
+
+
+def check_figures(bench, checks):
+    """sequence_ok (1 only if every check passed), failed_checks and one 0/1 figure a check."""
+    if not checks:
+        raise MeasureError(f"{bench}: no checks were made")
     failed = [k for k, v in checks.items() if not v]
     for k in failed:
-        print(f"navmeas: func: check failed: {k}", file=sys.stderr)
+        print(f"navmeas: {bench}: check failed: {k}", file=sys.stderr)
     out = {"sequence_ok": 0.0 if failed else 1.0, "failed_checks": float(len(failed))}
     out.update({f"check_{k}": 1.0 if v else 0.0 for k, v in checks.items()})
     return out
 
 
+def bench_func(run):
+    return check_figures("func", func_checks(load(os.path.join(run, "func_trip.dat")),
+                                             load(os.path.join(run, "func_a.dat"))))
+
+
+def bench_func_deep(run):
+    return check_figures("func_deep", func_deep_checks(load(os.path.join(run, "func_deep.dat"))))
+
+
+def bench_func_dips(run):
+    return check_figures("func_dips", func_dips_checks(load(os.path.join(run, "func_dips.dat"))))
+
+
+def bench_func_midway(run):
+    return check_figures("func_midway",
+                         func_midway_checks(load(os.path.join(run, "func_midway_trip.dat")),
+                                            load(os.path.join(run, "func_midway.dat"))))
+
+
+def bench_func_vdd18(run):
+    return check_figures("func_vdd18",
+                         func_vdd18_checks(load(os.path.join(run, "func_vdd18.dat"))))
+
+
 BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
-           "func": bench_func}
+           "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
+           "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18}
 
 
 def emit(figures, out=None):

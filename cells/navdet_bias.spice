@@ -2,7 +2,7 @@
 * substrate-PNP pair on two string taps fed by matched PMOS sources, a PTAT beta-multiplier
 * reference (PG, NB) with a start-up assist, and the bias-valid flag BV.
 * Units: W, L in um (the kit sets scale=1e-6), ad/as in um2, pd/ps in um.
-* Derivation of every string value: docs/design.md. Unit resistor RU: res_high_po w=1.41 l=28.7
+* Derivation of every string value: doc/design.md. Unit resistor RU: res_high_po w=1.41 l=28.7
 * (about 6.9 kOhm, 40 um2, 0.33 % sigma a unit).
 *
 * Ports: VDD33 VSS EP EN HTAP MTAP NB BV
@@ -20,7 +20,7 @@
 * VDD33 -> R_hys -> HTAP -> R3 -> TA -> R4 -> VM -> R5 -> VM -> multiplier -> VSS
 * R_hys: one unit; PTAT part of the hysteresis, I*RU = 3.9 uA * 6.9 k = 27 mV at the rail
 * R3: bulk of R_A = (Vs - VM)/I; 44 units plus a fine segment (~1.1 unit) that centres the
-* falling trip at 2.95 V at tt, 27 C (closed by simulation, docs/design.md)
+* falling trip at 2.95 V at tt, 27 C (closed by simulation, doc/design.md)
 * R4: two units in series, I*R4 = VT*ln8 at the trip; 80 um2 for 0.23 % sigma
 * R5 = 0: the 1x base sits on VM itself (TB = VM), which saves 27 mV of cold headroom (F4)
 
@@ -68,11 +68,11 @@ Cw_nb NB VSS 20f   $ wire load, estimated: 200 um to the comparator
 * pre-charged (uA into their ~0.8 pF) and NB is driven up through MP2 (F8).
 * SU = NAND(A1, TD): high until the reference runs (A1) and then for ~1 us more (TD), so that EP
 * and EN are charged by the strong current, not by their own 80 nA (a first assist that let go
-* as soon as NB rose left them charging for ~10 us at -40 C: docs/failures.md).
+* as soon as NB rose left them charging for ~10 us at -40 C: doc/failures.md).
 * SUA, "reference not running": pulled up by eight L=20 PMOS in series with their gates on VSS
 * (bias-free, ~0.1 uA, ~0.25 uA at ff -40 C), pulled down by MSS, four copies of the NB diode
 * (800 nA at tt, ~600 nA at -40 C) once NB is up. With five devices and two copies the pull-up
-* won at ff -40 C, and the assist cycled every ~3.7 us (docs/failures.md).
+* won at ff -40 C, and the assist cycled every ~3.7 us (doc/failures.md).
 XMU1 U1 VSS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ bias-free pull-up stack element
 XMU2 U2 VSS U1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ bias-free pull-up stack element
 XMU3 U3 VSS U2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ bias-free pull-up stack element

@@ -28,7 +28,7 @@
 *   pair ~2 fF/um2 even in weak inversion, so ~0.65 pF per input), the rest stage 1 (N1, ~0.15 us)
 *   and stage 3's integration (~0.5 us). sigma(vos) 0.90 mV over the 30-seed run (signoff run).
 *   In the whole circuit (ramp bench) the lag is 1.10 / 2.30 / 0.92 us at tt / ss_cold / ff_hot.
-* BV preset (MBV0): while BV is low stage 3 is held on its "not OK" side (docs/failures.md 22).
+* BV preset (MBV0): while BV is low stage 3 is held on its "not OK" side (doc/failures.md 22).
 * KNOWN OPEN: the 100 ns ramp-lag target is not reachable with a 320 um2 pair behind 320 kOhm.
 
 .subckt navdet_cmp VDD33 VSS D1 N1 NT NB BV HTAP MTAP OKR

@@ -292,3 +292,276 @@ def test_emit_rejects_nan(capsys):
         nm.emit({"x": float("nan")})
     nm.emit({"falling_v": 2.95})
     assert capsys.readouterr().out == "falling_v = 2.95\n"
+
+
+# ------------------------------------------------------------------ function benches
+def pwl(points, tq):
+    """Piecewise-linear source value at tq, (time, value) points, held after the last."""
+    if tq <= points[0][0]:
+        return points[0][1]
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        if tq <= t2:
+            return v1 if t2 == t1 else v1 + (v2 - v1) * (tq - t1) / (t2 - t1)
+    return points[-1][1]
+
+
+def behaviour(rail, end, f=2.95, r=3.01, delay=7e-6, edges=64, vdd18=((0, 0), (2e-6, 1.8)),
+              clk_start=0.0, ok18_min=1.5, dt=5e-9):
+    """An ideal monitor: OKR falls as soon as the rail is below f and rises `delay` after the
+    rail passes r; OK18 is OKR with VDD18 above ok18_min. RST_N rises on the `edges`-th CLK
+    edge after OK18 and falls with it. CLK edges sit at 32.5 ns past each 100 ns, off the 5 ns
+    grid."""
+    t, vr, v18, ok, rst, clk = [], [], [], [], [], []
+    above_since, okr, count, rst_state = None, False, 0, False
+    prev_clk = 0.0
+    for i in range(int(round(end / dt)) + 1):
+        tt = i * dt
+        v, d = pwl(rail, tt), pwl(vdd18, tt)
+        if v < f:
+            okr, above_since = False, None
+        elif not okr and v > r:
+            above_since = tt if above_since is None else above_since
+            okr = tt - above_since >= delay
+        ok_state = okr and d >= ok18_min
+        c = d if tt >= clk_start and (tt - 32.5e-9) % 100e-9 < 50e-9 else 0.0
+        if not ok_state:
+            count, rst_state = 0, False
+        elif c > 0 and prev_clk == 0 and not rst_state:
+            count += 1
+            rst_state = count >= edges
+        prev_clk = c
+        t.append(tt)
+        vr.append(v)
+        v18.append(d)
+        ok.append(d if ok_state else 0.0)
+        rst.append(d if rst_state else 0.0)
+        clk.append(c)
+    return {"time": t, "v(vdd33)": vr, "v(rst_n)": rst, "v(vdd18)": v18, "v(xdut.ok18)": ok,
+            "v(clk)": clk}
+
+
+def trip_pass(f=2.95, r=3.01, vdd=3.3, both=True):
+    """The function benches' trip pass: 0 -> vdd in 20 us, down to 2.70 V at 1 mV/us (and back
+    up); OKR follows the rail above the trip, with hysteresis."""
+    tdn = 30e-6 + (vdd - 2.70) * 1e-3
+    pts = [(0, 0), (20e-6, vdd), (30e-6, vdd), (tdn, 2.70)]
+    pts += [(2 * tdn - 30e-6, vdd), (2 * tdn - 25e-6, vdd)] if both else [(tdn + 5e-6, 2.70)]
+    t, rail, okr, ok = [], [], [], False
+    for i in range(int(round(pts[-1][0] / 1e-6)) + 1):
+        tt = i * 1e-6
+        v = pwl(pts, tt)
+        ok = (ok and v >= f) or (not ok and v > r)
+        t.append(tt)
+        rail.append(v)
+        okr.append(v if ok else 0.0)
+    return {"time": t, "v(vdd33)": rail, "v(xdut.okr)": okr}
+
+
+def save(tmp_path, name, data):
+    cols = list(data)
+    return write(tmp_path, name, cols, zip(*(data[c] for c in cols)))
+
+
+def patch(data, name, t1, t2, value):
+    """Force one signal to value over [t1, t2]."""
+    out = {k: list(v) for k, v in data.items()}
+    for i, tt in enumerate(out["time"]):
+        if t1 <= tt <= t2:
+            out[name][i] = value
+    return out
+
+
+US = 1e-6
+MAIN_RAIL = [(0, 0), (2 * US, 1.0), (9 * US, 1.0), (10 * US, 1.5), (17 * US, 1.5), (18 * US, 2.0),
+             (25 * US, 2.0), (26 * US, 2.4), (33 * US, 2.4), (34 * US, 2.7), (41 * US, 2.7),
+             (42 * US, 3.3), (59 * US, 3.3), (60 * US, 2.5), (63 * US, 2.5), (64 * US, 3.3),
+             (81 * US, 3.3), (121 * US, 0), (123 * US, 0)]
+DEEP_RAIL = [(0, 0), (2 * US, 0), (3 * US, 3.3), (20 * US, 3.3), (21 * US, 2.7), (23 * US, 2.7),
+             (24 * US, 3.3), (41 * US, 3.3), (42 * US, 1.2), (45 * US, 1.2), (46 * US, 3.3),
+             (63 * US, 3.3), (64 * US, 1.0), (67 * US, 1.0), (68 * US, 3.3), (85 * US, 3.3)]
+
+
+def dips_rail():
+    pts = [(0, 0), (2 * US, 0), (3 * US, 3.3)]
+    for k, width in enumerate((200e-9, 240e-9, 280e-9, 320e-9)):
+        t_k = (20 + 16 * k) * US
+        pts += [(t_k, 3.3), (t_k + 20e-9, 2.6), (t_k + 20e-9 + width, 2.6),
+                (t_k + 40e-9 + width, 3.3)]
+    return pts + [(84 * US, 3.3)]
+
+
+def midway_rail(vmid):
+    return [(0, 0), (2 * US, 0), (3 * US, 3.3), (20 * US, 3.3), (21 * US, 2.5), (24 * US, 2.5),
+            (25 * US, vmid), (34 * US, vmid), (35 * US, 3.3), (52 * US, 3.3), (53 * US, 0),
+            (57 * US, 0), (58 * US, vmid), (67 * US, vmid), (68 * US, 3.3), (86 * US, 3.3)]
+
+
+VDD18_LATE = [(0, 0), (12 * US, 0), (32 * US, 1.8), (42 * US, 1.8), (44 * US, 0.9), (46 * US, 0.9),
+              (52 * US, 1.8), (62 * US, 1.8)]
+
+
+def vdd18_record(**kw):
+    return behaviour([(0, 0), (10 * US, 3.3), (62 * US, 3.3)], 62 * US, vdd18=VDD18_LATE,
+                     clk_start=12 * US, **kw)
+
+
+def test_func_main_known_answer(tmp_path):
+    save(tmp_path, "func_trip.dat", trip_pass(both=False))
+    save(tmp_path, "func_a.dat", behaviour(MAIN_RAIL, 123 * US))
+    fig = nm.bench_func(str(tmp_path))
+    assert fig["sequence_ok"] == 1 and fig["failed_checks"] == 0
+    names = {k[len("check_"):] for k in fig if k.startswith("check_")}
+    assert names == {"plateaus_low", "powerup_release_64", "brownout_assert",
+                     "recovery_release_64", "powerdown_assert", "powerdown_low",
+                     "no_runt_rst_n", "no_runt_ok18"}
+
+
+def test_func_main_release_on_wrong_edge_fails():
+    checks = nm.func_checks(trip_pass(both=False), behaviour(MAIN_RAIL, 123 * US, edges=63))
+    assert not checks["powerup_release_64"] and not checks["recovery_release_64"]
+    assert checks["plateaus_low"] and checks["powerdown_assert"]
+
+
+def test_func_main_reset_high_on_plateau_fails():
+    a = patch(behaviour(MAIN_RAIL, 123 * US), "v(rst_n)", 20 * US, 21 * US, 1.8)
+    checks = nm.func_checks(trip_pass(both=False), a)
+    assert not checks["plateaus_low"]
+
+
+def test_func_main_power_down_not_asserted_fails():
+    # reset held high for 8 us after the rail passes f on the way down (85.2 us)
+    a = patch(behaviour(MAIN_RAIL, 123 * US), "v(rst_n)", 84 * US, 93 * US, 1.8)
+    checks = nm.func_checks(trip_pass(both=False), a)
+    assert not checks["powerdown_assert"] and not checks["powerdown_low"]
+
+
+def test_func_deep_known_answer(tmp_path):
+    save(tmp_path, "func_deep.dat", behaviour(DEEP_RAIL, 85 * US))
+    fig = nm.bench_func_deep(str(tmp_path))
+    assert fig["sequence_ok"] == 1
+    for name in ("dip27", "fall12", "fall10"):
+        assert fig[f"check_{name}_assert"] == 1 and fig[f"check_{name}_release_64"] == 1
+
+
+def test_func_deep_missed_fall_fails():
+    # reset stays high through the fall to 1.0 V
+    a = patch(behaviour(DEEP_RAIL, 85 * US), "v(rst_n)", 63 * US, 70 * US, 1.8)
+    checks = nm.func_deep_checks(a)
+    assert not checks["fall10_assert"] and checks["fall12_assert"]
+
+
+def test_func_deep_release_too_late_fails():
+    # a 12 us delay puts every release past the next event
+    checks = nm.func_deep_checks(behaviour(DEEP_RAIL, 85 * US, delay=12e-6))
+    assert not checks["dip27_release_64"] and not checks["fall10_release_64"]
+
+
+def test_func_dips_assert_and_release_pass(tmp_path):
+    save(tmp_path, "func_dips.dat", behaviour(dips_rail(), 84 * US))
+    fig = nm.bench_func_dips(str(tmp_path))
+    assert fig["sequence_ok"] == 1
+    assert [fig[f"check_dip{w}ns_clean"] for w in (200, 240, 280, 320)] == [1, 1, 1, 1]
+
+
+def test_func_dips_ignored_dips_pass():
+    # a monitor that filters out the dips: reset stays high through all four
+    rail = [(tt, max(v, 2.96)) if tt > 10 * US else (tt, v) for tt, v in dips_rail()]
+    a = behaviour(rail, 84 * US)
+    assert nm.extreme(a["time"], a["v(rst_n)"], 20 * US, 84 * US, "min") == 1.8
+    checks = nm.func_dips_checks(a)
+    assert all(checks.values())
+
+
+def test_func_dips_runt_fails():
+    # a half-height dip of RST_N 1 us after the 240 ns dip, with no rail event under it
+    a = behaviour([(0, 0), (2 * US, 0), (3 * US, 3.3), (84 * US, 3.3)], 84 * US)
+    a = patch(a, "v(rst_n)", 37 * US, 37.1 * US, 0.9)
+    checks = nm.func_dips_checks(a)
+    assert not checks["dip240ns_clean"] and not checks["no_runt_rst_n"]
+    assert checks["dip200ns_clean"] and checks["dip320ns_clean"]
+
+
+def test_func_dips_reset_low_before_dip_fails():
+    # released too late: reset is still low when the first dip comes
+    checks = nm.func_dips_checks(behaviour(dips_rail(), 84 * US, delay=12e-6))
+    assert not checks["dip200ns_clean"]
+
+
+def test_func_midway_known_answer(tmp_path):
+    save(tmp_path, "func_midway_trip.dat", trip_pass())
+    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 86 * US))
+    fig = nm.bench_func_midway(str(tmp_path))
+    assert fig["sequence_ok"] == 1
+    assert fig["check_midway_after_brownout_low"] == 1
+    assert fig["check_midway_from_zero_low"] == 1
+    assert fig["check_own_trips_ordered"] == 1
+
+
+def test_func_midway_release_on_plateau_fails():
+    # the part's rising trip sits below the plateau: reset releases during it
+    a = behaviour(midway_rail(2.98), 86 * US, r=2.96)
+    checks = nm.func_midway_checks(trip_pass(), a)
+    assert not checks["midway_after_brownout_low"] and not checks["midway_from_zero_low"]
+
+
+def test_func_midway_trips_in_both_orders():
+    a = behaviour(midway_rail(2.98), 86 * US)
+    assert nm.func_midway_checks(trip_pass(f=2.95, r=3.01), a)["own_trips_ordered"]
+    # OKR rising 50 mV below where it fell
+    assert not nm.func_midway_checks(trip_pass(f=2.95, r=2.90), a)["own_trips_ordered"]
+
+
+def test_func_vdd18_known_answer(tmp_path):
+    save(tmp_path, "func_vdd18.dat", vdd18_record())
+    fig = nm.bench_func_vdd18(str(tmp_path))
+    assert fig["sequence_ok"] == 1 and fig["failed_checks"] == 0
+    assert fig["check_vdd18_last_low"] == 1 and fig["check_vdd18_dip_low"] == 1
+
+
+def test_func_vdd18_reset_ignores_vdd18_fails():
+    # OK18 taken from the rail alone: reset follows VDD18 down to 0.9 V instead of asserting
+    checks = nm.func_vdd18_checks(vdd18_record(ok18_min=0.0))
+    assert not checks["vdd18_dip_low"] and not checks["vdd18_last_low"]
+
+
+def test_check_figures_worst_in_both_orders():
+    for checks in ({"a": False, "b": True}, {"a": True, "b": False}):
+        fig = nm.check_figures("x", checks)
+        assert fig["sequence_ok"] == 0 and fig["failed_checks"] == 1
+    fig = nm.check_figures("x", {"a": True, "b": True})
+    assert fig == {"sequence_ok": 1, "failed_checks": 0, "check_a": 1, "check_b": 1}
+    with pytest.raises(nm.MeasureError):
+        nm.check_figures("x", {})
+
+
+@pytest.mark.parametrize("bench", ["func", "func_deep", "func_dips", "func_midway",
+                                   "func_vdd18"])
+def test_func_benches_missing_files_fail(tmp_path, bench):
+    with pytest.raises(nm.MeasureError):
+        nm.BENCHES[bench](str(tmp_path))
+
+
+def test_func_deep_garbled_file_fails(tmp_path):
+    (tmp_path / "func_deep.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func_deep(str(tmp_path))
+
+
+def test_func_dips_missing_column_fails(tmp_path):
+    a = behaviour(dips_rail(), 84 * US)
+    del a["v(xdut.ok18)"]
+    save(tmp_path, "func_dips.dat", a)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func_dips(str(tmp_path))
+
+
+def test_func_midway_trip_pass_without_rise_fails(tmp_path):
+    save(tmp_path, "func_midway_trip.dat", trip_pass(both=False))
+    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 86 * US))
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func_midway(str(tmp_path))
+
+
+def test_main_exits_nonzero_on_missing_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nm.main(["navmeas.py", "func_vdd18"]) == 1

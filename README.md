@@ -8,7 +8,7 @@ flat hysteresis; a bias-valid flag keeps a starved or unsettled core from readin
 filter, a level shifter into the 1.62 to 1.98 V domain and a 64-clock counter on kit cells give an
 active-low reset, RST_N, that asserts asynchronously and releases 6.4 us after the rail crosses
 the rising trip. Everything is hand-written SPICE on g5v0d10v5 MOS, pnp_05v5 and res_high_po,
-plus SystemVerilog synthesised to sky130_fd_sc_hd. The design notes are in docs/design.md.
+plus SystemVerilog synthesised to sky130_fd_sc_hd. The design notes are in doc/design.md.
 
 ```
  VDD33 ─┬────────────────────┬──────────────────┬────────────────┬───────────────┐
@@ -43,20 +43,26 @@ Limits are the specification's (signoff/navdet.limits.toml, a byte copy of the l
 | 100 us ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | quiescent current at 3.3 V, 27 C | ≤ 20 uA | 8.63 (VDD18: 0.97) | | | met |
 | bias core settled after a 1 us step | ≤ 5 us | 6.88 | 7.35 | 6.76 | **missed** (BV's deliberate delay) |
-| whole circuit with the counter (func.sequence_ok, 29 checks) | 1 | 1 | 1 | 1 | met (function_typical and function) |
+| whole circuit with the counter (func.sequence_ok; then one bench of 29 checks) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.220 | 0.221 | 0.219 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 4.5 mV rms | 2.5 | 5.2 | estimate |
 | model agreement; logic bench; OpenROAD flow | see the lock | | | | not built yet |
 
+Since that run the function bench has been split so that no bench runs longer than 12 min a
+corner: func keeps the main sequence (rows function_typical and function), and func_deep,
+func_dips, func_midway and func_vdd18 hold the review cases (rows deep_falls, dip_widths,
+midway_plateaus, vdd18_order and the four case rows). Each keeps the checks it took over.
+
 Open items, each with its reason: signoff/pending (printed by CI). The review table is
-docs/review.md; design failures and their fixes are in docs/failures.md.
+doc/design_review.rst; design failures and their fixes are in doc/failures.md.
 
 ## Commands
 
 On a fresh machine of this project's kind, from the project's root:
 
     make run     # set-up, then the main job: the whole circuit on transistors at tt
-                 # (power-up, plateaus, brown-outs, dips, release, power-down), figures printed
+                 # (the five function benches: power-up, plateaus, brown-outs, deep falls,
+                 # dips, VDD18 order, release, power-down), figures printed
     make test    # set-up, then every test: the measurement code (pytest), the counter's RTL
                  # (Icarus), and `signoff run signoff/navdet.toml` whole
 
@@ -72,6 +78,11 @@ While designing, one bench at one corner:
 
     make seq && signoff sim signoff/navdet.toml trip --corner tt --samples 0
 
+Outside CI, `make crossings` runs the shortest bench of each block (trip, startup, offset, fall)
+at the corners that the specification's ranges allow (benches/crossings.toml: ss_cold, fast and
+hot at the low supply, and slow and fast MOS against the opposite passives) and writes
+build/crossings.md, one table of figures and locked rows.
+
 ## Files
 
 | path | what |
@@ -81,4 +92,4 @@ While designing, one bench at one corner:
 | benches/ | the ngspice decks (one per bench), their fixture, and navmeas.py, the post-processing that turns waveforms into figures |
 | signoff/ | navdet.toml (configuration), navdet.limits.toml (locked copy), pending |
 | tests/ | pytest of navmeas.py, the counter's Icarus bench; tests/cases/ holds the inputs written here |
-| docs/ | design.md (derivation and choices), review.md, failures.md; doc/design_review.rst (second review's cases) |
+| doc/ | design.md (derivation and choices), design_review.rst (the review table), failures.md |

@@ -60,31 +60,25 @@ multiplier's own current: the string current at the trip is PTAT (I = ΔVBE/R4),
 CTAT share VEB1/R2, so the multiplier's emitter current I_E1 = I - VEB1/R2 rises about fourfold
 from -40 to 105 C (coeffs bench, string at the falling trip: 0.77 / 1.90 / 3.27 uA), and VEB1
 falls by less than at constant current. A first split with R2 taking 2.5 of 3.9 uA made I_E1
-collapse nearly to zero at -40 C and bowed the trip by ~70 mV (docs/failures.md); R2 was raised to
+collapse nearly to zero at -40 C and bowed the trip by ~70 mV (doc/failures.md); R2 was raised to
 48 units so that it takes ~2.0 uA. The β rule of the review (I_R2 ≥ 15·I_B1) then holds at 27 C
 (16.4) and at -40 C (30.7), not at 105 C (10.9), where β is high and the base-current term is
 smallest in its β-corner swing.
 
 The ratio R1/R2 and R3 were then set by sweeping the static trip of the bias core alone over
-temperature (a DC sweep of the rail with the switches' taps shorted by ideal sources, seven
-temperatures; schematic; a design-time deck that is not kept in the repository, so these figures
-are not reproduced by any committed bench; the committed trip and drift benches give the whole
-circuit's figures in the README):
-
-| R1 above MTAP / R3 (units) | falling trip, -40 / 27 / 105 C | drift |
-|---|---|---|
-| 47 / 49 (R2 = 38) | 2.740 / 2.872 / 2.937 V | 197 mV |
-| 60 / 43 (R2 = 38) | 2.872 / 2.945 / 2.924 V | 73 mV |
-| 70 / 43 (R2 = 48) | 2.878 / 2.908 / 2.889 V | 30 mV |
-| 72 / 43 + fine (R2 = 48), chosen | 2.925 / 2.956 / 2.937 V | 31 mV |
+temperature (a DC sweep of the rail with the switches' taps shorted, seven temperatures). That
+deck was a design-time aid and is not in the repository, so its figures are not quoted here.
+R1 was raised in steps (R2 going from 38 to 48 units on the way, failure 1) until the tilt was
+gone, and R3 was then trimmed with a fine segment to put the 27 C trip near 2.95 V. The committed trip and drift benches give the whole circuit's
+figures (README).
 
 Chosen: R2 = 48 units, R1 = 72 + 2 units (the 2-unit slice is dR1), R4 = 2 units, R3 = 44 units +
 a 32 um fine segment, R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and R_A/R4 ≈ 23.6. The
 multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
 71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
-×1.23 at ff/res-low), about ∓13 to ±14 mV at 27 C: inside the ±20 mV of F5. The static trip of
-the core alone at 27 C, from the same design-time sweep: 2.956 V (tt), 2.951 V (ss), 2.963 V (ff);
-the whole circuit's falling trip at 27 C (trip bench, `make test`): 2.958 / 2.952 / 2.964 V.
+×1.23 at ff/res-low), about ∓13 to ±14 mV at 27 C: inside the ±20 mV of F5. The whole circuit's
+falling trip at 27 C (trip bench, `make test`) is 2.958 / 2.952 / 2.964 V at tt / ss_cold /
+ff_hot.
 
 The remaining bow (~30 mV, concave) is the curvature of VEB1 with the kit's large xti (5) and the
 super-PTAT multiplier current; it is inside the 60 mV limit, outside the 30 mV stretch row and
@@ -93,8 +87,8 @@ the 25 mV budget, and is open work (curvature correction).
 ## 5. Hysteresis
 
 R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units of R1, CTAT part:
-(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. Core alone, static (design-time sweep above): 53.4 / 56.8 / 58.2 mV at
--40 / 27 / 105 C (tt); the whole circuit (trip bench, `make test`): 53.7 / 55.0 / 55.7 mV.
+(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. The whole circuit's hysteresis (trip bench,
+`make test`) is 53.7 / 55.0 / 55.7 mV at -40 / 27 / 105 C (tt).
 
 ## 6. Bias, start-up, BV
 
@@ -105,11 +99,11 @@ R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units o
 - Start-up assist: SUA ("reference not running") is pulled up by eight bias-free L=20 PMOS in
   series and pulled down by four NB copies; SU = NAND(NOT SUA, TD) keeps MST pulling PG to VSS
   until the reference runs and then for ~1 us more (timer TD), so the sources charge EP/EN with
-  their full current (docs/failures.md 2, 6, 26).
+  their full current (doc/failures.md 2, 6, 26).
 - BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~5 us on its rise by
   a bias-free current (eight L=20 PMOS in series) into a PMOS gate capacitor, and dropping at once.
   While BV is low the comparator's third stage is preset to "not OK", so that it leaves start-up
-  from the safe side (docs/failures.md 22).
+  from the safe side (doc/failures.md 22).
   The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
   above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
   within n·VT·ln 20 ≈ 0.1 V of the rail.
