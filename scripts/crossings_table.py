@@ -29,8 +29,8 @@ def load_config(path):
 
 
 def read_log(path):
-    """Figures by bench and signoff's row lines from one corner's log."""
-    figures, rows = {}, {}
+    """Figures by bench, errors by bench and signoff's row lines from one corner's log."""
+    figures, errors, rows = {}, {}, {}
     with open(path) as fh:
         for line in fh:
             line = line.strip()
@@ -41,7 +41,9 @@ def read_log(path):
             m = FIGURES.match(line)
             if m and "=" in m.group(4):
                 figures.setdefault(m.group(1), []).append(m.group(4).replace("=", " = "))
-    return figures, rows
+            elif m:
+                errors[m.group(1)] = m.group(4)
+    return figures, errors, rows
 
 
 def corner_line(c):
@@ -69,10 +71,11 @@ def main(argv):
         bench_rows = [s["name"] for s in specs if s["figure"].split(".")[0] == bench]
         for name in names:
             log = os.path.join(run_dir, f"{name}.log")
-            figures, rows = read_log(log) if os.path.isfile(log) else ({}, {})
+            figures, errors, rows = read_log(log) if os.path.isfile(log) else ({}, {}, {})
             if not figures.get(bench):
                 failed.append(f"{bench} at {name}")
-            shown = "<br>".join(figures.get(bench, ["**no figures (run failed)**"]))
+            error = errors.get(bench, "no output")
+            shown = "<br>".join(figures.get(bench, [f"**run failed**: {error}"]))
             verdicts = [f"{r} {rows[r]}" if r in rows else f"{r}: not judged in this run"
                         for r in bench_rows]
             out.append(f"| {bench} | {name} | {shown} | {'<br>'.join(verdicts)} |")

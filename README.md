@@ -89,7 +89,7 @@ build/crossings.md, one table of figures and locked rows.
 |---|---|
 | cells/ | one block a file: navdet_bias, navdet_cmp, navdet_deglitch, navdet_ls; the levels navdet_core and navdet |
 | rtl/navdet_seq.sv | the reset counter; scripts/ synthesises it and writes its SPICE (build/, not committed) |
-| benches/ | the ngspice decks (one per bench), their fixture, and navmeas.py, the post-processing that turns waveforms into figures |
+| benches/ | the ngspice decks (one per bench), their fixture, navmeas.py (the post-processing that turns waveforms into figures) and crossings.toml (make crossings) |
 | signoff/ | navdet.toml (configuration), navdet.limits.toml (locked copy), pending |
 | tests/ | pytest of navmeas.py, the counter's Icarus bench; tests/cases/ holds the inputs written here |
 | doc/ | design.md (derivation and choices), design_review.rst (the review table), failures.md |
