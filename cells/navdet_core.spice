@@ -91,16 +91,16 @@ XQX6 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQX7 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * matched emitter sources, two halves a side (common-centroid quad)
-XMSP1 EP PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd=20.6 ps=20.6
-XMSP2 EP PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd=20.6 ps=20.6
-XMSN1 EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd=20.6 ps=20.6
-XMSN2 EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=6 as=6 pd=20.6 ps=20.6
+XMSP1 EP PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
+XMSP2 EP PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
+XMSN1 EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
+XMSN2 EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
 * replica source, 1/8 of a side
-XMSR EB PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=6.6 ps=6.6
+XMSR EB PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6.25 l=20 ad=3.75 as=3.75 pd=13.7 ps=13.7
 
 * comparator input pair, two halves a side (common-centroid quad)
-XM1A DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=10.6 ps=10.6
-XM1B DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=10.6 ps=10.6
-XM2A DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=10.6 ps=10.6
-XM2B DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=3 as=3 pd=10.6 ps=10.6
+XM1A DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
+XM1B DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
+XM2A DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
+XM2B DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
 .ends navdet_core
