@@ -35,7 +35,7 @@ Limits are the specification's (signoff/navdet.limits.toml, a byte copy of the l
 | falling trip, 30 fixed-seed mismatch samples (tt) | 2.85 to 3.05 V | 2.876 to 3.030 (σ 33 mV) | | | met |
 | hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 53.7 / 55.0 / 55.7 | 53.8 / 55.0 / 55.6 | 53.5 / 55.1 / 55.7 | met |
 | trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 32.5 | | | met; stretch missed |
-| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.90 | | | met |
+| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.66 | | | met |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.83 | 3.19 | 1.56 | met |

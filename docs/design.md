@@ -108,8 +108,45 @@ R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units o
   their full current (docs/failures.md 2, 6, 26).
 - BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~5 us on its rise by
   a bias-free current (eight L=20 PMOS in series) into a PMOS gate capacitor, and dropping at once.
-  While BV is low the comparator's third stage is preset to "not OK", so that it leaves start-up
+  While BV is low the comparator's regenerative stage is preset to "not OK", so that it leaves start-up
   from the safe side (docs/failures.md 22).
   The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
   above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
   within n·VT·ln 20 ≈ 0.1 V of the rail.
+
+## 7. Comparator
+
+The input pair (XM1A/B, XM2A/B in navdet_core, W=10 L=16, two halves a side) is loaded by a
+PMOS mirror of four W=20 L=20 units, each with its own 150 kOhm source resistor, and its tail is
+eight NB units (1.6 uA at tt). A 1.4 MOhm resistor between the mirror drains sets the first
+stage's gain (about 9 at tt). The difference current flows through it and the diode side D1 only
+carries the common mode, so the mirror's 3 pF of gate is out of the signal path. Two
+resistor-loaded NMOS pairs follow (1 uA and 0.8 uA, gains of about 4 and 3), then a pair with
+diode and cross-coupled PMOS loads at a ratio of 1.25 (1 uA, 0.1 to 0.3 mV of hysteresis at the
+input), a small 5T to single ended, a current-starved inverter, the NAND with BV and the output
+inverter that also drives the hysteresis switches. Each OKR edge couples a few fC into N1 and the
+opposite charge into D1 through two W=2 L=2 gate capacitors. The kick decays with the first stage
+and outlasts the wrong-way transient that the switched slices put on EP - EN, so OKR crosses
+once at each trip (trip bench, chatter 0 at ss_cold for -40, 27 and 105 C).
+
+The mirror sets most of the design. Its offset share is the units' threshold spread times
+g_m,p/g_m,n, and only degeneration lowers that ratio without making the units slower, but every
+volt of it comes out of the pair's drain headroom at 2.85 V, -40 C. The units are as large as
+matching needs because the drain resistor keeps their capacitance out of the signal path.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| lag, source ramp to OKR (ns) | 337 | 568 | 349 | cmplag.lag_ns |
+| of which input RC (ns) | 53 | 197 | 41 | cmplag.lag_input_ns |
+| comparator alone (ns) | 285 | 371 | 308 | cmplag.lag_cmp_ns |
+| hysteresis at the input (mV) | 0.08 | 0.12 | 0.23 | cmplag.hyst_mv |
+| supply current (uA) | 5.0 | 5.0 | 5.0 | cmplag.iq_ua |
+| pair's VDS - VDSAT at 2.85 V, CM 0.15 V below it (V) | 0.11 | 0.06 | 0.16 | op point (below) |
+
+Offset over the 30 fixed seeds at tt: sigma 0.66 mV, samples from -1.71 to 0.91 mV
+(`signoff sim signoff/navdet.toml offset --corner tt --samples 30`). The ramp lag is far above the
+40 ns aim. Stage 1 alone takes about 140 ns at tt, because its output node carries the drain
+resistor's own capacitance, the mirror drains and the 36 um2 gate of stage 2, which must be that
+large to keep its own offset under 0.3 mV behind a gain of 9. At ss, -40 C the pair runs only
+0.06 to 0.13 V out of triode, so its gate-drain capacitance is large and multiplied by the first
+stage's gain at EN, which is why the input RC triples there.

@@ -62,7 +62,27 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     three times within ~0.4 us (trip bench, chatter = 2). Cause: when the hysteresis switches
     toggle, both emitters and the string taps step by ~30 mV in common mode, and the comparator's
     internal nodes take a differential kick that briefly outruns the regenerative input step.
-    Status: open; the deglitch's ~250 ns rejection hides it from OKF and RST_N.
+    Status: open; the deglitch's ~250 ns rejection hides it from OKF and RST_N. With the third
+    cut (drain resistor, latch at a ratio of 1.25) the trip bench at ss_cold still counted 6;
+    an edge kick into stage 1 of W=1 L=1 gate capacitors (item 31) brought it to 4, one extra
+    pair of crossings ~0.28 us apart at each trip, and W=2 L=2 (about 4x the charge) to 0.
+
+29. **Third cut still lags ~0.3 us.** Symptom: cmplag.lag_cmp_ns 285 / 374 / 306 ns at tt /
+    ss_cold / ff_hot against a 40 ns aim (lag from the sources 337 / 570 / 347 ns). Cause: the
+    first stage settles in about 16 ns per unit of gain (its output node holds ~80 fF: the drain
+    resistor's own capacitance, the mirror drains and stage 2's gate), and stage 2's gate has to
+    be 36 um2 for its offset to stay under 0.3 mV behind that gain. The latch then needs ~80 ns to
+    leave its fold point on a 1.4 mV/us ramp. Status: open. More tail current helps only until the
+    pair loses saturation at 2.85 V, -40 C (1.6 uA leaves 0.06 V).
+30. **Input Miller at -40 C.** Symptom: input RC of 196 ns at ss_cold against 53 ns at tt. Cause:
+    with the common mode 0.22 V below the rail the pair's drains sit only ~0.13 V above
+    saturation, where the kit's Cgd is ~150 fF a half, multiplied by the first stage's gain.
+    Status: open. A cascode on the pair's drains would hold them still but needs ~0.1 V that the
+    2.85 V, -40 C case does not have.
+31. **Kick into N1 alone oscillated.** Symptom: in the lag bench at ff_hot OKR toggled every
+    ~0.3 us. Cause: the kick's charge leaked through the drain resistor into D1 and the mirror's
+    slow common mode then pulled N1 the wrong way for longer than the kick lasted. Fix: the
+    opposite charge goes into D1 from OKB.
 
 ## Deglitch and level shifter
 
