@@ -10,7 +10,7 @@ import klayout.db as db
 PNP_PITCH = 6.44
 RESISTOR_WIDTH = 1.41
 RESISTOR_UNIT_LENGTH = 28.7
-RESISTOR_TRIM_LENGTH = 32.0
+RESISTOR_TRIM_LENGTH = 16.7
 SOURCE_WIDTH = 25.0
 SOURCE_LENGTH = 20.0
 REPLICA_WIDTH = 6.25
@@ -330,7 +330,8 @@ def resistor_string(canvas, x, y):
 
     bus_pad("XRH", 1, "VDD33")
     bus_pad(chain[1], 0, "HTAP")
-    bus_pad("XR3T", 1, "TA")
+    # the trim segment's free end: the other end from its strap to the previous segment
+    bus_pad("XR3T", 0 if (len(chain) - 1) % 2 == 0 else 1, "TA")
 
     # dummies shorted to VSS
     for pair in (("XRD1", "XRD2"), ("XRD3", "XRD4")):
