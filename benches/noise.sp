@@ -10,7 +10,7 @@
 Vrail rail 0 dc {vdd} ac 1
 Rrail rail VDD33 1
 Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
-Xbias VDD33 0 pg vm mb mtap eb nb bv navdet_bias
+Xbias VDD33 0 pg vm mb mtap eb en nb bv navdet_bias
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cl okr 0 5f   $ deglitch input and wire, estimated
 .nodeset v(okr)={vdd} v(bv)={vdd} v(htap)={vdd} v(mtap)=0

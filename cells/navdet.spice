@@ -1,7 +1,7 @@
 * navdet: NAVDET top level
 .subckt navdet VDD33 VDD18 VSS CLK RST_N
 Xcore VDD33 VSS PG HTAP TA VM MB EP EN EB DP DN NT navdet_core
-Xbias VDD33 VSS PG VM MB MTAP EB NB BV navdet_bias
+Xbias VDD33 VSS PG VM MB MTAP EB EN NB BV navdet_bias
 Xcmp VDD33 VSS DP DN NT NB BV HTAP MTAP OKR navdet_cmp
 Cw_okr OKR VSS 5f   $ wire load, estimated: 50 um
 Xdg VDD33 VSS OKR OKF navdet_deglitch

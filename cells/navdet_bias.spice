@@ -1,5 +1,5 @@
 * navdet_bias: NAVDET reference, multiplier resistors, start-up assist and bias-valid flag
-.subckt navdet_bias VDD33 VSS PG VM MB MTAP EB NB BV
+.subckt navdet_bias VDD33 VSS PG VM MB MTAP EB EN NB BV
 
 * multiplier resistors
 * VM = VEB1*(1 + R1/R2) + I_B1*R1 with the four PNP units of navdet_core. R2 takes ~2 uA of the
@@ -118,6 +118,14 @@ XMCN C D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=
 XCC VDD33 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ delay cap
 XJ1P J1 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XJ1N J1 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
+
+* EN lift while BV is low
+* A PG copy adds about I_E to EN until BV rises, so that EN sits ~18 mV above EP through every
+* start-up and starved state: the comparator then leaves those states from the not-OK side.
+* Without it EP - EN was +20 mV during the assist, and the comparator came out of it reading OK
+* at a rail between the trips.
+XMLS ENL PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=10 ad=15 as=15 pd=51.2 ps=51.2
+XMLW EN BV ENL VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
 * BV = NOR(J1, W1): powered on and headroom valid
 XBVP1 BVM J1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
