@@ -4,7 +4,7 @@
 * currents; res_high_po R(T) of the string's unit segment. Ideal current sources feed the kit
 * devices here: this bench characterises devices, it is not the IP.
 .param imu = 375n   $ multiplier unit emitter current at the trip (1.5 uA over 4 units)
-.param ipr = 80n    $ pair emitter current (per side) at the trip
+.param ipr = 800n   $ pair emitter current (per side) at the trip
 Imu 0 em {imu}
 XQm 0 0 em sky130_fd_pr__pnp_05v5_W3p40L3p40
 Ip1 0 e1 {ipr}
@@ -23,21 +23,26 @@ Vr rt 0 dc 1
 XRu rt 0 0 sky130_fd_pr__res_high_po w=1.41 l=28.7
 .param vs = 2.95
 Vb rb 0 dc {vs + 0}
-Xb rb 0 ep en htap mtap nb bv navdet_bias
+Xc rb 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
+Xb rb 0 pg vm mb mtap eb en nb bv navdet_bias
 Vsh rb htap dc 0
 Vsm mtap 0 dc 0
+* the pair's drains on the rail, its tail at ground through a 1 uA sink
+Vdp rb dp dc 0
+Vdn rb dn dc 0
+Int nt 0 1u
 .control
 * the string at the falling trip, at -40, 27 and 105 C
 foreach t -40 27 105
   option temp=$t
   op
-  let ib1 = abs(4*@q.xb.xqm1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib])
-  let ie1 = abs(4*@q.xb.xqm1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+  let ib1 = abs(4*@q.xc.xqm1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ib])
+  let ie1 = abs(4*@q.xc.xqm1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
   let ir2 = abs(@r.xb.xr2.rbody[i])
-  let ib1r1_mv = 1000*v(xb.mb)*ib1/(ir2 + ib1)
+  let ib1r1_mv = 1000*v(mb)*ib1/(ir2 + ib1)
   let ir2_over_ib1 = ir2/ib1
   let ie1_ua = 1e6*ie1
-  let vm = v(xb.vm)
+  let vm = v(vm)
   echo "string_at_$t: vm = $&vm V, ie1 = $&ie1_ua uA, ib1r1 = $&ib1r1_mv mV, ir2/ib1 = $&ir2_over_ib1"
   if $t = 27
     echo "ib1r1_mv = $&ib1r1_mv"
@@ -52,7 +57,7 @@ let vebm = v(em)
 let veb1 = v(e1)
 let dvbe = v(e1) - v(e8)
 let betam = (375e-9 - i(vbm))/i(vbm)
-let beta1 = (80e-9 - i(vb1))/i(vb1)
+let beta1 = (800e-9 - i(vb1))/i(vb1)
 let ru = -1/i(vr)
 meas dc vebm_m40 find vebm at=-40
 meas dc vebm_27 find vebm at=27
