@@ -115,7 +115,7 @@ XMC7 K7 VSS K6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd
 XMC8 CS VSS K7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMCP C D CS VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMCN C D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XCC VDD33 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ delay cap
+XCC VDD33 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ delay cap
 XJ1P J1 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XJ1N J1 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
