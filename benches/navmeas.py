@@ -330,7 +330,8 @@ def bench_ramp(run):
     t_st, vtrip = trip_at(st["time"], column(st, "v(vdd33)"), column(st, "v(xdut.okr)"), "rise",
                           40e-6, SLOW_RATE, "static rising trip")
     diff_st = [a - b for a, b in zip(column(st, "v(xdut.ep)"), column(st, "v(xdut.en)"))]
-    vth = value_at(st["time"], diff_st, t_st)
+    # EP - EN just before OKR rises: at the crossing itself the switches already move the taps
+    vth = value_at(st["time"], diff_st, t_st - 0.5e-6)
     d = load(os.path.join(run, "ramp.dat"))
     t, rst = d["time"], column(d, "v(rst_n)")
     vdd18 = value_at(t, column(d, "v(vdd18)"), 5e-6)

@@ -84,6 +84,65 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     slow common mode then pulled N1 the wrong way for longer than the kick lasted. Fix: the
     opposite charge goes into D1 from OKB.
 
+34. **Integrating chain started from its rails.** Symptom: with a folded cascode on the pair's
+    drains into a degenerated NMOS mirror, two minimum 5T stages and a PMOS common-source stage,
+    cmplag.lag_cmp_ns was 927 ns at tt and cmplag.hyst_mv 0.68. Cause: high-gain stages rest at
+    their limits before the crossing (Z at 0.43 V with the mirror output in triode, O2 at 0 V, O3
+    at the rail). After the crossing each must travel about 1 V on the few nA of a sub-mV input,
+    so none starts from its balance point as the t^(n+1) estimate assumes. Fix: the folded
+    front end kept, into a gain-setting load (note 36); every stage needs a limited swing
+    around balance, and then the lag is the sum of the stages' time constants again.
+35. **Resistor-loaded folded stage no faster.** Symptom: the same folded cascode with 1.5 MOhm
+    loads into a shared NMOS diode had a gain of 19 but crossed zero ~245 ns after the gates on
+    the ramp, and cmplag.lag_cmp_ns was 393 ns at tt. Cause: res_high_po lumps half of its body
+    capacitance (0.106 fF/um2) at each end, so 1.5 MOhm at w = 0.35 puts 30 fF on the output and
+    its own R·C/2 is already 45 ns (it grows with R squared). Stage 2's 16 um2 gates, which its
+    offset behind a gain of 19 needs, add the rest. Tried without effect: the resistor under a
+    W=2 L=4 diode (398 ns, its end follows the output, so its capacitance stays in the signal),
+    and 0.2 pF on PB and PC against a 0.6 MHz peaking of the folding bias (400 ns). Fix: the
+    third cut's scheme on the folded outputs instead, a mirror with the resistor between its
+    drains, where one end of the resistor stays still (note 36).
+36. **Fourth cut still lags ~0.3 us.** Symptom: with the folded cascode in front of the third
+    cut's chain (a degenerated NMOS mirror, 1.4 MOhm between its drains), cmplag.lag_cmp_ns is
+    291 / 264 / 271 ns at tt / ss_cold / ff_hot against the 40 ns aim. With W=10 L=20 mirror
+    units and a latch ratio of 1.25, stage 1 took ~110 ns at tt, stages 2 and 3 27 and 15 ns,
+    the latch 129 ns and the rest 15 ns. Cause: stage 1's output holds ~120 fF (stage 2's
+    36 um2 gate, the end of RG, the kick capacitor, the mirror drain) behind only gm/2 of the
+    pair, and the latch needs ~13 mV at its input, which arrives at 0.1 mV/ns. Tried: latch
+    ratios of 1.1, 1.0 and 0.9 left the total at 296, 295 and 294 ns, because a lower ratio
+    moves the static threshold and the lag shifts into stage 1. At 0.6 OKR oscillated with a
+    ~0.35 us period through both slow ramps and pulsed high for 0.42 us when BV rose (the edge
+    kick with no latch to hold it). On the final cut at tt, stage 2 inputs of W=4 L=4 gave
+    258 ns (offset and chatter not rechecked), and edge-kick capacitors of W=1 L=1 289 ns.
+    Status: open. This cut was not adopted: after a 1 us rise from 0 V to 2.99 V at tt, and
+    after a 20 us rise that stops 10 mV short of the rising trip, it set OK between the trips
+    (the third cut with a W = L = 8 mirror, which does not, stays).
+37. **OKR pulsed high when BV rose.** Symptom: in cmplag, with the input at -1.5 mV, OKR was high
+    from 8.05 to 8.39 us and from 8.78 to 9.10 us at tt (W=10 L=20 mirror units), and from 8.01
+    to 8.84 us at ss_cold with W=4 L=10 units. Cause: stage 1 settles slowly after the rail.
+    The mirror diode's gate is charged by the 0.4 uA cascode current while Z rises at once, so
+    Z - G reads "OK", and PB (1.4 pF of source gates) was pulled down by a 0.4 uA branch. Fix:
+    mirror units of W=4 L=10 (160 fF in all) and a 0.8 uA bias branch. OKR now crosses exactly
+    four times in cmplag at tt, ss_cold and ff_hot.
+38. **Third cut oscillated in cmplag's slow falling ramp.** Symptom: at tt OKR toggled every
+    ~0.35 us from 56 to 70 us (input -0.1 to -1.4 mV), unseen in the figures, which take the
+    first crossing. Cause: the edge kick relaxes against the mirror's slow common mode (note 33)
+    when nothing holds the input past the trip, as in this bench, which has no hysteresis
+    slices. Fix: none in the third cut. The fourth cut, with its smaller mirror, shows none at
+    the three corners.
+39. **Latch hysteresis at ff_hot.** Symptom: cmplag.hyst_mv 0.42 at ff_hot with the latch ratio at
+    1.25 behind the folded stage (0.12 at tt, and 0.28 at ff_hot with W=10 L=20 mirror units).
+    Cause: the latch's own hysteresis, ~13 mV at its input at a ratio of 1.25, divides by only
+    ~70 of gain ahead of it. Fix: ratio 1.1, giving 0.06 / 0.06 / 0.18 mV at tt / ss_cold /
+    ff_hot with the lag unchanged to within 17 ns.
+40. **Whole-circuit current above the README's figure.** Symptom: iq at tt (3.3 V, 27 C) is
+    17.0 uA on the rail with the fourth cut, against the 8.63 uA listed with the third. Cause:
+    in that run the comparator itself draws 7.5 uA (folding sources 2 x 1.32, bias 0.89, tails
+    of stages 2 to 5 1.10, 0.89, 1.12 and 0.66, INV1 0.23), about 2 uA more than the third cut.
+    The rest likely predates this cut (the emitter sources went to 0.8 uA after the README's
+    figure was taken), but the third cut was not rerun to confirm it. Status: open (the
+    row's limit of 20 uA is met).
+
 ## Deglitch and level shifter
 
 13. **Slow level-shifter release.** Symptom: 174 ns at tt. Cause: a pull-down stack of 6 x L=20
