@@ -2,12 +2,12 @@ cmplag: navdet_cmp with navdet_core's input pair, ramp lag behind the emitters' 
 .include cells/navdet_core.spice
 
 * Rail at the trip, input common mode as the emitters sit there (0.22 V below the rail at -40 C,
-* 0.6 V at 27 C, 1.0 V at 105 C). Each emitter is a 52 kOhm source (VT/I_E at 0.5 uA; I_E is
+* 0.6 V at 27 C, 1.0 V at 105 C). Each emitter is a 43 kOhm source (VT/I_E at 0.6 uA; I_E is
 * PTAT, so it holds over temperature). The pair's gates and the reverse-biased emitter junctions of the
 * core load EP and EN (EP has eight emitters, EN one): CEP and CEN bring both to 0.8 pF, so that
 * the common-mode ramp makes no differential error.
 .param vs = {2.95 + 0}
-.param rs = 52k
+.param rs = 43k
 
 Vrail VR 0 PWL(0 0 5u {vs})
 VDUT VR VDD33 0

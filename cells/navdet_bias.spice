@@ -16,9 +16,9 @@ XMN2 PR NB NRS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.6 as=9.6 pd=32.6 p
 XRS NRS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400
 Cw_nb NB VSS 20f   $ wire load, estimated
 
-* emitter-source gate line, 1.6 uA
+* emitter-source gate line, 1.2 uA
 * PG has its own diode and current so that its ~5 pF of matched source gates settle in
-* C_PG/gm_PG ~ 0.3 us; the sources (W/L 2.5 a side) then carry 0.8 uA.
+* C_PG/gm_PG ~ 0.3 us; the sources (W/L 2.5 a side) then carry 0.6 uA.
 XMPG PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=50 l=10 ad=15 as=15 pd=51.2 ps=51.2   $ W/L 5
 XMNG1 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMNG2 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
@@ -26,8 +26,6 @@ XMNG3 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps
 XMNG4 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMNG5 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMNG6 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMNG7 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XMNG8 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 * PG follows VDD33 under ripple, so the sources' VSG holds
 XCPG VDD33 PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=10.6 ps=10.6
 Cw_pg PG VSS 20f   $ wire load, estimated

@@ -1,8 +1,10 @@
 # NAVDET design notes
 
-What was built, why each value is what it is, and which run gave each number. All numbers here
-come from the schematic (kit devices, junction areas, estimated wire loads); nothing is extracted
-yet. Commands run from the project root after `make seq`.
+What was built, why each value is what it is, and which run gave each number. The matched core
+(navdet_core) is drawn, and every bench of signoff/navdet.toml simulates Magic's extraction of it
+inside the schematic blocks (kit devices, junction areas, estimated wire loads). Design-data
+benches that probe devices by name (op, coeffs) run on the schematic from benches/design.toml.
+Commands run from the project root after `make seq layout`.
 
 ## 1. The technique, reworked for a grounded-collector PNP
 
@@ -21,12 +23,14 @@ from the original, and why:
 | Q1 and Q2 in the multiplier | one multiplier (four W3p40 units in parallel) with R2 across its emitter-base junction and R1 from base to VSS | VM = VEB1·(1 + R1/R2) + I_B1·R1, so n + 2 = 1 + R1/R2 |
 | no base-current term | I_B1·R1 and the pair's base currents kept in the derivation | β of pnp_05v5 is only ~14 at the multiplier's current and moves ×1.28/×0.81 with the res corners |
 | resistor taps only | R_hys at the top and a slice dR1 of R1, each shorted by a switch while OK | two switched slices, one PTAT and one CTAT, give a flat hysteresis (F7) |
-| no validity flag | BV: a replica of the pair's worst branch with a headroom detector, an alive test of the reference, a start-up test, a ~5 us settling delay, and a preset of the comparator to "not OK" while BV is low | a starved pair reads EP = EN and its offset decides (F2); a collapsing rail must not freeze OK (F3); a start-up error must not latch OK (review case 2) |
+| no validity flag | BV: a replica of the pair with a headroom detector, an alive test of the reference, a start-up test, a ~2 us power-on delay, a preset of the comparator to "not OK" and a lift on EN while BV is low | a starved pair reads EP = EN and its offset decides (F2); a collapsing rail must not freeze OK (F3); a start-up error must not latch OK (review case 2) |
 | — | R5 = 0 (the 1x base on VM itself) | saves 27 mV of cold headroom (F4) |
 
 ## 2. Kit coefficients (benches/coeffs.sp)
 
-`signoff sim signoff/navdet.toml coeffs --corner tt` (schematic, kit devices, tt):
+`signoff sim benches/design.toml coeffs --corner tt --schematic` (schematic, kit devices, tt;
+the pair's figures below are from the first cut's 80 nA, the bench now uses 0.8 uA, where VEB of
+the 1x device is 0.674 V and its β 14.2):
 
 | quantity | value |
 |---|---|
@@ -73,82 +77,119 @@ gone, and R3 was then trimmed with a fine segment to put the 27 C trip near 2.95
 figures (README).
 
 Chosen: R2 = 48 units, R1 = 72 + 2 units (the 2-unit slice is dR1), R4 = 2 units, R3 = 44 units +
-a 32 um fine segment, R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and R_A/R4 ≈ 23.6. The
+a 16.7 um trim segment (32 um in the first cut, shortened when the emitter current rose to
+0.8 uA and moved the trip up by ~25 mV), R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and
+R_A/R4 ≈ 23.3. The
 multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
 71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
 ×1.23 at ff/res-low), about ∓13 to ±14 mV at 27 C: inside the ±20 mV of F5. The whole circuit's
-falling trip at 27 C (trip bench, `make test`) is 2.958 / 2.952 / 2.964 V at tt / ss_cold /
-ff_hot.
+falling trip is in the README's table (trip bench, sign-off run).
 
-The remaining bow (~30 mV, concave) is the curvature of VEB1 with the kit's large xti (5) and the
-super-PTAT multiplier current; it is inside the 60 mV limit, outside the 30 mV stretch row and
-the 25 mV budget, and is open work (curvature correction).
+A flatter trip was tried with R3 at 43.5 units and R1 at 74.3 (2.937 / 2.964 / 2.939 V at -40 /
+27 / 105 C, tt), but the cold headroom fell to 0.143 V, under the 0.15 V project row: the
+headroom at the trip is (R_A/R4 - 1)·ΔVBE - VEB of the 1x device, so each R3 unit taken out costs
+~21 mV at -40 C (failure 45). The tilt that is left (the trip ~38 mV lower at -40 C than at 27 C)
+is the price of that headroom.
+
+The remaining bow (~25 mV, concave) is the curvature of VEB1 with the kit's large xti (5) and the
+super-PTAT multiplier current. With the tilt the drift is inside the 60 mV limit and outside the
+30 mV stretch row and the 25 mV budget; curvature correction is open work.
 
 ## 5. Hysteresis
 
 R_hys (one unit, PTAT part: I·R_hys ≈ 27 mV at the rail) and dR1 (two units of R1, CTAT part:
-(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. The whole circuit's hysteresis (trip bench,
-`make test`) is 53.7 / 55.0 / 55.7 mV at -40 / 27 / 105 C (tt).
+(2/48)·VEB1 ≈ 27 mV) are both shorted while OK. The comparator's own hysteresis (0.1 to 0.2 mV at
+its input, ~3 mV at the rail) adds to them. The whole circuit's hysteresis is 52.7 / 55.3 /
+58.0 mV at -40 / 27 / 105 C (trip bench at tt on the extracted core, `signoff sim
+signoff/navdet.toml trip --corner tt --samples 0`).
 
 ## 6. Bias, start-up, BV
 
-- Reference: a PTAT β-multiplier, 200 nA a branch at tt (MN0 W=4 L=4 is the NB diode every NB
-  mirror copies; MN2 is its 8x partner over RS ≈ 400 kOhm). PG, its PMOS gate line, feeds the
-  emitter sources (W=12 L=20, 2.5x smaller than the mirror, ~80 nA), the BV replica and the alive
-  test. A PMOS gate capacitor ties PG to VDD33 so that the sources' VSG holds under ripple (F10).
-- Start-up assist: SUA ("reference not running") is pulled up by eight bias-free L=20 PMOS in
-  series and pulled down by four NB copies; SU = NAND(NOT SUA, TD) keeps MST pulling PG to VSS
-  until the reference runs and then for ~1 us more (timer TD), so the sources charge EP/EN with
-  their full current (doc/failures.md 2, 6, 26).
-- BV = (replica has headroom) AND (reference alive) AND (assist off), delayed ~5 us on its rise by
-  a bias-free current (eight L=20 PMOS in series) into a PMOS gate capacitor, and dropping at once.
-  While BV is low the comparator's regenerative stage is preset to "not OK", so that it leaves
-  start-up from the safe side (doc/failures.md 22).
-  The replica is one W3p40 on TA fed by a copy of the emitter source: its emitter sits VT·ln 8
-  above EP, so it starves first; a common-gate PMOS pair (MD1/MD2) flags it when its emitter comes
-  within n·VT·ln 20 ≈ 0.1 V of the rail.
+The reference is a PTAT β-multiplier at 200 nA a branch (XMN0, W=4 L=4, is the NB unit every NB
+mirror copies; XMN2 is its 8x partner over RS ≈ 400 kOhm), on its own small PMOS gate line PR.
+The matched emitter sources have a gate line of their own, PG: a W=50 L=10 diode fed by eight NB
+units (1.6 uA), so that its ~5 pF of source gates settle in C_PG/gm_PG ≈ 0.3 us (R2-2). The
+sources, two W=25 L=20 halves a side, then carry 0.8 uA an emitter. A PMOS gate capacitor ties PG
+to VDD33 so that the sources' VSG holds under ripple (F10).
+
+Why 0.8 uA: the emitter nodes see VT/I_E behind ~0.8 pF (mostly the input pair's gates). At the
+first cut's 80 nA that was ~280 ns of lag on the ramp, at 0.54 uA the ramp bench measured 64 ns
+of emitter lag (tt), and at 0.8 uA the emitter lag is in the README's table. The cost is cold
+headroom: at 0.8 uA a W = 20 half leaves the sources 7.6 mV in triode at a 2.85 V rail at -40 C,
+W = 25 halves keep them 2 mV in saturation (op bench below), and W = 30 failed LU.3 in the
+layout (failure 43).
+
+The start-up assist is unchanged in principle. SUA ("reference not running") is pulled up by
+eight bias-free L=20 PMOS in series and down by four NB units. SU = NAND(NOT SUA, TD) pulls both
+gate lines to VSS until the reference runs and for a ~0.8 us timer after, so the sources charge
+EP and EN with their full current.
+
+BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
+
+- Power-on delay (J1): once the reference is alive and the assist is off, a bias-free current
+  charges a W=10 L=10 PMOS gate for ~2 us. Only a dead reference or a new assist empties it, so a
+  brown-out that starves the pair does not restart it. This takes BV's long delay off the release
+  path (R2-4). The ramp bench prints BV's lead over the rising trip (bv_lead_us).
+- Headroom (W1): the replica (XQR in navdet_core) is a 1x unit on TA fed at I_E/8, so its
+  emitter EB sits where EP does and starves with the pair, not before it. A common-gate PMOS
+  pair (XMD1 at 100 nA, XMD2 4x) against a 20 nA sink flags EB within n·VT·ln 20 (~0.1 V at
+  27 C, ~0.08 V at -40 C) of the rail. V1, its inverse, rises through 50 nA into a small gate,
+  so the replica must stay valid ~0.4 us before BV follows; it falls at once. The detector's
+  drain node is small because the assist starves the replica every time (failure 41).
+- While BV is low the comparator's regenerative stage is preset to "not OK", and a PG copy
+  (W=25 L=10, switched by BV) adds about I_E to EN, so EP - EN sits ~13 mV negative. Every
+  start-up and starved state then errs to not OK, and the comparator leaves it from that side.
+  Without the lift, EP - EN was +20 mV during the assist and a 1 us rise from 0 V to a rail
+  between the trips set OK (failure 46).
+
+The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.2 us
+at every corner (`signoff sim signoff/navdet.toml startup --corner C --samples 0`, extracted
+core).
 
 ## 7. Comparator
 
-The input pair (XM1A/B, XM2A/B in navdet_core, W=10 L=16, two halves a side) is loaded by a
-PMOS mirror of four W=20 L=20 units, each with its own 150 kOhm source resistor, and its tail is
-eight NB units (1.6 uA at tt). A 1.4 MOhm resistor between the mirror drains sets the first
-stage's gain (about 9 at tt). The difference current flows through it and the diode side D1 only
-carries the common mode, so the mirror's 3 pF of gate is out of the signal path. Two
-resistor-loaded NMOS pairs follow (1 uA and 0.8 uA, gains of about 4 and 3), then a pair with
-diode and cross-coupled PMOS loads at a ratio of 1.25 (1 uA, 0.1 to 0.3 mV of hysteresis at the
-input), a small 5T to single ended, a current-starved inverter, the NAND with BV and the output
-inverter that also drives the hysteresis switches. Each OKR edge couples a few fC into N1 and the
-opposite charge into D1 through two W=2 L=2 gate capacitors. The kick decays with the first stage
-and outlasts the wrong-way transient that the switched slices put on EP - EN, so OKR crosses
-once at each trip (trip bench, chatter 0 at ss_cold for -40, 27 and 105 C).
+The input pair (XM1A/B, XM2A/B in navdet_core, W=10 L=16, two halves a side) is loaded by a PMOS
+mirror of four W=8 L=8 units, each with its own 150 kOhm source resistor, and its tail is eight
+NB units (1.6 uA at tt). A 1.4 MOhm resistor between the mirror drains sets the first stage's
+gain (about 9 at tt). The difference current flows through it and the diode side D1 carries only
+the common mode, so the mirror's gate capacitance is out of the signal path. Two resistor-loaded
+NMOS pairs follow (1 uA and 0.8 uA, gains of about 4 and 3), then a pair with diode and
+cross-coupled PMOS loads at a ratio of 1.25, a small 5T to single ended, a current-starved
+inverter, the NAND with BV and the output inverter that also drives the hysteresis switches.
+Each OKR edge couples a few fC into N1 and the opposite charge into D1 through two W=2 L=2 gate
+capacitors. The kick outlasts the wrong-way transient that the switched slices put on EP - EN,
+so OKR crosses once at each trip (trip bench, chatter 0).
 
 The mirror sets most of the design. Its offset share is the units' threshold spread times
 g_m,p/g_m,n, and only degeneration lowers that ratio without making the units slower, but every
-volt of it comes out of the pair's drain headroom at 2.85 V, -40 C. The units are as large as
-matching needs because the drain resistor keeps their capacitance out of the signal path.
+volt of it comes out of the pair's drain headroom at 2.85 V, -40 C. Its size is a compromise
+between offset and recovery: with W = L = 20 the offset sigma was 0.66 mV, but the mirror's gate
+line lagged a fast rail rise, and when the rise stopped 20 mV short of the rising trip stage 1
+recovered past zero and set OK between the trips. W = L = 10 still did; W = L = 8 does not, at a
+sigma of 0.87 mV (30 seeds at tt); W = L = 6 gave 1.02 mV.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| lag, source ramp to OKR (ns) | 337 | 568 | 349 | cmplag.lag_ns |
-| of which input RC (ns) | 53 | 197 | 41 | cmplag.lag_input_ns |
-| comparator alone (ns) | 285 | 371 | 308 | cmplag.lag_cmp_ns |
-| hysteresis at the input (mV) | 0.08 | 0.12 | 0.23 | cmplag.hyst_mv |
+| lag, source ramp to OKR (ns) | 357 | 540 | 304 | cmplag.lag_ns |
+| of which input RC (ns) | 54 | 144 | 47 | cmplag.lag_input_ns |
+| comparator alone (ns) | 303 | 396 | 257 | cmplag.lag_cmp_ns |
+| hysteresis at the input (mV) | 0.12 | 0.13 | 0.41 | cmplag.hyst_mv |
 | supply current (uA) | 5.0 | 5.0 | 5.0 | cmplag.iq_ua |
-| pair's VDS - VDSAT at 2.85 V, CM 0.15 V below it (V) | 0.11 | 0.06 | 0.16 | op point (below) |
 
-Offset over the 30 fixed seeds at tt: sigma 0.66 mV, samples from -1.71 to 0.91 mV
-(`signoff sim signoff/navdet.toml offset --corner tt --samples 30`). The ramp lag is far above the
-40 ns aim. Stage 1 alone takes about 140 ns at tt, because its output node carries the drain
-resistor's own capacitance, the mirror drains and the 36 um2 gate of stage 2, which must be that
-large to keep its own offset under 0.3 mV behind a gain of 9. At ss, -40 C the pair runs only
-0.06 to 0.13 V out of triode, so its gate-drain capacitance is large and multiplied by the first
-stage's gain at EN, which is why the input RC triples there.
+(`signoff sim signoff/navdet.toml cmplag --corner C --samples 0`, each emitter a 32.3 kOhm
+source, VT/I_E at 0.8 uA, loaded to 0.8 pF.) The lag is far above the 40 ns aim. Stage 1 alone
+takes about 140 ns at tt, because its output node carries the drain resistor's own capacitance,
+the mirror drains and the 36 um2 gate of stage 2, which must be that large to keep its own offset
+under 0.3 mV behind a gain of 9. At ss, -40 C the pair runs close to triode, so its gate-drain
+capacitance is large and multiplied by the first stage's gain at EN. A fourth cut with a folded
+cascode on the pair's drains cut the input RC at ss_cold to 53 ns and the comparator to 264 to
+291 ns, but set OK after fast rises that stop between the trips, and was not adopted (failures
+34 to 39).
 
 ## 8. Layout of navdet_core (layout/navdet_core.py)
 
 The core is drawn by a klayout.db script (`make layout` writes build/gds/navdet_core.gds) and
-signed off by signoff/navdet_core.toml. It measures about 209 × 95 um. The picture is
+signed off by signoff/navdet_core.toml. Its area is about 22,000 um². The picture is
 doc/navdet_core_layout.png, plotted from the GDS by layout/plot_core.py.
 
 The top row holds the PNP array and the string, the bottom row the emitter sources and the input
@@ -162,7 +203,7 @@ past the right end of the buses. Each port is labelled once, on its met3 bus.
 |---|---|---|
 | PNP array | 25 instances of the kit's sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 | 5 × 5 at 6.44 um, neighbours share the collector ring |
 | string | 52 res_high_po w = 1.41 segments at a 2.0 um pitch | XRD1, XRD2, R_hys, R3 with XR4A and XR4B inserted after its 16th and 30th chain positions, XR3T, XRD3, XRD4 |
-| emitter sources | XMSP1, XMSN1, XMSN2, XMSP2 (ABBA), then XMSR | one row in one NWELL with an n-tap ring on VDD33 |
+| emitter sources | XMSP1, XMSN1, XMSN2, XMSP2 (ABBA, W = 25 L = 20 each), then XMSR (W = 6.25) | one row in one NWELL with an n-tap ring on VDD33 |
 | input pair | XM1A, XM2A, XM2B, XM1B (ABBA) | one row in a p-tap ring on VSS |
 
 The array places the 1x device (XQN1) in the centre and the eight 8x units around it, so both
@@ -184,10 +225,9 @@ with SOURCE_WIDTH = 16, RESISTOR_TRIM_LENGTH = 26.5 and PAIR_LENGTH = 12 (the sc
 to match), so a resizing needs only the constants and the schematic.
 
 The MOS devices have 0.6 um of diffusion beyond the gate, as in the device recipe, so the
-extraction reports ad = as = 0.6·W and pd = ps = 2·W + 1.2 (12 um² and 41.2 um for W = 20),
-twice what the schematic lines assume. LVS does not compare these. The extracted core gives the
-same falling trip as the schematic within 0.1 mV at tt (2.9481 / 2.9889 / 2.9800 V at
--40 / 27 / 105 C).
+extraction reports ad = as = 0.6·W and pd = ps = 2·W + 1.2, which the schematic lines now use for
+the sources and the pair. The first drawn core gave the same falling trip as the schematic within
+0.1 mV at tt.
 
 The trip bench runs on the whole monitor with the extracted core. The configuration lists only
 navdet_core as a cell and hands the other blocks to ngspice through [spice] include; the deck

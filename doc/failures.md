@@ -229,3 +229,53 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 30. **Via enclosures.** Symptom: KLayout via.5a and m2.4_a, Magic met2.5 and via.5a on the first
     full cut. Cause: single vias on 0.29 um met1 columns and half-covered by stubs that started at
     the via's centre. Fix: every via1 gets its own 0.4 um met1 and met2 squares.
+
+## Second step: bias core, string and release
+
+41. **BV late after the start-up assist at ss_cold.** Symptom: startup bench at ss_cold, BV at
+    4.87 us against 3.0 us at tt and ff_hot. Cause: the assist drives PG to VSS, so the replica runs
+    at many times its current and the headroom detector flags it; its output node XS (the 16 um
+    wide detector's drain) then discharged through 10 nA for ~3 us. Fix: detector at a quarter of
+    the width, its diode at 100 nA and the sink at 20 nA (same threshold ratio, ~8x faster); BV at
+    3.04 us at ss_cold.
+
+42. **Emitter lag of 57 ns with 0.54 uA an emitter.** Symptom: emitter_lag_ns 64 ns (ramp bench,
+    tt), 56 ns at ss_cold from a two-ramp deck. Cause: VT/I_E of ~48 kOhm behind ~0.8 pF, and part of
+    the rail's common-mode ramp at EP and EN turning into a difference. Fix: 0.8 uA an emitter (PG
+    line at 1.6 uA); emitter lag 35 / 23 / 22 ns (tt / ss_cold / ff_hot).
+
+43. **Sources out of saturation at 2.85 V, -40 C.** Symptom: op bench, ss_cold at -40 C, source
+    margin -7.6 mV at a 2.85 V rail with W = 20 halves at 0.8 uA. Cause: a higher current density
+    raises VDSAT. Fix: W = 25 halves (+2.0 mV). W = 30 was tried first and failed Magic's LU.3
+    (P-diffusion more than 15 um from an N-tap inside the quad's ring).
+
+44. **Trim segment off its strap with an odd R3.** Symptom: LVS, 4 resistors in the layout against
+    3 in the schematic, two unmatched resistor ends. Cause: with 43 R3 units the chain's last strap
+    falls on the top end, where a shorter trim segment does not reach. Fix: the script puts the TA
+    pad on the trim segment's free end for either parity, and R3 stays at an even count (44).
+
+45. **Cold headroom lost to a flatter trip.** Symptom: trip bench at tt, -40 C, headroom_v
+    0.143 V against the 0.15 V project row, with R3 cut to 43.5 units and R1 raised to 74.3 units,
+    which made the trip flat (2.937 / 2.964 / 2.939 V). Cause: the headroom at the trip is
+    (R_A/R4 - 1) * dVBE - VEB of the 1x device, so every unit taken out of R3 costs ~21 mV at
+    -40 C. Fix: R3 = 44 units and a 16.7 um trim, R1 unchanged: 2.923 / 2.961 / 2.951 V, headroom
+    0.166 V. The tilt is left (drift ~38 mV at three temperatures).
+
+46. **OK set by start-up at a rail between the trips.** Symptom: 1 us rise from 0 V to 2.99 V at
+    tt (between the part's own 2.961 and 3.015 V trips): OKR latched high, with the first cut's
+    comparator and with the new one. Cause: during the assist both sources run fully on and EP - EN
+    sat at +20 mV, and the comparator came out of that state reading OK after BV rose 1.2 us after
+    the assist. Fix: while BV is low a PG copy lifts EN by about I_E (EP - EN about -13 mV), so every
+    start-up and starved state errs to not OK, and BV's power-on delay is ~2 us (BV at 3.8 to 4.1 us
+    after a step; startup settles in 4.2 us).
+
+47. **Release lag, three attempts.** The row ramp_release (6.3 to 6.5 us) is still missed.
+    Attempt 1, bias: BV's settling delay taken off the release path and 0.54 uA an emitter;
+    with the first cut's comparator the lag fell from 2.30 to 1.35 us at ss_cold and from 1.10
+    to 0.88 us at tt. Attempt 2, emitters at 0.8 uA (items 42, 43) and the third comparator cut
+    (items 31 to 33, its mirror at W = L = 8): emitter lag 22 to 35 ns, comparator 285 to 370 ns
+    on its own bench, release 6.99 us at ss_cold. Attempt 3, the fourth cut (items 34 to 39):
+    264 to 291 ns, not adopted because it set OK between the trips after fast rises. The figures
+    of the sign-off run are in the README. What is left is the comparator: stage 1's output node
+    (~80 to 120 fF behind half the pair's gm) and the latch's ~13 mV of input, against a 1.4 mV/us
+    ramp; the release window needs the whole chain under ~60 ns.
