@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture crossings op clean
+.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture crossings op coeffs clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -75,6 +75,15 @@ crossings: setup seq layout
 	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings \
 	    $(foreach c,$(CROSSINGS),$(firstword $(subst :, ,$(c)))) > build/crossings.md
 	@cat build/crossings.md
+
+# Design data on the schematic (device probes), outside CI: saturation margins at -40 C, kit coefficients.
+op: setup seq
+	for c in tt ss_cold ff_hot; do \
+	    signoff sim benches/design.toml op --corner $$c --samples 0 --schematic --at temp=-40 || exit 1; \
+	done
+
+coeffs: setup
+	signoff sim benches/design.toml coeffs --corner tt --samples 0 --schematic
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 * currents; res_high_po R(T) of the string's unit segment. Ideal current sources feed the kit
 * devices here: this bench characterises devices, it is not the IP.
 .param imu = 375n   $ multiplier unit emitter current at the trip (1.5 uA over 4 units)
-.param ipr = 800n   $ pair emitter current (per side) at the trip
+.param ipr = 600n   $ pair emitter current (per side) at the trip
 Imu 0 em {imu}
 XQm 0 0 em sky130_fd_pr__pnp_05v5_W3p40L3p40
 Ip1 0 e1 {ipr}
@@ -57,7 +57,7 @@ let vebm = v(em)
 let veb1 = v(e1)
 let dvbe = v(e1) - v(e8)
 let betam = (375e-9 - i(vbm))/i(vbm)
-let beta1 = (800e-9 - i(vb1))/i(vb1)
+let beta1 = (600e-9 - i(vb1))/i(vb1)
 let ru = -1/i(vr)
 meas dc vebm_m40 find vebm at=-40
 meas dc vebm_27 find vebm at=27

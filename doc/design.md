@@ -29,8 +29,8 @@ from the original, and why:
 ## 2. Kit coefficients (benches/coeffs.sp)
 
 `signoff sim benches/design.toml coeffs --corner tt --schematic` (schematic, kit devices, tt;
-the pair's figures below are from the first cut's 80 nA, the bench now uses 0.8 uA, where VEB of
-the 1x device is 0.674 V and its β 14.2):
+the pair's figures below are from the first cut's 80 nA, the bench now uses 0.6 uA, where VEB of
+the 1x device is 0.666 V and its β 14.0):
 
 | quantity | value |
 |---|---|
@@ -77,8 +77,8 @@ gone, and R3 was then trimmed with a fine segment to put the 27 C trip near 2.95
 figures (README).
 
 Chosen: R2 = 48 units, R1 = 72 + 2 units (the 2-unit slice is dR1), R4 = 2 units, R3 = 44 units +
-a 16.7 um trim segment (32 um in the first cut, shortened when the emitter current rose to
-0.8 uA and moved the trip up by ~25 mV), R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and
+an 8 um trim segment (32 um in the first cut, shortened when the emitter current rose to
+0.6 uA and moved the trip up), R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and
 R_A/R4 ≈ 23.3. The
 multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
 71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
@@ -107,17 +107,18 @@ signoff/navdet.toml trip --corner tt --samples 0`).
 
 The reference is a PTAT β-multiplier at 200 nA a branch (XMN0, W=4 L=4, is the NB unit every NB
 mirror copies; XMN2 is its 8x partner over RS ≈ 400 kOhm), on its own small PMOS gate line PR.
-The matched emitter sources have a gate line of their own, PG: a W=50 L=10 diode fed by eight NB
-units (1.6 uA), so that its ~5 pF of source gates settle in C_PG/gm_PG ≈ 0.3 us (R2-2). The
-sources, two W=25 L=20 halves a side, then carry 0.8 uA an emitter. A PMOS gate capacitor ties PG
+The matched emitter sources have a gate line of their own, PG: a W=50 L=10 diode fed by six NB
+units (1.2 uA), so that its ~5 pF of source gates settle in C_PG/gm_PG ≈ 0.3 us (R2-2). The
+sources, two W=25 L=20 halves a side, then carry 0.6 uA an emitter. A PMOS gate capacitor ties PG
 to VDD33 so that the sources' VSG holds under ripple (F10).
 
-Why 0.8 uA: the emitter nodes see VT/I_E behind ~0.8 pF (mostly the input pair's gates). At the
-first cut's 80 nA that was ~280 ns of lag on the ramp, at 0.54 uA the ramp bench measured 64 ns
-of emitter lag (tt), and at 0.8 uA the emitter lag is in the README's table. The cost is cold
-headroom: at 0.8 uA a W = 20 half leaves the sources 7.6 mV in triode at a 2.85 V rail at -40 C,
-W = 25 halves keep them 2 mV in saturation (op bench below), and W = 30 failed LU.3 in the
-layout (failure 43).
+Why 0.6 uA: the emitter nodes see VT/I_E behind ~0.8 pF (mostly the input pair's gates). At the
+first cut's 80 nA that was ~280 ns of lag on the ramp, and at 0.54 uA the ramp bench measured
+64 ns of emitter lag at tt. More current costs cold headroom: at 0.8 uA the sources sat up to
+9 mV in triode at a 2.85 V rail at -40 C even with W = 25 halves, wider halves fail LU.3 in the
+layout, and 0.6 uA keeps them 9 to 17 mV in saturation (op bench, section 9). The emitter lag
+at 0.6 uA is in the README's table. The comparator's own lag is ten times larger, so the emitter
+current is set by headroom, not by speed.
 
 The start-up assist is unchanged in principle. SUA ("reference not running") is pulled up by
 eight bias-free L=20 PMOS in series and down by four NB units. SU = NAND(NOT SUA, TD) pulls both
@@ -177,7 +178,8 @@ sigma of 0.87 mV (30 seeds at tt); W = L = 6 gave 1.02 mV.
 | supply current (uA) | 5.0 | 5.0 | 5.0 | cmplag.iq_ua |
 
 (`signoff sim signoff/navdet.toml cmplag --corner C --samples 0`, each emitter a 32.3 kOhm
-source, VT/I_E at 0.8 uA, loaded to 0.8 pF.) The lag is far above the 40 ns aim. Stage 1 alone
+source, VT/I_E at 0.8 uA, loaded to 0.8 pF; the emitters now run at 0.6 uA and the bench at
+43 kOhm, which adds ~10 ns of input RC.) The lag is far above the 40 ns aim. Stage 1 alone
 takes about 140 ns at tt, because its output node carries the drain resistor's own capacitance,
 the mirror drains and the 36 um2 gate of stage 2, which must be that large to keep its own offset
 under 0.3 mV behind a gain of 9. At ss, -40 C the pair runs close to triode, so its gate-drain
@@ -235,3 +237,18 @@ itself includes cells/navdet.spice and build/navdet_seq.spice (`make seq`) as be
 
 The planted layout fault (tests/faults/open_emitter.patch) leaves XQP5's emitter off its EP
 track, and signoff must report it caught by LVS.
+
+## 9. Saturation margins at the lowest legal trip (benches/op.sp)
+
+The op bench ramps the rail from 0 V to vdd, then down at 2 mV/us through the part's own falling
+trip to 2.80 V, and reads VDS - VDSAT of the four emitter-source halves and the four input-pair
+halves (the lowest of each group) just above the part's own trip and at a 2.85 V rail. It probes
+devices by name, so it runs on the schematic: `make op` (`signoff sim benches/design.toml op
+--corner C --samples 0 --schematic --at temp=-40`).
+
+| at -40 C | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sources, at the own trip (mV) | 81 | 85 | 77 |
+| sources, rail 2.85 V (mV) | 14 | 17 | 9 |
+| input pair, at the own trip (mV) | 146 | 124 | 165 |
+| input pair, rail 2.85 V (mV) | 54 | 35 | 72 |
