@@ -239,15 +239,18 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     the width, its diode at 100 nA and the sink at 20 nA (same threshold ratio, ~8x faster); BV at
     3.04 us at ss_cold.
 
-42. **Emitter lag of 57 ns with 0.54 uA an emitter.** Symptom: emitter_lag_ns 64 ns (ramp bench,
-    tt), 56 ns at ss_cold from a two-ramp deck. Cause: VT/I_E of ~48 kOhm behind ~0.8 pF, and part of
-    the rail's common-mode ramp at EP and EN turning into a difference. Fix: 0.8 uA an emitter (PG
-    line at 1.6 uA); emitter lag 35 / 23 / 22 ns (tt / ss_cold / ff_hot).
+42. **Emitter lag of 64 ns with 0.54 uA an emitter.** Symptom: ramp bench at tt, emitter_lag_ns
+    64 ns against a 40 ns budget. Cause: VT/I_E of ~48 kOhm behind ~0.8 pF, and part of the
+    rail's common-mode ramp at EP and EN turning into a difference. Fix tried: 0.8 uA an emitter
+    (PG line at 1.6 uA), undone by item 43. The emitters run at 0.6 uA; their lag is in the
+    README's table.
 
-43. **Sources out of saturation at 2.85 V, -40 C.** Symptom: op bench, ss_cold at -40 C, source
-    margin -7.6 mV at a 2.85 V rail with W = 20 halves at 0.8 uA. Cause: a higher current density
-    raises VDSAT. Fix: W = 25 halves (+2.0 mV). W = 30 was tried first and failed Magic's LU.3
-    (P-diffusion more than 15 um from an N-tap inside the quad's ring).
+43. **Sources out of saturation at 2.85 V, -40 C.** Symptom: op bench at -40 C, source margin
+    -7.6 mV at a 2.85 V rail with W = 20 halves at 0.8 uA, and still -4 / -1 / -9 mV (tt /
+    ss_cold / ff_hot) with W = 25 halves. Cause: the higher current density raises VDSAT and
+    VEB. W = 30 and W = 27 halves failed Magic's LU.3 (P-diffusion more than 15 um from an
+    N-tap inside the quad's ring). Fix: W = 25 halves at 0.6 uA (PG line at 1.2 uA): +14 / +17
+    / +9 mV.
 
 44. **Trim segment off its strap with an odd R3.** Symptom: LVS, 4 resistors in the layout against
     3 in the schematic, two unmatched resistor ends. Cause: with 43 R3 units the chain's last strap
