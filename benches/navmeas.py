@@ -299,21 +299,28 @@ def _released_before(t, rst_n, vdd18, when, what):
         raise MeasureError(f"{what}: reset had not released by {when * 1e6:g} us")
 
 
+def ripple_min_pct(d, start, what):
+    """Lowest RST_N, in % of VDD18, from the ripple's start to 2 us after its 6 us train; reset
+    must have released before the ripple."""
+    t, rst = d["time"], column(d, "v(rst_n)")
+    vdd18 = value_at(t, column(d, "v(vdd18)"), start)
+    _released_before(t, rst, vdd18, start - 0.1e-6, what)
+    if t[-1] < start + 7.9e-6:
+        raise MeasureError(f"{what}: record ends before the ripple window does")
+    return 100.0 * extreme(t, rst, start, start + 8e-6, "min") / vdd18
+
+
 def bench_ripple(run):
+    d = load(os.path.join(run, "ripple_nom.dat"))
+    return {"rst_n_min_pct": ripple_min_pct(d, 40e-6, "rst_n_min_pct")}
+
+
+def bench_ripple_trip(run):
     own = load(os.path.join(run, "ripple_trip.dat"))
     _, vf = trip_at(own["time"], column(own, "v(vdd33)"), column(own, "v(xdut.okr)"), "fall",
                     30e-6, COARSE_RATE, "own falling trip")
-    out = {"own_falling_v": vf}
-    for name, fname, start in (("rst_n_min_pct", "ripple_nom.dat", 40e-6),
-                               ("at_trip_min_pct", "ripple_at_trip.dat", 60e-6)):
-        d = load(os.path.join(run, fname))
-        t, rst = d["time"], column(d, "v(rst_n)")
-        vdd18 = value_at(t, column(d, "v(vdd18)"), start)
-        _released_before(t, rst, vdd18, start - 0.1e-6, name)
-        if t[-1] < start + 7.9e-6:
-            raise MeasureError(f"{fname}: record ends before the ripple window does")
-        out[name] = 100.0 * extreme(t, rst, start, start + 8e-6, "min") / vdd18
-    return out
+    d = load(os.path.join(run, "ripple_at_trip.dat"))
+    return {"own_falling_v": vf, "at_trip_min_pct": ripple_min_pct(d, 60e-6, "at_trip_min_pct")}
 
 
 def bench_fall(run):
@@ -569,6 +576,7 @@ def bench_func_vdd18(run):
 
 
 BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
+           "ripple_trip": bench_ripple_trip,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
            "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18}

@@ -6,13 +6,10 @@ This is the project's review table. It holds every serious finding of the first 
 revised plan (R2-1 to R2-5). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
-The status of F1 to F10 and cases 1 to 4 is that of the first cut, from the schematic (kit
-devices, junction areas, estimated wire loads) in the ``make test`` run named in the README,
-except the coeffs figures (``signoff sim signoff/navdet.toml coeffs --corner tt``) and the
-offset bench's tt figures (``signoff sim signoff/navdet.toml offset --corner tt --samples 0``).
-Nothing is extracted yet. "Met" means shown at the corners named, not over mismatch unless
-said. In that run the function checks were all in one bench (func); they have since been split
-into func, func_deep, func_dips, func_midway and func_vdd18, which are named below.
+Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
+navdet_core inside the schematic blocks, from the clean-clone ``make test`` run named in the
+README (commit 1ddf214), unless a row names another run. "Met" means shown at tt, ss_cold and
+ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
 row, and medium where a margin or a measurement is at stake.
@@ -31,12 +28,13 @@ row, and medium where a margin or a measurement is at stake.
      - 100 us ramp at every corner: the comparator lags its static threshold, so reset releases
        about 1 us late.
      - high
-     - Low-gain 5T core, gain stages and switched hysteresis with a snap. The second cut still
-       lags (input RC of ~0.7 pF per input behind ~320 kOhm, integrating third stage; failures
-       7 and 8).
-     - ramp: lag_ns, release_us (row ramp_release)
-     - **Missed**: lag 1.10 / 2.30 / 0.92 us and release 7.50 / 8.70 / 7.32 us (tt / ss_cold /
-       ff_hot) against 6.3 to 6.5 us. Pending.
+     - BV's settling delay taken off the release path, the emitters at 0.6 uA, and two comparator
+       redesigns (a 5T with a drain resistor, resistor gain stages and a latch; a folded-cascode
+       front end, not adopted). Failures 31 to 39, 42 and 47.
+     - ramp: lag_ns, emitter_lag_ns, release_us (row ramp_release); cmplag: lag_cmp_ns
+     - **Missed** after three recorded attempts: lag 351 / 620 / 324 ns and release 6.75 / 7.02 /
+       6.72 us (tt / ss_cold / ff_hot), against 6.3 to 6.5 us. The emitters take 47 / 134 /
+       42 ns, the comparator the rest. Pending.
    * - F2
      - Rail held between 1.0 and 2.6 V: the starved pair reads EP = EN, its offset decides and
        reset can release.
@@ -62,8 +60,9 @@ row, and medium where a margin or a measurement is at stake.
      - Lower current density in the multiplier and the pair, sources that work at 0.15 V, a
        comparator that holds its input at rail - 0.15 V.
      - trip: headroom_v (project row cold_headroom, at least 0.15 V)
-     - Met: 0.22 V at -40 C (tt and ss_cold) at the part's own falling trip (~2.93 V). At the
-       lowest legal trip, 2.85 V, it would be ~0.15 V.
+     - Met: 0.172 / 0.173 / 0.171 V at -40 C at the part's own falling trip (~2.92 V). The op
+       bench (``make op``, schematic) shows the sources 9 to 17 mV and the input pair 35 to 72 mV
+       in saturation at a 2.85 V rail at -40 C.
    * - F5
      - The multiplier's base current term moves the trip by about -43 / +35 mV across the beta
        corners.
@@ -76,28 +75,26 @@ row, and medium where a margin or a measurement is at stake.
      - ss_cold: the 5T output cannot fall below its tail node, so a plain inverter after it
        never switches and reset never releases.
      - high
-     - Gain stages after the 5T and a PMOS-on-sink inverter.
-     - offset: vos_mv (systematic), iq_ua
-     - Met at tt: -0.003 mV without mismatch, 2.2 uA.
+     - Gain stages and a latch after the 5T, then a current-starved inverter.
+     - offset: vos_mv, iq_ua; trip at every corner
+     - Met: offset sigma 0.87 mV over 30 samples at tt; the comparator draws 5.0 uA.
    * - F7
      - PTAT-only hysteresis leaves 5 to 7 mV of margin; a switch of the wrong sense oscillates;
        one driven from the 5T gives a partial snap.
      - medium
      - A PTAT slice of the string and a CTAT slice of R1, each switch driven full swing with
-       the right sense.
-     - trip: hysteresis_mv at -40 / 27 / 105 C (row hysteresis), chatter, rate_shift_mv
-     - Hysteresis met: 53.7 / 55.0 / 55.8 mV (tt), switch sense right. **Open**: OKR bounces
-       within ~1 us of each trip (2 to 6 extra crossings), and the two ramp rates differ by 2
-       to 3.5 mV, not the 1 mV asked.
+       the right sense; an edge kick into stage 1 that outlasts the switches' common-mode step.
+     - trip: hysteresis_mv, chatter at -40 / 27 / 105 C (rows hysteresis, chatter); planted fault hysteresis_switch_gate
+     - Met: hysteresis 52.9 to 58.5 mV, chatter 0 at every corner and temperature. The planted
+       fault (the NMOS switch's gate tied to VSS) gives 18 to 33 mV at tt and fails the row.
    * - F8
      - 1 us rail step: sub-uA currents slew the large sources and the input pair for 3 to
        10 us.
      - medium
-     - Start-up assist that holds until the reference runs and ~1 us more.
+     - Start-up assist on both gate lines, the emitter sources on their own 1.2 uA gate line,
+       a ~2 us power-on delay for BV.
      - startup: settle_us (row startup)
-     - **Missed**: 6.9 / 7.3 / 6.8 us (tt / ss_cold / ff_hot) against 5 us. The analog nodes
-       settle by ~4.5 us, and BV then withholds OK until the comparator's bias has settled
-       (case 2). Pending.
+     - Met: 4.20 / 4.33 / 4.26 us (tt / ss_cold / ff_hot).
    * - F9
      - ss_cold, a dip just longer than the deglitch rejects: slow level-shifter edges give
        runts on RST_N and a partial clear.
@@ -133,11 +130,13 @@ row, and medium where a margin or a measurement is at stake.
      - 1 us rise to midway between the part's own trips: an error on the emitters while they
        settle sets OK, closes both hysteresis switches and holds itself.
      - high
-     - BV waits for the start-up assist to end (~1 us timer after the reference runs) and ~2 us
-       more, and presets the comparator to "not OK" while low.
+     - BV waits for the assist to end and a ~2 us power-on delay, presets the comparator to
+       "not OK", and lifts EN by about I_E while low, so every start-up and starved state errs
+       to not OK (failure 46). The comparator's mirror is sized so that a fast rise that stops
+       between the trips does not set OK (section 7 of the design notes).
      - func_midway: midway_from_zero_low, midway_after_brownout_low (rows midway_from_zero,
        midway_after_brownout, midway_plateaus)
-     - Met at tt, ss_cold and ff_hot after two fixes (the first run failed: failures 22).
+     - Met at tt, ss_cold and ff_hot.
    * - 3
      - The release is lag + phase + 6.3 us for a clock phase of 0 to 100 ns, and one run sees
        one phase.
@@ -150,11 +149,12 @@ row, and medium where a margin or a measurement is at stake.
      - The specification sets trip, hysteresis, ripple, fall, ramp and supply current on the
        extracted core, but the locked rows sit in a configuration of kind models.
      - high
-     - None yet, because the core is not drawn. The analog configuration of navdet_core will
-       run trip (with mismatch), drift, ripple, fall, ramp and iq on navdet with the extracted
-       core inside, at the locked limits and corners.
-     - signoff/pending: core_extracted_rows
-     - Not built yet.
+     - navdet_core is drawn (layout/navdet_core.py). signoff/navdet.toml gives it its layout key,
+       so every bench, every locked row included, simulates Magic's extraction of it, and
+       signoff/navdet_core.toml holds DRC, LVS and the core's own trip row.
+     - every bench of signoff/navdet.toml; signoff/navdet_core.toml (drc, lvs, core_trip_falling, fault open_emitter)
+     - Met: navdet_core.toml is SIGNOFF PASS (core_trip_falling 2.920 to 2.965 V on the layout,
+       the planted open emitter caught by LVS).
    * - R2-1
      - A 63-edge counter gives a release of 6.2 us + lag to 6.3 us + lag, which needs a lag of
        at least 100 ns against a 90 ns budget.
@@ -162,15 +162,16 @@ row, and medium where a margin or a measurement is at stake.
      - The counter stays at 64 edges and the lag is centred near 50 ns.
      - ramp: both phase extremes at every corner (row ramp_release); every function bench's
        release checks count 64 edges
-     - Open.
+     - Kept: 64 edges. The lag is not near 50 ns (F1), so the release sits 0.2 to 0.5 us
+       late; the release checks of the function benches count 64 edges and pass.
    * - R2-2
      - Sources sized for 1 % matching put ~15 pF on PG, which at ~6 uS settles in ~13 us
        against the 5 us start-up row.
      - high
-     - Size the PG diode's current from C_PG (C_PG/gm at most 0.5 us), or give the sources
-       their own low-impedance gate line.
+     - The sources got their own gate line: a W=50 L=10 diode at 1.2 uA, C_PG/gm_PG of about
+       0.3 us.
      - startup at every corner (row startup)
-     - Open.
+     - Fixed: start-up settles in 4.2 to 4.3 us.
    * - R2-3
      - ss, -40 C, EP 0.12 V from the rail: the input pair has ~0.055 V of VDS against ~0.1 V of
        VDSAT and works in triode.
@@ -179,19 +180,20 @@ row, and medium where a margin or a measurement is at stake.
        comes from emitter current and a load that keeps the pair saturated. A smaller pair in
        stronger inversion does not hold the offset row (a bare pair measured 14.6 mV um/sqrt(WL)
        from weak to strong inversion over 30 seeds at tt).
-     - an operating-point bench printing saturation margins at a 2.85 V rail at -40 C, every
-       corner; offset and comparator lag at ss_cold
-     - Open.
+     - op bench (``make op``, benches/design.toml, schematic) at a 2.85 V rail, -40 C, every corner; offset; cmplag at ss_cold
+     - Fixed: the input pair keeps 35 to 72 mV and the sources 9 to 17 mV of VDS - VDSAT at
+       2.85 V, -40 C; the emitter current was cut from 0.8 to 0.6 uA for the sources.
    * - R2-4
      - ss_cold, 100 us ramp: the replica starves ~0.12 V under the rail, so BV re-validates near
        2.84 V and its 6.5 us delay sets the release; a part at the lowest legal trip loses
        ~1.75 us more.
      - high
-     - BV high at least 1 us before the rising trip on the ramp for a part at the lowest legal
-       trip. The long delay is kept for power-on, and the replica starves after the pair (for
-       example fed at I_E/8).
+     - The power-on delay is set only by the reference and the assist; the replica is fed at
+       I_E/8 and sits where EP does; its valid edge has a short ~0.4 us delay.
      - ramp: BV's lead over the rising trip at every corner
-     - Open.
+     - Fixed: BV is high 20.1 / 4.1 / 36.5 us before the rising trip (tt / ss_cold / ff_hot,
+       ramp: bv_lead_us). A part at the lowest legal trip was not simulated; at ss_cold the
+       replica re-validates near 2.8 V.
    * - R2-5
      - After the core split navdet_cmp has no input gates, and a bench behind the old 320 kOhm
        stand-ins also measures the core's emitter mismatch (~1.4 mV against 1.0 mV).
@@ -199,12 +201,12 @@ row, and medium where a margin or a measurement is at stake.
      - The offset bench holds navdet_cmp and navdet_core side by side, with EP and EN forced
        from sources of 1 kOhm or less at the trip's common mode.
      - offset: 30 samples (row offset_sigma)
-     - Open.
+     - Fixed: sigma 0.87 mV over 30 samples at tt (row met).
 
-Other things seen in the first cut and left open: the trip drift of 32.5 mV at tt is curvature,
-inside the 60 mV row and outside the 30 mV stretch row. The trip jitter estimate from .noise is
-4.5 mV rms at tt (2.5 at ss_cold, 5.2 at ff_hot), without the comparator's own noise, and
-signoff notes its operating point as converged by the transient fallback. Over the 30-sample
-mismatch run at tt the falling trip spans 2.876 to 3.030 V with a sigma of 33 mV, inside the row
-but twice the 16 mV budget, because the comparator's 0.90 mV offset sigma, scaled by the string
-ratio (~25), is most of it.
+
+Other things seen and left open: the trip drift is 36.2 mV at tt, inside the 60 mV row and
+outside the 30 mV stretch row (a tilt kept for cold headroom, and curvature). The trip jitter
+estimate from .noise is 3.0 / 2.5 / 3.2 mV rms (tt / ss_cold / ff_hot), without the comparator's
+own noise. Over the 30-sample mismatch run at tt the falling trip spans 2.887 to 2.999 V with a
+sigma of 21.6 mV (33 mV in the first cut), still above the 16 mV budget: the comparator's
+0.87 mV of offset, scaled by the string ratio (~24), is most of it.

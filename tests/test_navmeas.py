@@ -601,3 +601,39 @@ def test_func_midway_trip_pass_without_rise_fails(tmp_path):
 def test_main_exits_nonzero_on_missing_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nm.main(["navmeas.py", "func_vdd18"]) == 1
+
+
+# ------------------------------------------------------------------ ripple
+def ripple_record(dips, end=50e-6, release=30e-6):
+    """RST_N at 1.8 V from `release`, with (time, level) dips of 10 ns; VDD18 at 1.8 V."""
+    t, rst = [], []
+    n = int(end / 5e-9)
+    for i in range(n + 1):
+        tt = i * 5e-9
+        v = 1.8 if tt >= release else 0.0
+        for td, level in dips:
+            if td <= tt < td + 10e-9:
+                v = level
+        t.append(tt)
+        rst.append(v)
+    return {"time": t, "v(rst_n)": rst, "v(vdd18)": [1.8] * len(t)}
+
+
+def test_ripple_min_known_answer_both_orders():
+    for dips in ([(42e-6, 1.2), (44e-6, 1.5)], [(42e-6, 1.5), (44e-6, 1.2)]):
+        d = ripple_record(dips + [(49e-6, 0.0)])
+        assert nm.ripple_min_pct(d, 40e-6, "r") == pytest.approx(66.67, abs=0.1)
+
+
+def test_ripple_min_not_released_fails():
+    with pytest.raises(nm.MeasureError):
+        nm.ripple_min_pct(ripple_record([], release=41e-6), 40e-6, "r")
+
+
+def test_ripple_min_short_or_garbled_record_fails():
+    with pytest.raises(nm.MeasureError):
+        nm.ripple_min_pct(ripple_record([], end=46e-6), 40e-6, "r")
+    d = ripple_record([])
+    del d["v(vdd18)"]
+    with pytest.raises(nm.MeasureError):
+        nm.ripple_min_pct(d, 40e-6, "r")

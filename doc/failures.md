@@ -275,10 +275,20 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 47. **Release lag, three attempts.** The row ramp_release (6.3 to 6.5 us) is still missed.
     Attempt 1, bias: BV's settling delay taken off the release path and 0.54 uA an emitter;
     with the first cut's comparator the lag fell from 2.30 to 1.35 us at ss_cold and from 1.10
-    to 0.88 us at tt. Attempt 2, emitters at 0.8 uA (items 42, 43) and the third comparator cut
-    (items 31 to 33, its mirror at W = L = 8): emitter lag 22 to 35 ns, comparator 285 to 370 ns
-    on its own bench, release 6.99 us at ss_cold. Attempt 3, the fourth cut (items 34 to 39):
-    264 to 291 ns, not adopted because it set OK between the trips after fast rises. The figures
-    of the sign-off run are in the README. What is left is the comparator: stage 1's output node
-    (~80 to 120 fF behind half the pair's gm) and the latch's ~13 mV of input, against a 1.4 mV/us
-    ramp; the release window needs the whole chain under ~60 ns.
+    to 0.88 us at tt. Attempt 2, the third comparator cut (items 31 to 33) with its mirror at
+    W = L = 8 and the emitters at 0.6 uA (items 42, 43): in the sign-off run the lag is 351 /
+    620 / 324 ns and the release 6.75 / 7.02 / 6.72 us (tt / ss_cold / ff_hot), the best of the
+    three; the emitters take 47 / 134 / 42 ns of it. Attempt 3, the fourth cut (items 34 to 39):
+    264 to 291 ns on the comparator's own bench, not adopted because it set OK between the trips
+    after fast rises. What is left is the comparator: stage 1's output node (~80 to 120 fF
+    behind half the pair's gm) and the latch's ~13 mV of input against a 1.4 mV/us ramp, and at
+    -40 C the pair's gate-drain capacitance multiplied at EN. The release window needs the whole
+    chain under ~60 ns.
+
+48. **Ripple bench rested the rail on the troughs (bench).** Symptom: sign-off run,
+    ripple.at_trip_min_pct -0.02 % at tt and -0.04 % at ff_hot (reset asserted) while the
+    nominal pass stayed at 99.99 %. Cause: the ripple was a 0 to 0.2 V pulse train added to a DC
+    of f, so after the 600 pulses the rail sat on the part's own falling trip f, and the
+    comparator, now fast enough, tripped within the 2 us window that follows the train. Fix:
+    the DC steps back to the ripple's mean (f + 0.1 V, and 3.15 V in the nominal pass) when the
+    train ends.
