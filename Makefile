@@ -32,8 +32,12 @@ pytest:
 signoff: seq layout
 	@echo "--- signoff/pending (open items, printed by CI)"
 	@cat signoff/pending
-	signoff run signoff/navdet.toml
-	signoff run signoff/navdet_core.toml
+	@mkdir -p build
+	signoff run signoff/navdet_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/navdet.toml; whole=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "--- signoff run signoff/navdet_core.toml (run beside it)"; cat build/signoff_core.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 # navdet_seq: RTL -> Yosys (sky130_fd_sc_hd, tt Liberty) -> SPICE subcircuit on the kit's cells.
 seq: build/navdet_seq.spice
