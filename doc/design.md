@@ -252,3 +252,20 @@ devices by name, so it runs on the schematic: `make op` (`signoff sim benches/de
 | sources, rail 2.85 V (mV) | 14 | 17 | 9 |
 | input pair, at the own trip (mV) | 146 | 124 | 165 |
 | input pair, rail 2.85 V (mV) | 54 | 35 | 72 |
+
+## 10. Crossings
+
+Each block's shortest bench was run once at the crossings the specification's ranges allow
+(`make crossings`, benches/crossings.toml, extracted core, each corner at its own temperature;
+commit 1ddf214 with the noise and ripple benches of the next commits, which it does not run).
+Every locked limit these benches carry was met there, and none needed a new project row.
+
+| corner | falling trip (V) | hysteresis (mV) | headroom (V) | chatter | start-up (us) | offset, no mismatch (mV) | fall to reset (us) |
+|---|---|---|---|---|---|---|---|
+| ss_cold: ss, -40 C, 3.135 V, res/cap high | 2.920 | 52.9 | 0.173 | 0 | 4.33 | -0.03 | 1.97 |
+| ff_hot_low: ff, 105 C, 3.135 V, res/cap low | 2.954 | 58.6 | 1.060 | 0 | 4.83 | -0.05 | 1.35 |
+| ss_res_low: ss, -40 C, 3.135 V, res/cap low | 2.916 | 52.7 | 0.173 | 0 | 4.17 | -0.05 | 1.77 |
+| ff_res_high: ff, 105 C, 3.465 V, res/cap high | 2.958 | 58.4 | 1.059 | 0 | 4.53 | -0.04 | 1.45 |
+
+The start-up at ff_hot_low (4.83 us) has the least margin to its 5 us limit: at the low supply
+the bias-free delay current is smallest and the hot corner's leakage slows the assist's timer.
