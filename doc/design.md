@@ -267,5 +267,6 @@ Every locked limit these benches carry was met there, and none needed a new proj
 | ss_res_low: ss, -40 C, 3.135 V, res/cap low | 2.916 | 52.7 | 0.173 | 0 | 4.17 | -0.05 | 1.77 |
 | ff_res_high: ff, 105 C, 3.465 V, res/cap high | 2.958 | 58.4 | 1.059 | 0 | 4.53 | -0.04 | 1.45 |
 
-The start-up at ff_hot_low (4.83 us) has the least margin to its 5 us limit: at the low supply
-the bias-free delay current is smallest and the hot corner's leakage slows the assist's timer.
+The start-up at ff_hot_low (4.83 us) has the least margin to its 5 us limit. BV rises there at
+4.49 us against 3.8 to 4.2 us elsewhere; the bias-free delay current is lowest at the low supply,
+but the split between that and the other causes was not analysed.
