@@ -109,8 +109,8 @@ row, and medium where a margin or a measurement is at stake.
        the nominal trip passes.
      - medium
      - A second ripple pass with the troughs on the part's own measured falling trip.
-     - ripple: at_trip_min_pct (project row ripple_at_own_trip)
-     - Met: 99.99 % (tt, ss_cold, ff_hot).
+     - ripple_trip: at_trip_min_pct (project row ripple_at_own_trip)
+     - Met: 99.99 / 99.99 / 99.98 % (tt, ss_cold, ff_hot), sign-off run of commit 2871b00.
    * - Also noted
      - A failed operating point silently becomes a transient one and leaves latches
        metastable.

@@ -24,8 +24,7 @@ drawn by a klayout.db script. The design notes are in doc/design.md.
 ## Results
 
 All figures below come from one `make test` run on a clean clone (`signoff run
-signoff/navdet.toml`, with `signoff run signoff/navdet_core.toml` after it) of commit 1ddf214 and
-the ripple bench's own rerun after its fix (next paragraph). Every bench simulates Magic's
+signoff/navdet.toml`, with `signoff run signoff/navdet_core.toml` beside it) of commit 2871b00. Every bench simulates Magic's
 extraction of the drawn navdet_core (build/gds/navdet_core.gds from layout/navdet_core.py) inside
 the other blocks on the schematic (kit devices, junction areas, estimated wire loads). signoff's
 table calls such figures "on the schematic" because the other blocks are. Corners: tt 3.3 V
@@ -42,7 +41,7 @@ and signoff/navdet_core.limits.toml, byte copies of the locked files).
 | trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 36.2 | | | met; stretch missed |
 | comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.87 | | | met |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | see below | | | see below |
+| the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.43 | 1.97 | 1.27 | met |
 | 100 us ramp: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.75 | 7.02 | 6.72 | **missed** (pending, three attempts) |
 | 100 us ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 90 ns budget | 351 ns | 620 ns | 324 ns | over budget |
@@ -58,13 +57,14 @@ and signoff/navdet_core.limits.toml, byte copies of the locked files).
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.5 | 3.2 | estimate |
 | model agreement; logic bench; OpenROAD flow | see the lock | | | | not built yet |
 
-Ripple at the part's own trip: in the sign-off run the bench left the rail resting on the ripple's
-troughs, that is on the part's own falling trip, for the 2 us after the ripple, and the faster
-comparator tripped there at tt and ff_hot (-0.02 and -0.04 %). The bench now returns the rail to
-the ripple's mean after the train; its rerun figures are in doc/design_review.rst (F10).
+The ripple pass at the part's own trip is its own bench (ripple_trip). An earlier version left the
+rail resting on the ripple's troughs, that is on the part's own falling trip, after the train,
+and the comparator tripped there (doc/failures.md). The bench now returns the rail to the
+ripple's mean after the train.
 
-The clean-clone CI (`bash .ci/run` with an empty HOME) took 28.4 min for signoff/navdet.toml on
-8 cores, plus about 3 min for signoff/navdet_core.toml. Open items, each with its reason, are in
+The clean-clone CI (`bash .ci/run` with an empty HOME) took 35.5 min on 8 cores, with both
+configurations run side by side and other simulations running on the machine at the same time
+(an earlier run of commit 1ddf214 with the machine to itself took 28.4 min plus about 3 min). Open items, each with its reason, are in
 signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
 their fixes are in doc/failures.md.
 
