@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture crossings op coeffs clean
+.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture crossings op coeffs model-record clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -88,6 +88,17 @@ op: setup seq
 
 coeffs: setup
 	signoff sim benches/design.toml coeffs --corner tt --samples 0 --schematic
+
+# The model's records, outside CI: the trip at 15 temperatures, 1,000 mismatch draws from the
+# kit's device sigmas and the jitter estimate, at each corner (benches/design.toml model_record).
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-record: setup seq layout
+	for c in $(MODEL_CORNERS); do \
+	    signoff sim benches/design.toml model_record --corner $$c --samples 0 || exit 1; \
+	done
+	$(PYTHON) model/record_table.py $(foreach c,$(MODEL_CORNERS),build/model/$(c).json) > build/model/record.md
+	@cat build/model/record.md
 
 clean:
 	rm -rf build
