@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl signoff layout layout-picture crossings op coeffs clean
+.PHONY: setup run test pytest seq test-seq-rtl logic signoff layout layout-picture crossings op coeffs clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -55,6 +55,11 @@ test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/seq_rtl_tb.vvp tests/seq_rtl_tb.sv rtl/navdet_seq.sv
 	$(VVP) -N build/seq_rtl_tb.vvp
+
+# The logic benches in Icarus (benches/logic.py): RTL and gate netlist against a reference model,
+# then both started from unknown flops. Prints failures and unknown_outputs (logic.*).
+logic: build/navdet_seq.json
+	@$(PYTHON) benches/logic.py
 
 # navdet_core's GDS from its script (klayout.db), rewritten every time.
 layout:
