@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl logic signoff layout layout-picture crossings op coeffs clean
+.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -60,6 +60,11 @@ test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
 # then both started from unknown flops. Prints failures and unknown_outputs (logic.*).
 logic: build/navdet_seq.json
 	@$(PYTHON) benches/logic.py
+
+# navdet_seq through the stock ORFS flow on one core into build/flow, then STA of the routed
+# design at the slow and fast corners. Prints setup_slack_ns, hold_slack_ns and route_violations.
+flow:
+	@$(PYTHON) flow/navflow.py
 
 # navdet_core's GDS from its script (klayout.db), rewritten every time.
 layout:
