@@ -56,7 +56,13 @@ and signoff/navdet_core.limits.toml, byte copies of the locked files).
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.172 | 0.173 | 0.171 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.5 | 3.2 | estimate |
-| model agreement; logic bench; OpenROAD flow | see the lock | | | | not built yet |
+| model agreement | see the lock | | | | not built yet |
+
+The counter's logic benches and its flow are newer than that run. Run alone with `signoff sim`,
+they gave no failures and no unknown RST_N samples in Icarus (logic.failures and
+logic.unknown_outputs both 0), a worst setup slack of 77.49 ns and a worst hold slack of 0.188 ns
+on the routed counter (5 % derate, ss and ff Liberty at -40 and 100 C), and no violations left by
+the detailed router.
 
 Ripple at the part's own trip: in the sign-off run the bench left the rail resting on the ripple's
 troughs, that is on the part's own falling trip, for the 2 us after the ripple, and the faster
@@ -81,8 +87,8 @@ Both install what they need (`pip install -r requirements.txt`), build the count
 source (`make seq`: Yosys with read_slang to sky130_fd_sc_hd, then build/navdet_seq.spice) and
 the core's GDS from its script (`make layout`, klayout.db under $PYTHON_EXE). The project needs,
 on PATH: ngspice, yosys (read_slang built in), iverilog/vvp, python3, Magic and KLayout as signoff
-uses them, and `signoff`, the project's sign-off tool. `signoff` prints a verdict on its last
-line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+uses them, OpenROAD with the stock ORFS flow in $FLOW_HOME (default /opt/orfs/flow), and
+`signoff`, the project's sign-off tool. `signoff` prints a verdict on its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list (signoff/pending). CI (`.ci/run`) is green on OPEN or PASS and red on FAIL or
 ERROR.
 
@@ -94,14 +100,20 @@ While designing, one bench at one corner, and the design data outside CI:
     make coeffs      # kit coefficients for the derivation (schematic)
     make crossings   # each block's shortest bench at the crossing corners, build/crossings.md
 
+The counter's own benches run once, without analog corners (both are signoff benches as well):
+
+    make seq logic   # Icarus: RTL and gate netlist against the reference model, and the reset test
+    make flow        # the stock ORFS flow on one core into build/flow, then STA at each corner
+
 ## Files
 
 | path | what |
 |---|---|
 | cells/ | one block a file: navdet_core (the drawn leaf of matched devices), navdet_bias, navdet_cmp, navdet_deglitch, navdet_ls; the top level navdet |
 | rtl/navdet_seq.sv | the reset counter; scripts/ synthesises it and writes its SPICE (build/, not committed) |
-| benches/ | the ngspice decks (one per bench), their fixture, navmeas.py (the post-processing that turns waveforms into figures), design.toml and crossings.toml (design-data configurations outside CI) |
+| benches/ | the ngspice decks (one per bench), their fixture, navmeas.py (the post-processing that turns waveforms into figures), design.toml and crossings.toml (design-data configurations outside CI); the counter's logic benches (logic_tb.sv, logic_reset_tb.sv, the reference model navdet_seq_ref.sv, their runner logic.py) |
+| flow/ | the counter's ORFS configuration and SDC, navflow.py (flow, STA per corner, figures) and sta.tcl |
 | layout/ | navdet_core.py draws the core's GDS (`make layout`, into build/); plot_core.py plots it into doc/navdet_core_layout.png |
 | signoff/ | navdet.toml and navdet_core.toml (configurations), their locked limits files, pending |
-| tests/ | pytest of navmeas.py, the counter's Icarus bench; tests/cases/ holds the inputs written here; tests/faults/ the planted faults |
+| tests/ | pytest of navmeas.py, logic.py and navflow.py, the counter's RTL-only Icarus bench; tests/cases/ holds the inputs written here; tests/faults/ the planted faults |
 | doc/ | design.md (derivation and choices), design_review.rst (review table), failures.md, the layout picture |
