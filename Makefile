@@ -57,7 +57,8 @@ test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
 	$(VVP) -N build/seq_rtl_tb.vvp
 
 # The logic benches in Icarus (benches/logic.py): RTL and gate netlist against a reference model,
-# then both started from unknown flops. Prints failures and unknown_outputs (logic.*).
+# then both started from unknown flops. Prints failures and unknown_outputs (logic.*), and
+# narrow_low_misses, the sub-ns lows before an edge that are kept out of failures.
 logic: build/navdet_seq.json
 	@$(PYTHON) benches/logic.py
 

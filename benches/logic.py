@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The counter's logic benches in Icarus (logic_tb, logic_reset_tb) on its RTL and gate netlist."""
+"""The counter's logic benches in Icarus (logic_tb, logic_reset_tb, logic_narrow_tb) on its RTL and
+gate netlist."""
 import argparse
 import os
 import re
@@ -7,7 +8,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = ("logic_tb", "logic_reset_tb")
+BENCHES = ("logic_tb", "logic_reset_tb", "logic_narrow_tb")
+GATED = ("logic_tb", "logic_reset_tb")
+NARROW = "logic_narrow_tb"
 IMPLEMENTATIONS = ("rtl", "gates")
 FLOP = re.compile(r"^\s*sky130_fd_sc_hd__dfrtp_\d+\s+(\\\S+\s|[A-Za-z_][\w$]*)\s*\(", re.M)
 STORAGE = re.compile(r"^\s*sky130_fd_sc_hd__((?:df|dl|sdf|edf)\w*)\s", re.M)
@@ -72,13 +75,29 @@ def parse_results(log, bench):
 
 
 def figures(results):
-    """logic.failures and logic.unknown_outputs from both benches' results."""
-    for bench in BENCHES:
+    """logic.failures and logic.unknown_outputs from the gated benches' results."""
+    for bench in GATED:
         if bench not in results:
             raise BenchError(f"no results from {bench}")
-    failures = sum(r[1] for bench in BENCHES for r in results[bench].values())
+    failures = sum(r[1] for bench in GATED for r in results[bench].values())
     unknown = sum(r[2] for r in results["logic_reset_tb"].values())
     return failures, unknown
+
+
+def narrow_misses(results):
+    """{implementation: mismatches} of the narrow lows, which stay out of logic.failures."""
+    if NARROW not in results:
+        raise BenchError(f"no results from {NARROW}")
+    return {impl: results[NARROW][impl][1] for impl in IMPLEMENTATIONS}
+
+
+def summary(failures, unknown, narrow):
+    """The runner's closing lines."""
+    split = ", ".join(f"{impl} {narrow[impl]}" for impl in IMPLEMENTATIONS)
+    return [f"failures = {failures}",
+            f"unknown_outputs = {unknown}",
+            f"narrow_low_misses = {sum(narrow.values())}",
+            f"narrow lows ({NARROW}, not in failures): {split} mismatches"]
 
 
 def run(cmd, log_path, timeout=600):
@@ -137,8 +156,8 @@ def main():
             print(f"{bench} {impl}: {checks} checks, {mismatches} mismatches, {unknown} unknown")
 
     failures, unknown = figures(results)
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for line in summary(failures, unknown, narrow_misses(results)):
+        print(line)
 
 
 if __name__ == "__main__":

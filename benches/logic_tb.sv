@@ -101,7 +101,7 @@ module logic_tb;
     // ok never moves on a rising clk edge, where the order of the two is arbitrary. A low pulse
     // shorter than the cells' clear delay must not end within that delay of an edge: the model's
     // flops would still be clearing when clocked, which in silicon is a pulse-width and recovery
-    // violation, a matter for timing rather than logic.
+    // violation. Those lows are run apart in logic_narrow_tb, where the misses are listed.
     realtime ok_fell = -1.0e9;
 
     task automatic drive_ok(input logic value);

@@ -42,6 +42,19 @@ result logic_reset_tb gates: 50 checks, 0 mismatches, 7 unknown
 end logic_reset_tb
 """
 
+NARROW_TB = """miss: 0.200 ns low ending 0.300 ns before an edge, mid-count (rtl 0, gates 30)
+coverage: 4 narrow lows, missed by rtl in 0, by gates in 1
+result logic_narrow_tb rtl: 80 checks, 0 mismatches
+result logic_narrow_tb gates: 80 checks, 30 mismatches
+end logic_narrow_tb
+"""
+
+
+def all_results():
+    return {"logic_tb": logic.parse_results(LOGIC_TB, "logic_tb"),
+            "logic_reset_tb": logic.parse_results(RESET_TB, "logic_reset_tb"),
+            "logic_narrow_tb": logic.parse_results(NARROW_TB, "logic_narrow_tb")}
+
 
 # ------------------------------------------------------------------ netlist
 def test_gate_module_renamed():
@@ -86,9 +99,7 @@ def test_results_known_answer():
 
 
 def test_figures_sum_both_benches_and_implementations():
-    results = {"logic_tb": logic.parse_results(LOGIC_TB, "logic_tb"),
-               "logic_reset_tb": logic.parse_results(RESET_TB, "logic_reset_tb")}
-    assert logic.figures(results) == (4, 7)
+    assert logic.figures(all_results()) == (4, 7)
 
 
 def test_figures_missing_bench_fails():
@@ -126,3 +137,54 @@ def test_results_repeated_line_fails():
 def test_reset_results_need_unknown_count():
     with pytest.raises(logic.BenchError):
         logic.parse_results(RESET_TB.replace(", 7 unknown", ""), "logic_reset_tb")
+
+
+# ------------------------------------------------------------------ narrow lows
+def test_narrow_known_answer():
+    assert logic.parse_results(NARROW_TB, "logic_narrow_tb") == {"rtl": (80, 0, 0),
+                                                                 "gates": (80, 30, 0)}
+    assert logic.narrow_misses(all_results()) == {"rtl": 0, "gates": 30}
+
+
+def test_narrow_misses_stay_out_of_failures():
+    results = all_results()
+    results["logic_narrow_tb"] = {"rtl": (80, 500, 0), "gates": (80, 900, 0)}
+    assert logic.figures(results) == (4, 7)
+    assert logic.narrow_misses(results) == {"rtl": 500, "gates": 900}
+
+
+def test_summary_lines():
+    assert logic.summary(4, 7, {"rtl": 2, "gates": 30}) == [
+        "failures = 4",
+        "unknown_outputs = 7",
+        "narrow_low_misses = 32",
+        "narrow lows (logic_narrow_tb, not in failures): rtl 2, gates 30 mismatches"]
+
+
+def test_narrow_missing_bench_fails():
+    results = all_results()
+    del results["logic_narrow_tb"]
+    with pytest.raises(logic.BenchError):
+        logic.narrow_misses(results)
+
+
+def test_narrow_garbled_line_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_results(NARROW_TB.replace("30 mismatches", "30 misses"), "logic_narrow_tb")
+
+
+def test_narrow_missing_implementation_fails():
+    text = NARROW_TB.replace("result logic_narrow_tb gates: 80 checks, 30 mismatches\n", "")
+    with pytest.raises(logic.BenchError):
+        logic.parse_results(text, "logic_narrow_tb")
+
+
+def test_narrow_without_end_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_results(NARROW_TB.replace("end logic_narrow_tb\n", ""), "logic_narrow_tb")
+
+
+def test_narrow_result_under_another_name_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_results(NARROW_TB.replace("result logic_narrow_tb rtl", "result logic_tb rtl"),
+                            "logic_narrow_tb")

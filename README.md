@@ -62,7 +62,11 @@ The counter's logic benches and its flow are newer than that run. Run alone with
 they gave no failures and no unknown RST_N samples in Icarus (logic.failures and
 logic.unknown_outputs both 0), a worst setup slack of 77.49 ns and a worst hold slack of 0.188 ns
 on the routed counter (5 % derate, ss and ff Liberty at -40 and 100 C), and no violations left by
-the detailed router.
+the detailed router. Apart from logic.failures, the logic bench also runs 204 lows on ok, each
+shorter than the cells' 1 ns clear delay and ending less than 1 ns before a clock edge. In
+`make seq logic` the gate netlist missed 153 of them (narrow_low_misses = 7956 differing samples,
+none from the RTL), and we keep them as a listed miss because OKR's lows reach OK18 only through
+the deglitch, which rejects lows of about 200 ns.
 
 Ripple at the part's own trip: in the sign-off run the bench left the rail resting on the ripple's
 troughs, that is on the part's own falling trip, for the 2 us after the ripple, and the faster
@@ -102,7 +106,7 @@ While designing, one bench at one corner, and the design data outside CI:
 
 The counter's own benches run once, without analog corners (both are signoff benches as well):
 
-    make seq logic   # Icarus: RTL and gate netlist against the reference model, and the reset test
+    make seq logic   # Icarus: RTL and gate netlist against the reference model, reset test, narrow lows
     make flow        # the stock ORFS flow on one core into build/flow, then STA at each corner
 
 ## Files
@@ -111,7 +115,7 @@ The counter's own benches run once, without analog corners (both are signoff ben
 |---|---|
 | cells/ | one block a file: navdet_core (the drawn leaf of matched devices), navdet_bias, navdet_cmp, navdet_deglitch, navdet_ls; the top level navdet |
 | rtl/navdet_seq.sv | the reset counter; scripts/ synthesises it and writes its SPICE (build/, not committed) |
-| benches/ | the ngspice decks (one per bench), their fixture, navmeas.py (the post-processing that turns waveforms into figures), design.toml and crossings.toml (design-data configurations outside CI); the counter's logic benches (logic_tb.sv, logic_reset_tb.sv, the reference model navdet_seq_ref.sv, their runner logic.py) |
+| benches/ | the ngspice decks (one per bench), their fixture, navmeas.py (the post-processing that turns waveforms into figures), design.toml and crossings.toml (design-data configurations outside CI); the counter's logic benches (logic_tb.sv, logic_reset_tb.sv, logic_narrow_tb.sv, the reference model navdet_seq_ref.sv, their runner logic.py) |
 | flow/ | the counter's ORFS configuration and SDC, navflow.py (flow, STA per corner, figures) and sta.tcl |
 | layout/ | navdet_core.py draws the core's GDS (`make layout`, into build/); plot_core.py plots it into doc/navdet_core_layout.png |
 | signoff/ | navdet.toml and navdet_core.toml (configurations), their locked limits files, pending |
