@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs model-record clean
+.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs model-record datasheet-plots clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -110,6 +110,10 @@ model-record: setup seq layout
 	done
 	$(PYTHON) model/record_table.py $(foreach c,$(MODEL_CORNERS),build/model/$(c).json) > build/model/record.md
 	@cat build/model/record.md
+
+# The datasheet's curves from the last sign-off run (make test) and the model record.
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/navdet build/model doc
 
 clean:
 	rm -rf build

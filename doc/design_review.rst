@@ -2,13 +2,13 @@ NAVDET design review
 ====================
 
 This is the project's review table. It holds every serious finding of the first plan review
-(F1 to F10 and one item also noted), the second reading's cases 1 to 4, and the review of the
-revised plan (R2-1 to R2-5). Each row gives the failing case, its severity, the fix or the
+(F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
+revised plan (R2-1 to R2-5), and what the model and the logic benches showed (M1, M2, L1, L2). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
 navdet_core inside the schematic blocks, from the clean-clone ``make test`` run named in the
-README (commit 1ddf214), unless a row names another run. "Met" means shown at tt, ss_cold and
+README (commit 2871b00), unless a row names another run. "Met" means shown at tt, ss_cold and
 ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
@@ -202,6 +202,39 @@ row, and medium where a margin or a measurement is at stake.
        from sources of 1 kOhm or less at the trip's common mode.
      - offset: 30 samples (row offset_sigma)
      - Fixed: sigma 0.87 mV over 30 samples at tt (row met).
+   * - M1
+     - ss_cold over mismatch: the model's 1,000 draws from the kit's device sigmas reach 2.834 V,
+       and 1.1 % of them fall below 2.85 V. Each millivolt of comparator offset is worth about
+       28 mV of trip (R_A/R4 plus the multiplier's response), not 23.
+     - high
+     - None in this step. The transistor mismatch row runs at tt only, as the limits file
+       asks, and meets it (2.887 to 2.999 V). A larger input pair or a lower sensitivity is the
+       way out, and both cost speed or headroom.
+     - make model-record (doc/design.md, section 11)
+     - Open: model only, not shown on transistors at ss_cold.
+   * - M2
+     - ff_hot: the model's hysteresis is 64.1 mV against 58.5 mV from the trip bench.
+     - medium
+     - None. The comparator block's own hysteresis at 105 C (0.35 mV at its input) is the
+       suspect. The falling trip, which the model row judges, agrees within 2.1 mV.
+     - model (row model_agreement), trip
+     - Open, noted in doc/design.md, section 11.
+   * - L1
+     - A low on OK18 shorter than the cells' clear time (about 1 ns) that ends within it
+       before a clock edge: the gate netlist releases RST_N at once instead of after 64 edges.
+     - medium
+     - None in the counter. OKR's lows reach OK18 only through the deglitch, which rejects lows
+       of about 200 ns. Kept as its own group in the logic bench, outside logic.failures.
+     - logic: narrow_low_misses (logic_narrow_tb)
+     - Open: 153 of 204 narrow cases missed by the gate netlist, none by the RTL.
+   * - L2
+     - RST_N = OK AND done, so a very short low on OK leaves a runt high on RST_N before the
+       flops have cleared.
+     - medium
+     - None. The runt is shorter than the cells' clear time (under 1 ns in the gate-level run)
+       and the assert that follows holds for 64 edges.
+     - logic (gate netlist, seen in the narrow-low group)
+     - Open.
 
 
 Other things seen and left open: the trip drift is 36.2 mV at tt, inside the 60 mV row and
@@ -209,4 +242,4 @@ outside the 30 mV stretch row (a tilt kept for cold headroom, and curvature). Th
 estimate from .noise is 3.0 / 2.5 / 3.2 mV rms (tt / ss_cold / ff_hot), without the comparator's
 own noise. Over the 30-sample mismatch run at tt the falling trip spans 2.887 to 2.999 V with a
 sigma of 21.6 mV (33 mV in the first cut), still above the 16 mV budget: the comparator's
-0.87 mV of offset, scaled by the string ratio (~24), is most of it.
+0.87 mV of offset, at about 28 mV of trip a millivolt (design notes, section 11), is most of it.

@@ -142,18 +142,18 @@ def block_params(nodes):
             "vmb": nodes["vmb"], "vmt": max(nodes["mtap"], 0.01), "vep": nodes["ep"]}
 
 
-def run_blocks(folder, temps, nodes):
+def run_blocks(folder, temp, nodes):
+    """The operating-point blocks and the unit sweep at one temperature, in their own folder."""
+    os.makedirs(folder, exist_ok=True)
     params = block_params(nodes)
-    deck = write_deck(folder, "blocks", "blocks.sp", params, temps)
+    deck = write_deck(folder, "blocks", "blocks.sp", params, [temp])
     run_ngspice(folder, deck, "blocks done")
-    return [blocks_coefficients(folder, t, params) for t in temps]
-
-
-def blocks_coefficients(folder, temp, params):
+    deck = write_deck(folder, "unit", "unit.sp", {"vmb": params["vmb"]}, [temp])
+    run_ngspice(folder, deck, "unit done")
     names = ["v(sbv)", "i(vsep)", "i(vsen)", "i(vseb)", "veb_8x", "veb_1x", "i(vttop)",
              "i(vth)", "i(vtvm)", "i(vbvm)", "i(vbmb)", "i(vbmt)", "i_sep_pg", "i_sen_pg"]
     op = read_print(os.path.join(folder, f"blocks_op_t{temp:g}.txt"), names)
-    unit = read_table(os.path.join(folder, f"blocks_unit_t{temp:g}.dat"),
+    unit = read_table(os.path.join(folder, f"unit_t{temp:g}.dat"),
                       ["v-sweep", "i(vueb)", "i(vumb)"])
     return coefficients_from_blocks(temp, params, op, unit)
 
@@ -223,26 +223,23 @@ def solve(blocks, comparator):
 
 def characterise(folder, temps, jobs=1):
     """Block passes until the model's falling trip moves by less than 0.1 mV at every
-    temperature. Pass 1 runs every temperature in one deck; later passes one deck each."""
-    first = run_blocks(folder, temps, GUESS)
+    temperature; each pass runs its temperatures side by side, one ngspice a job."""
+    def each(work):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(work, range(len(temps))))
+
+    def blocks_pass(number, nodes):
+        return each(lambda k: run_blocks(os.path.join(folder, f"pass{number}_t{temps[k]:g}"),
+                                         temps[k], nodes[k]))
+
+    first = blocks_pass(1, [GUESS] * len(temps))
     coeffs = [solve(b, COMPARATOR_GUESS) for b in first]
     nodes = [model.node_voltages(c, "falling") for c in coeffs]
-
-    def comparator_at(k):
-        return run_comparator(folder, temps[k], nodes[k])
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        comparators = list(pool.map(comparator_at, range(len(temps))))
-
-    def one_pass(k):
-        sub = os.path.join(folder, f"t{temps[k]:g}")
-        os.makedirs(sub, exist_ok=True)
-        return run_blocks(sub, [temps[k]], nodes[k])[0]
+    comparators = each(lambda k: run_comparator(folder, temps[k], nodes[k]))
 
     last = [float(model.trip(c)) for c in coeffs]
-    for _ in range(PASSES):
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            blocks = list(pool.map(one_pass, range(len(temps))))
+    for number in range(2, PASSES + 2):
+        blocks = blocks_pass(number, nodes)
         coeffs = [solve(b, comp) for b, comp in zip(blocks, comparators)]
         trips = [float(model.trip(c)) for c in coeffs]
         nodes = [model.node_voltages(c, "falling") for c in coeffs]
@@ -386,9 +383,8 @@ def check_mode(env):
 
 
 def record_mode(env, temps=None, draws=1000):
-    temps = list(temps or np.linspace(-40, 105, 15))
-    if env["temp"] not in temps:
-        temps.append(env["temp"])
+    grid = [float(t) for t in (temps or np.linspace(-40, 105, 15))]
+    temps = grid + ([] if env["temp"] in grid else [env["temp"]])
     jobs = int(os.environ.get("MODEL_JOBS", os.cpu_count() or 1))
     coeffs, _ = characterise(env["folder"], temps, jobs)
     by_temp = {c["temp_c"]: c for c in coeffs}
@@ -397,8 +393,8 @@ def record_mode(env, temps=None, draws=1000):
                            os.path.join(ROOT, "cells", "navdet_bias.spice"), c)
     trips = model.spread(c, sigmas, draws=draws, seed=1)
     noise = noise_at_inputs(env["folder"])
-    sweep = sorted((t, float(model.trip(by_temp[t])), float(model.trip(by_temp[t], "rising")))
-                   for t in temps)
+    sweep = [(t, float(model.trip(by_temp[t])), float(model.trip(by_temp[t], "rising")))
+             for t in grid]
     result = {
         "corner": env["corner"], "temp_c": env["temp"],
         "falling_trip_v_by_temp": [[t, f] for t, f, _ in sweep],

@@ -1,13 +1,8 @@
-* model blocks: DC characterisation of navdet_core and navdet_bias for the trip model
+* model blocks: operating-point characterisation of navdet_core and navdet_bias for the trip model
 * Included by the deck that model/bench.py writes, after the kit header, the cells and
 * .param vrail vta vvm vmb vmt vep (the node voltages at the trip, from the model's last pass)
 * and a list variable temps (temperatures to loop over, set in .control). Port order of navdet_core:
 * VDD33 VSS PG HTAP TA VM MB EP EN EB DP DN NT; of navdet_bias: VDD33 VSS PG VM MB MTAP EB EN NB BV.
-
-* unit: every core node on uvm but MB, so only the four multiplier units conduct
-Vumb umb 0 {vmb}
-Vueb uvm umb 0.6
-Xunit uvm 0 uvm uvm uvm uvm umb uvm uvm uvm 0 0 0 navdet_core
 
 * emitter sources: the reference running at the rail, every PNP held at VEB = 0
 * Vdpg lets the bench shift the sources' gate line by 1 mV for their gm/Id.
@@ -43,8 +38,6 @@ Xres 0 0 0 bvm bmb bmt 0 0 0 0 navdet_bias
 
 .options reltol=1e-6 abstol=1e-15 itl1=500
 .control
-set wr_singlescale
-set wr_vecnames
 set numdgt=12
 foreach t $temps
   option temp=$t
@@ -59,10 +52,6 @@ foreach t $temps
   let i_sep_pg = i(vsep)
   let i_sen_pg = i(vsen)
   print i_sep_pg i_sen_pg >> $fn
-  alter vdpg dc = 0
-  dc vueb 0.35 0.95 0.002
-  set fn = blocks_unit_t{$t}.dat
-  wrdata $fn i(vueb) i(vumb)
   destroy all
 end
 echo "blocks done"

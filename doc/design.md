@@ -270,3 +270,110 @@ Every locked limit these benches carry was met there, and none needed a new proj
 The start-up at ff_hot_low (4.83 us) has the least margin to its 5 us limit. BV rises there at
 4.49 us against 3.8 to 4.2 us elsewhere; the bias-free delay current is lowest at the low supply,
 but the split between that and the other causes was not analysed.
+
+## 11. The trip model (model/navdet_model.py)
+
+The model solves the string and the multiplier at the moment the comparator flips. It is the
+equation of section 3 with every term kept, one function a term:
+
+    Vs = VEB1·(1 + R1/R2) + I_BM·R1 + (R_A/R4)·(ΔVBE + Vos) + ε_B
+    ε_B = -(I_B8 + I_BR)·(R3 + R_top),   R_A = R3 + R4 + R_top
+    I_E1 = (ΔVBE + Vos)/R4 + I_B1x - VEB1(I_E1/4)/R2
+
+I_BM is the multiplier's base current, I_B8 and I_BR the base currents that the 8x side and the
+BV replica push into TA (they bypass R3 and R_top), and I_B1x the 1x device's base current into
+VM. The last line is implicit, because VEB1 depends on the multiplier's own current, so the model
+solves it by bisection. At the falling trip OK is high, so R_top = R_hys ‖ R_on,p and
+R1 = R1A + R1S ‖ R_on,n, and Vos is the comparator's threshold leaving OK. At the rising trip
+both slices are in the string and Vos is the threshold entering OK.
+
+Note that dVs/dVos is not R_A/R4 (23.2) but 27.7 at tt (30.6 at ss_cold, 26.6 at ff_hot). A
+change of I4 moves the multiplier's current, and VM follows through VT/I_E1·(n + 2) and through
+R1/β. Each millivolt of comparator offset is therefore worth about 28 mV of trip.
+
+### Coefficients from block simulations (model/bench.py, model/decks/)
+
+The model bench simulates each block through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees
+the extracted core, at the corner's own temperature:
+
+| deck | block | what it gives |
+|---|---|---|
+| unit.sp | the four multiplier units, base at the trip's MB voltage | VEB and base current of one W3p40 unit against emitter current (2 mV steps) |
+| blocks.sp | the reference and the matched sources, every PNP at VEB = 0, emitters held at the trip's EP voltage | I_EP, I_EN, the replica's current, the sources' gm/Id |
+| blocks.sp | the 1:8 pair fed with those currents, bases at TA and VM | VEB of the 8x side and of the 1x device, so ΔVBE |
+| blocks.sp | the core's string and the bias's R1A, R1S, R2 at their trip voltages | R_hys, R3, R4, R1A, R1S, R2 |
+| comparator.sp | navdet_cmp with the core's input pair, inputs ramped at 0.05 mV/us | both thresholds (offset and internal hysteresis), R_on of both switches while OK |
+| noise.sp | bias, core and comparator at vdd, .noise | rms noise at EP - EN, 10 Hz to 10 MHz |
+
+The first pass takes its node voltages from a guess. Each later pass holds the nodes where the
+model last put them, until the trip moves by less than 0.1 mV (one extra pass at every corner).
+The bench then runs the transistor falling trip of bias, core and comparator through a ±80 mV
+window around the model's trip at 1 mV/us (trip.sp), and prints model.trip_error_mv.
+
+| at the corner's temperature | tt, 27 C | ss_cold, -40 C | ff_hot, 105 C |
+|---|---|---|---|
+| (n + 2)·VEB1 (V) | 1.6510 | 1.9254 | 1.2941 |
+| I_BM·R1 (mV) | 61.3 | 30.0 | 84.7 |
+| (R_A/R4)·ΔVBE (V) | 1.2621 | 0.9813 | 1.5914 |
+| (R_A/R4)·Vos (mV) | -1.6 | -1.1 | -4.1 |
+| ε_B (mV) | -16.0 | -16.8 | -14.9 |
+| model falling trip (V) | 2.9569 | 2.9189 | 2.9513 |
+| transistor falling trip, same bench (V) | 2.9579 | 2.9192 | 2.9533 |
+| model.trip_error_mv | 0.99 | 0.26 | 2.07 |
+| model rising trip (V), hysteresis (mV) | 3.0127, 55.8 | 2.9729, 54.0 | 3.0154, 64.1 |
+| ΔVBE (mV), I_E (uA), β of a multiplier unit | 54.44, 0.643, 14.1 | 42.34, 0.460, 10.3 | 68.62, 0.880, 18.3 |
+
+(`signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core, commit f3332b3.)
+The model's hysteresis is within 1.2 mV of the trip bench's at tt and ss_cold, and 5.6 mV higher
+at ff_hot (64.1 against 58.5 mV). There the comparator block reads 0.35 mV of internal hysteresis
+at its input, five times its figure at tt and worth about 9 mV of trip. The whole circuit shows
+less of it, and we did not find why.
+
+### Records from the model (make model-record)
+
+`make model-record` runs benches/design.toml model_record at each corner: the same block passes at
+15 temperatures from -40 to 105 C, then 1,000 mismatch draws at the corner's own temperature, and
+the jitter estimate. The draws come from the kit's own mismatch coefficients applied to each
+device group's size in the schematic: res_high_po 2.06 % over √(w·l) per device, the PNP's
+saturation current 0.13 × 1.662 % per unit, and threshold shifts of 8.2 mV·um (nfet_g5v0d10v5,
+two draws, one scaled by its geometry) and 12 mV·um (pfet_g5v0d10v5) over √(W·L). A source's
+threshold shift becomes a current shift through the sources' gm/Id from the block run. Left out:
+β mismatch, the resistor heads' own mismatch, and the comparator's devices other than its input
+pair. The run took 74 s on 8 cores.
+
+| temperature (C) | tt falling / rising (V) | ss_cold falling / rising (V) | ff_hot falling / rising (V) |
+|---|---|---|---|
+| -40.0 | 2.9204 / 2.9742 | 2.9189 / 2.9729 | 2.9222 / 2.9757 |
+| -29.6 | 2.9313 / 2.9854 | 2.9288 / 2.9831 | 2.9341 / 2.9880 |
+| -19.3 | 2.9397 / 2.9940 | 2.9363 / 2.9908 | 2.9435 / 2.9976 |
+| -8.9 | 2.9461 / 3.0007 | 2.9419 / 2.9966 | 2.9508 / 3.0052 |
+| 1.4 | 2.9509 / 3.0057 | 2.9459 / 3.0008 | 2.9562 / 3.0112 |
+| 11.8 | 2.9542 / 3.0094 | 2.9486 / 3.0038 | 2.9602 / 3.0157 |
+| 22.1 | 2.9563 / 3.0119 | 2.9502 / 3.0057 | 2.9629 / 3.0189 |
+| 32.5 | 2.9574 / 3.0134 | 2.9508 / 3.0066 | 2.9645 / 3.0211 |
+| 42.9 | 2.9575 / 3.0139 | 2.9505 / 3.0067 | 2.9650 / 3.0236 |
+| 53.2 | 2.9567 / 3.0137 | 2.9494 / 3.0060 | 2.9646 / 3.0236 |
+| 63.6 | 2.9552 / 3.0127 | 2.9475 / 3.0046 | 2.9634 / 3.0230 |
+| 73.9 | 2.9529 / 3.0112 | 2.9450 / 3.0026 | 2.9614 / 3.0217 |
+| 84.3 | 2.9500 / 3.0100 | 2.9419 / 3.0000 | 2.9586 / 3.0198 |
+| 94.6 | 2.9464 / 3.0070 | 2.9382 / 2.9968 | 2.9553 / 3.0182 |
+| 105.0 | 2.9423 / 3.0035 | 2.9340 / 2.9933 | 2.9513 / 3.0154 |
+| drift, falling (mV) | 37.1 | 31.9 | 42.8 |
+
+| corner | draws | mean (V) | sigma (mV) | lowest (V) | highest (V) | jitter, estimate from .noise (mV rms) |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 2.9570 | 25.7 | 2.8820 | 3.0442 | 2.21 |
+| ss_cold | 1000 | 2.9189 | 28.3 | 2.8340 | 3.0136 | 2.10 |
+| ff_hot | 1000 | 2.9514 | 24.8 | 2.8784 | 3.0359 | 2.37 |
+
+The model's drift at tt (37.1 mV over 15 temperatures) agrees with the drift bench's 36.2 mV over
+seven. Its spread at tt (σ 25.7 mV) is wider than the 30-sample transistor run's 21.6 mV. Most
+of it is the input pair: 0.89 mV of offset σ from the kit's coefficients, worth 24.6 mV of trip
+at 27.7 mV/mV. The comparator's own 30-sample offset run gave σ 0.87 mV with its mirror included,
+so the transistor trip run's 21.6 mV is itself on the low side (a σ from 30 samples is uncertain
+by about 13 %). Note that the model puts 1.1 % of draws below 2.85 V at ss_cold (lowest
+2.834 V). The transistor mismatch run is at tt only, as the limits file asks, so it cannot show
+this. The jitter estimate is the rms noise at EP - EN times the model's own dVs/dVos. The noise
+bench refers the same noise to the rail through .noise's own transfer, which falls at high
+frequency, and reads higher (2.5 to 3.2 mV). Both are estimates from .noise and neither is a
+transient noise run.

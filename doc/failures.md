@@ -292,3 +292,31 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     comparator, now fast enough, tripped within the 2 us window that follows the train. Fix:
     the DC steps back to the ripple's mean (f + 0.1 V, and 3.15 V in the nominal pass) when the
     train ends.
+
+49. **Gate netlist kept RST_N high after a sub-ns OK18 low (logic bench).** Symptom: with
+    unrestricted random OK18 the gate netlist failed 63 times and the RTL never. After a low
+    shorter than 1 ns that ended less than 1 ns before a rising clock edge, RST_N came back high
+    at once instead of after 64 edges. Cause: the flops were still clearing when clocked (1 ns in
+    the unit-delay model; the Liberty asks 0.18 to 2.5 ns of RESET_B pulse plus recovery), so
+    done reloaded its own 1 and sync2 took sync1's old 1. Fix: none in the counter, because
+    OKR's lows reach OK18 through the deglitch. The class runs as its own group in the logic
+    bench (narrow_low_misses), outside logic.failures (review row L1).
+
+50. **Runt on RST_N after a very short OK18 low (logic bench).** RST_N = OK AND done, so when OK
+    returns before done has cleared, RST_N goes high for the clear time less the pulse width,
+    then low for the 64 edges. Seen in the gate-level run, under 1 ns. Not fixed (review row L2).
+
+51. **Logic bench sampled 9 ps after an edge (bench).** Symptom: false gate failures reported as
+    "after ok rise". Cause: Icarus gives every forked copy of an automatic task the last call's
+    variables. Fix: one sampler with a due time replaced the fork per edge.
+
+52. **Model bench readings rounded to 5 digits (bench).** Symptom: the first model runs printed
+    currents such as -0.00081 for -8.1000007e-4 A, which would have put tens of microvolts of
+    error into ΔVBE. Cause: ngspice's `echo $&vector` formats with few digits whatever numdgt
+    says. Fix: the decks write their readings with `print ... > file` after `set numdgt=12`.
+
+53. **Model bench took minutes a corner (bench).** Symptom: the first record run spent over a
+    minute a temperature in the block deck. Cause: the unit's 300-point DC sweep sat in the deck
+    with every other block, so each point solved the bias and four cores. Fix: the unit sweep is
+    its own deck (model/decks/unit.sp); the whole model bench now takes about 15 s a corner and
+    the record 74 s for three corners.

@@ -1,0 +1,178 @@
+# NAVDET: brown-out and power-on reset for a 3.3 V rail (SKY130)
+
+NAVDET watches the 3.3 V I/O rail of a transceiver chip and drives an active-low reset into its
+1.8 V logic domain. It needs no bandgap and no trim. A 1:8 pair of substrate PNPs supplies both
+the reference and the decision: the pair's ΔVBE, scaled by a resistor string, is added to the
+output of a VBE multiplier, so that the trip is flat in temperature to first order. A comparator
+with switched hysteresis, a deglitch filter and a level shifter follow, and a counter on the
+1.8 V clock releases reset 64 clocks after the rail has crossed its rising trip.
+
+Reset asserts asynchronously when the rail falls below the falling trip, and it stays asserted
+for any rail below release while VDD18 is present. It ignores 100 MHz switching ripple of
+200 mV peak to peak.
+
+```
+ VDD33 ─┬─ navdet_core + navdet_bias ── EP, EN ── navdet_cmp ── OKR ── navdet_deglitch ──┐
+        │   (1:8 PNP pair, string,                 (hysteresis       (RC + Schmitt)       │
+        │    multiplier, reference, BV)             switches)                             │
+        │                                                               navdet_ls ◄───────┘
+ VDD18 ─┴───────────────────────────────────── OK18 ──► navdet_seq (64 clocks) ──► RST_N
+ CLK   ─────────────────────────────────────────────────────┘
+```
+
+## Pins
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| VDD33 | 3.3 V | supply, monitored | the rail under watch, also the supply of the analog blocks |
+| VDD18 | 1.8 V | supply | logic domain of the counter and of the level shifter's output |
+| VSS | | ground | common ground, substrate |
+| CLK | 1.8 V | input | 10 MHz counter clock |
+| RST_N | 1.8 V | output | reset, active low; low whenever VDD33 is below release |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD33, monitored range | 0 | 3.3 | 3.6 | V |
+| VDD33, normal operation (3.3 V ± 5 %) | 3.135 | 3.3 | 3.465 | V |
+| VDD18 | 1.62 | 1.8 | 1.98 | V |
+| CLK frequency | | 10 | | MHz |
+| junction temperature | -40 | 27 | 105 | C |
+| rail rise from 0 V, as simulated | 1 us | | 100 us | |
+
+## Electrical characteristics
+
+Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.135 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 3.465 V, 105 C, low), with the trip rows
+also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
+with Magic's extraction of the drawn core and the other blocks from their schematics (kit
+devices, junction areas, estimated wire loads), from the clean-clone sign-off run of commit
+2871b00. "Model" figures come from model/navdet_model.py with coefficients from block
+simulations of the extracted core (`signoff sim signoff/navdet.toml model`, and `make
+model-record`, doc/design.md section 11).
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| falling trip | every corner, -40 to 105 C | 2.920 | 2.958 | 2.965 | V | extracted |
+| falling trip, 30 mismatch samples | tt, 27 C | 2.887 | 2.958 | 2.999 | V | extracted |
+| falling trip, σ over mismatch | tt, 27 C | | 21.6 | | mV | extracted (30 samples) |
+| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.882 / 2.834 / 2.878 | σ 25.7 / 28.3 / 24.8 mV | 3.044 / 3.014 / 3.036 | V | model |
+| rising trip | every corner, -40 to 105 C | 2.973 | 3.013 | 3.021 | V | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.9 | 55.4 | 58.5 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 36.2 | | mV | extracted |
+| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 37.1 / 31.9 / 42.8 | | mV | model |
+| trip jitter, rms | estimate from .noise | | 3.0 | 3.2 | mV | extracted (.noise) |
+| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.27 | 1.43 | 1.97 | us | extracted |
+| reset release after the rising trip | 100 us ramp from 0 V, worst clock phase | 6.72 | 6.75 | 7.02 | us | extracted |
+| RST_N before release | 100 us ramp from 0 V | | | 0.003 | % of VDD18 | extracted |
+| lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
+| bias core settled | 1 us step from 0 V | | 4.20 | 4.33 | us | extracted |
+| quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
+| quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
+| comparator input offset, σ | 30 samples, tt | | 0.87 | | mV | extracted |
+| model against transistors, falling trip | no mismatch, each corner | 0.26 | 0.99 | 2.07 | mV | model and extracted |
+| core area | navdet_core | | 20,273 | | um² | layout |
+
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.72 to
+7.02 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
+lag from the rail crossing the static rising trip to OK18 (324 to 620 ns), most of it the
+comparator's, while the emitters' own RC takes 42 to 134 ns (doc/failures.md, item 47).
+
+## Curves
+
+Trip against temperature. Lines are the model over 15 temperatures, markers the extracted
+circuit at -40, 27 and 105 C (filled falling, open rising). The shaded band is the 2.85 to 3.05 V
+limit of the falling trip.
+
+![trip against temperature](datasheet_trip_temperature.png)
+
+Spread of the falling trip at tt, 27 C: the 30-sample transistor run against 1,000 draws of the
+model from the kit's device mismatch coefficients.
+
+![trip spread](datasheet_trip_spread.png)
+
+Release on the 100 us ramp from 0 V at tt. OK18 follows the comparator when the rail crosses the
+rising trip, and RST_N rises on the 64th clock after it.
+
+![release on the ramp](datasheet_release_ramp.png)
+
+Ripple: 200 mV peak to peak at 100 MHz with 0.5 ns edges through 1 ohm onto 3.15 V, at tt. RST_N
+stays high.
+
+![ripple](datasheet_ripple.png)
+
+The drawn core, from build/gds/navdet_core.gds: the 5 × 5 PNP array with the 1x device in the
+centre, the resistor string, and below it the emitter sources and the comparator's input pair.
+
+![core layout](navdet_core_layout.png)
+
+The curves are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off
+run's own output (spec/values.csv, the ramp and ripple benches' waveforms at tt) and from the
+model record. The layout picture is made by `make layout-picture`.
+
+## Timing
+
+Power-up. RST_N stays low while the rail ramps, until 64 clocks after the rail crosses the rising
+trip.
+
+```
+ VDD33   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+               ^ rising trip (2.97 to 3.02 V)
+ OK18    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ CLK     _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
+ RST_N   __________________________ ... ____/‾‾‾‾‾‾
+                       |<- 64 clocks (6.4 us) ->|
+```
+
+Brown-out. RST_N falls asynchronously once the rail drops below the falling trip (within 2 us
+for a 1 us fall), and the count restarts when the rail is back above the rising trip.
+
+```
+ VDD33   ‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                   ^ falling trip   ^ rising trip
+ RST_N   ‾‾‾‾‾‾‾‾‾‾‾\______________________ ... __/‾‾
+                   |<- < 2 us                |<- 64 clocks ->|
+```
+
+Release. The count starts again from zero on every low of OK18. A low that the deglitch passes
+(about 200 ns or longer) restarts the 64 clocks, and RST_N never rises before the count ends.
+
+## Changes from the bipolar original
+
+The technique is that of "A Design of Bias Circuit in Temperature-Independent Voltage Detect
+Circuit" (in Korean; 1998), Section II.1. Its circuit was built in a bipolar process with free
+collectors. SKY130's only bipolar device here is pnp_05v5, whose collector is the substrate, so
+the circuit was reworked.
+
+| original | NAVDET | why |
+|---|---|---|
+| NPN pair, collectors loaded, decision at the collectors | PNP pair with bases on string taps (8x on TA, 1x on VM), emitters fed by matched PMOS sources, the comparator on the emitters | only base and emitter of pnp_05v5 are free |
+| two-transistor VBE multiplier | one multiplier of four W3p40 units with R2 across its emitter-base junction and R1 from base to VSS | VM = VEB1·(1 + R1/R2) + I_B·R1 |
+| compensation constants of the diffused resistors (1.65 /V and 0.77 /V) | re-derived from the kit's own coefficients (k2 = 1.66 /V, k1 = 0.80 /V), then closed by simulation | res_high_po drifts +500 ppm/K and the multiplier's current is PTAT |
+| no base-current terms | the multiplier's and the pair's base currents kept in the design and in the model | β of pnp_05v5 is only 10 to 18 here and moves with the corners |
+| hysteresis from a resistor tap | two switched slices (R_hys at the top, dR1 in R1), one PTAT and one CTAT | a flat hysteresis over temperature |
+| no validity flag | BV: a replica of the pair with a headroom detector, a reference-alive test, a power-on delay, a preset of the comparator and a lift on EN while BV is low | a starved pair reads EP = EN, and its offset would decide |
+| one supply | a level shifter into the 1.8 V domain, and a 64-clock counter | the reset drives 1.8 V logic |
+
+The paper's Section III reports the measured drift of four samples from -30 to 85 C. Those
+figures are not repeated here.
+
+## What was not verified
+
+- The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
+  0.22 to 0.52 us. It stays listed as unmet in signoff/pending with its three recorded attempts.
+- The drift stretch target (30 mV) is missed: 36.2 mV at tt.
+- Mismatch on transistors was run at tt only (30 samples). At ss_cold the model's 1,000 draws
+  reach 2.834 V, below the 2.85 V limit, for 1.1 % of draws. This has not been simulated on
+  transistors.
+- Only the core is drawn. The bias, comparator, deglitch, level shifter and counter are
+  simulated from their schematics with estimated wire loads. The counter went through the stock
+  OpenROAD flow for timing only, and its GDS is not part of this IP.
+- The comparator's own noise is left out of the jitter estimate, which comes from .noise and not
+  from a transient noise run.
+- The counter's gate netlist mishandles a low on OK18 shorter than about 1 ns that ends within
+  1 ns before a clock edge. The deglitch keeps the comparator's lows longer than that. Lows
+  driven by BV reach the level shifter without the deglitch, and how narrow they can be was not
+  simulated.
+- A part at the lowest legal trip (2.85 V) was not simulated on the ramp.
