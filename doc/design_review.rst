@@ -8,7 +8,7 @@ reason for none, the test or run that covers it, and the status.
 
 Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
 navdet_core inside the schematic blocks, from the clean-clone ``make test`` run named in the
-README (commit 2871b00), unless a row names another run. "Met" means shown at tt, ss_cold and
+README (commit a33cd35), unless a row names another run. "Met" means shown at tt, ss_cold and
 ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
@@ -110,7 +110,7 @@ row, and medium where a margin or a measurement is at stake.
      - medium
      - A second ripple pass with the troughs on the part's own measured falling trip.
      - ripple_trip: at_trip_min_pct (project row ripple_at_own_trip)
-     - Met: 99.99 / 99.99 / 99.98 % (tt, ss_cold, ff_hot), sign-off run of commit 2871b00.
+     - Met: 99.99 / 99.99 / 99.98 % (tt, ss_cold, ff_hot).
    * - Also noted
      - A failed operating point silently becomes a transient one and leaves latches
        metastable.

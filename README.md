@@ -26,7 +26,7 @@ doc/datasheet.md and the design notes are doc/design.md.
 ## Results
 
 All figures below come from one `make test` run on a clean clone (`signoff run
-signoff/navdet.toml`, with `signoff run signoff/navdet_core.toml` beside it) of commit 2871b00. Every bench simulates Magic's
+signoff/navdet.toml`, with `signoff run signoff/navdet_core.toml` beside it) of commit a33cd35. Every bench simulates Magic's
 extraction of the drawn navdet_core (build/gds/navdet_core.gds from layout/navdet_core.py) inside
 the other blocks on the schematic (kit devices, junction areas, estimated wire loads). signoff's
 table calls such figures "on the schematic" because the other blocks are. Corners: tt 3.3 V
@@ -57,26 +57,34 @@ and signoff/navdet_core.limits.toml, byte copies of the locked files).
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.172 | 0.173 | 0.171 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.5 | 3.2 | estimate |
-| model agreement | see the lock | | | | not built yet |
+| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.99 | 0.26 | 2.07 | met |
+| model's falling trip / transistors' on the same bench | — | 2.9569 / 2.9579 V | 2.9189 / 2.9192 | 2.9513 / 2.9533 | model |
+| logic bench: RTL and gate netlist against the reference model | 0 failures | 0 | | | met (one run, no analog corner) |
+| reset test from unknown flops in Icarus | 0 unknown | 0 | | | met (one run) |
+| routed counter, worst setup / hold slack at ss and ff, 5 % derate | ≥ 0 ns | 77.47 / 0.194 | | | met (one run, four Liberty corners) |
+| detailed router violations | 0 | 0 | | | met (one run) |
 
-The counter's logic benches and its flow are newer than that run. Run alone with `signoff sim`,
-they gave no failures and no unknown RST_N samples in Icarus (logic.failures and
-logic.unknown_outputs both 0), a worst setup slack of 77.49 ns and a worst hold slack of 0.188 ns
-on the routed counter (5 % derate, ss and ff Liberty at -40 and 100 C), and no violations left by
-the detailed router. Apart from logic.failures, the logic bench also runs 204 lows on ok, each
-shorter than the cells' 1 ns clear delay and ending less than 1 ns before a clock edge. In
-`make seq logic` the gate netlist missed 153 of them (narrow_low_misses = 7956 differing samples,
-none from the RTL), and we keep them as a listed miss because OKR's lows reach OK18 only through
-the deglitch, which rejects lows of about 200 ns.
+The model bench (model/bench.py) takes its coefficients from block simulations of the extracted
+core at each corner and runs its own transistor trip (doc/design.md, section 11). The records
+too long for CI come from `make model-record`: over 15 temperatures the model's drift is 37.1 /
+31.9 / 42.8 mV, and over 1,000 mismatch draws from the kit's device sigmas its falling trip has
+a sigma of 25.7 / 28.3 / 24.8 mV (tt / ss_cold / ff_hot). At ss_cold 1.1 % of those draws fall
+below 2.85 V (lowest 2.834 V), which the transistor mismatch run, at tt only, does not cover
+(review row M1).
+
+Apart from logic.failures, the logic bench also runs 204 lows on ok, each shorter than the
+cells' 1 ns clear delay and ending less than 1 ns before a clock edge. The gate netlist missed
+153 of them (narrow_low_misses = 7956 differing samples, none from the RTL). We keep them as a
+listed miss because OKR's lows reach OK18 only through the deglitch, which rejects lows of about
+200 ns (review row L1).
 
 The ripple pass at the part's own trip is its own bench (ripple_trip). An earlier version left the
 rail resting on the ripple's troughs, that is on the part's own falling trip, after the train,
 and the comparator tripped there (doc/failures.md). The bench now returns the rail to the
 ripple's mean after the train.
 
-The clean-clone CI (`bash .ci/run` with an empty HOME) took 35.5 min on 8 cores, with both
-configurations run side by side and other simulations running on the machine at the same time
-(an earlier run of commit 1ddf214 with the machine to itself took 28.4 min plus about 3 min). Open items, each with its reason, are in
+The clean-clone CI (`bash .ci/run` with an empty HOME) of commit a33cd35 took 31.3 min on 8 cores
+with the machine to itself, both configurations side by side. Open items, each with its reason, are in
 signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
 their fixes are in doc/failures.md.
 

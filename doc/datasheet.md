@@ -48,8 +48,8 @@ Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_co
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
 with Magic's extraction of the drawn core and the other blocks from their schematics (kit
 devices, junction areas, estimated wire loads), from the clean-clone sign-off run of commit
-2871b00. "Model" figures come from model/navdet_model.py with coefficients from block
-simulations of the extracted core (`signoff sim signoff/navdet.toml model`, and `make
+a33cd35. "Model" figures come from model/navdet_model.py with coefficients from block
+simulations of the extracted core (the model bench of the same sign-off run, and `make
 model-record`, doc/design.md section 11).
 
 | parameter | condition | min | typ | max | unit | source |
@@ -73,6 +73,7 @@ model-record`, doc/design.md section 11).
 | comparator input offset, σ | 30 samples, tt | | 0.87 | | mV | extracted |
 | model against transistors, falling trip | no mismatch, each corner | 0.26 | 0.99 | 2.07 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
+| counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.47 / 0.194 | | | ns | flow (one run) |
 
 The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.72 to
 7.02 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
@@ -137,6 +138,13 @@ for a 1 us fall), and the count restarts when the rail is back above the rising 
 
 Release. The count starts again from zero on every low of OK18. A low that the deglitch passes
 (about 200 ns or longer) restarts the 64 clocks, and RST_N never rises before the count ends.
+
+```
+ OK18    ____/‾‾‾‾‾‾‾‾‾‾‾‾\_/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ edges       0 1 2 ... 40   0 1 2 ...                 63 64
+ RST_N   ____________________________________________/‾‾‾‾‾‾
+                          |<------ 64 clocks -------->|
+```
 
 ## Changes from the bipolar original
 

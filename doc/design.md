@@ -323,7 +323,8 @@ window around the model's trip at 1 mV/us (trip.sp), and prints model.trip_error
 | model rising trip (V), hysteresis (mV) | 3.0127, 55.8 | 2.9729, 54.0 | 3.0154, 64.1 |
 | ΔVBE (mV), I_E (uA), β of a multiplier unit | 54.44, 0.643, 14.1 | 42.34, 0.460, 10.3 | 68.62, 0.880, 18.3 |
 
-(`signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core, commit f3332b3.)
+(model bench, `signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core; the
+same figures came from the clean-clone sign-off run of commit a33cd35.)
 The model's hysteresis is within 1.2 mV of the trip bench's at tt and ss_cold, and 5.6 mV higher
 at ff_hot (64.1 against 58.5 mV). There the comparator block reads 0.35 mV of internal hysteresis
 at its input, five times its figure at tt and worth about 9 mV of trip. The whole circuit shows
