@@ -27,7 +27,7 @@ XMNG4 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps
 XMNG5 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XMNG6 PG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 * PG follows VDD33 under ripple, so the sources' VSG holds
-XCPG VDD33 PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=10.6 ps=10.6
+XCPG VDD33 PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=10.6 ps=10.6   $ ~0.2 pF to the rail
 Cw_pg PG VSS 20f   $ wire load, estimated
 
 * start-up assist
@@ -57,7 +57,7 @@ XMT7 T7 VSS T6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd
 XMT8 TS VSS T7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMTP T SUA TS VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMTN T SUA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XCT VDD33 T VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ timer cap
+XCT VDD33 T VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=5.6 ps=5.6   $ timer cap, ~50 fF: ~0.8 us assist hold
 XT1P TB T VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XT1N TB T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XT2P TD TB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
@@ -86,7 +86,7 @@ XMB2 XS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.15 as=0.15 pd=1.6
 XV1S VP PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
 XV1P V1 XS VP VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XV1N V1 XS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XCV1 VSS V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=0.9 as=0.9 pd=3.6 ps=3.6   $ delay cap
+XCV1 VSS V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=0.9 as=0.9 pd=3.6 ps=3.6   $ delay cap: ~0.4 us at 50 nA
 XW1P W1 V1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
@@ -113,7 +113,7 @@ XMC7 K7 VSS K6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd
 XMC8 CS VSS K7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMCP C D CS VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XMCN C D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XCC VDD33 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ delay cap
+XCC VDD33 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=10.6 ps=10.6   $ delay cap, ~0.2 pF: ~2 us power-on delay
 XJ1P J1 C VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XJ1N J1 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 

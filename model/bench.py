@@ -372,6 +372,7 @@ def check_mode(env):
         "trip_error_mv": abs(falling - transistor) * 1e3,
         "jitter_est_mv": model.jitter(c, noise["noise_ep_en"]) * 1e3,
         "pass_change_mv": moved * 1e3,
+        "multiplier_beta": float(model.unit_beta(c, parts["ie1_a"] / MULTIPLIER_UNITS)),
         "term_multiplier_v": float(parts["multiplier_v"]),
         "term_multiplier_base_mv": float(parts["multiplier_base_v"]) * 1e3,
         "term_ptat_v": float(parts["ptat_v"]),
