@@ -38,7 +38,7 @@ and signoff/navdet_core.limits.toml, byte copies of the locked files).
 |---|---|---|---|---|---|
 | falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.921 / 2.958 / 2.944 | 2.920 / 2.952 / 2.936 | 2.923 / 2.965 / 2.954 | met |
 | falling trip, 30 fixed-seed mismatch samples (tt, 27 C) | 2.85 to 3.05 V | 2.887 to 2.999 (σ 21.6 mV) | | | met |
-| falling trip of the drawn core's own configuration (navdet_core.toml) | 2.85 to 3.05 V | see signoff/navdet_core.toml run | | | met |
+| falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean), -40 / 27 / 105 C | 2.85 to 3.05 V | 2.921 / 2.958 / 2.944 | 2.920 / 2.952 / 2.935 | 2.923 / 2.965 / 2.954 | met (extracted) |
 | hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.9 / 55.4 / 58.1 | 52.9 / 55.2 / 57.7 | 53.0 / 55.7 / 58.5 | met |
 | trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 36.2 | | | met; stretch missed |
 | comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.87 | | | met |
