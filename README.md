@@ -83,9 +83,11 @@ rail resting on the ripple's troughs, that is on the part's own falling trip, af
 and the comparator tripped there (doc/failures.md). The bench now returns the rail to the
 ripple's mean after the train.
 
-The clean-clone CI (`bash .ci/run` with an empty HOME) of commit f4af414, which has the same
-figures, took 26.1 min on 8 cores with the machine to itself, both configurations side by side
-(31.3 min for a33cd35, before the project rows were put in the order of their benches' length). Open items, each with its reason, are in
+The clean-clone CI (`bash .ci/run` with an empty HOME, the clone beside this checkout) of commit
+884142f took 25.0 min on 8 cores with the machine to itself, both configurations side by side
+(31.3 min for a33cd35, before the project rows were put in the order of their benches' length).
+Its figures equal those above except the ramp release at ff_hot, 6.727 us against 6.724 us, after
+the bias's timer capacitors got junction areas that match their size. Open items, each with its reason, are in
 signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
 their fixes are in doc/failures.md.
 
