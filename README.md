@@ -86,8 +86,9 @@ ripple's mean after the train.
 The clean-clone CI (`bash .ci/run` with an empty HOME, the clone beside this checkout) of commit
 884142f took 25.0 min on 8 cores with the machine to itself, both configurations side by side
 (31.3 min for a33cd35, before the project rows were put in the order of their benches' length).
-Its figures equal those above except the ramp release at ff_hot, 6.727 us against 6.724 us, after
-the bias's timer capacitors got junction areas that match their size. Open items, each with its reason, are in
+In that run the ramp release read 6.727 to 7.022 us (6.724 to 7.022 us above), after the bias's
+timer capacitors got junction areas that match their size; its other figures were not compared
+one by one, and every row but ramp_release passed. Open items, each with its reason, are in
 signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
 their fixes are in doc/failures.md.
 
