@@ -51,16 +51,16 @@ build/navdet_seq.spice: build/navdet_seq.json scripts/json2spice.py
 	    clk=CLK ok=OK rst_n=RST_N
 
 # RTL alone in Icarus: the 64-edge release at several ok phases, a mid-count glitch.
-test-seq-rtl: rtl/navdet_seq.sv tests/seq_rtl_tb.sv
+test-seq-rtl: rtl/navdet_seq.sv tb/seq_rtl_tb.sv
 	@mkdir -p build
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/seq_rtl_tb.vvp tests/seq_rtl_tb.sv rtl/navdet_seq.sv
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/seq_rtl_tb.vvp tb/seq_rtl_tb.sv rtl/navdet_seq.sv
 	$(VVP) -N build/seq_rtl_tb.vvp
 
-# The logic benches in Icarus (benches/logic.py): RTL and gate netlist against a reference model,
+# The logic benches in Icarus (tb/logic.py): RTL and gate netlist against a reference model,
 # then both started from unknown flops. Prints failures and unknown_outputs (logic.*), and
 # narrow_low_misses, the sub-ns lows before an edge that are kept out of failures.
 logic: build/navdet_seq.json
-	@$(PYTHON) benches/logic.py
+	@$(PYTHON) tb/logic.py
 
 # navdet_seq through the stock ORFS flow on one core into build/flow, then STA of the routed
 # design at the slow and fast corners. Prints setup_slack_ns, hold_slack_ns and route_violations.

@@ -1,10 +1,10 @@
-"""Tests of the logic benches' runner (benches/logic.py): netlist handling and result reading."""
+"""Tests of the logic benches' runner (tb/logic.py): netlist handling and result reading."""
 import os
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import logic  # noqa: E402
 
 NETLIST = """module navdet_seq(clk, ok, rst_n);

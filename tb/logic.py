@@ -138,14 +138,14 @@ def main():
     with open(os.path.join(work, "gate_flops.svh"), "w") as fh:
         fh.write(flop_header(netlist))
 
-    sources = ["rtl/navdet_seq.sv", "benches/navdet_seq_ref.sv",
+    sources = ["rtl/navdet_seq.sv", "tb/navdet_seq_ref.sv",
                os.path.join(work, "navdet_seq_gates.v"),
                os.path.join(cells, "primitives.v"), os.path.join(cells, "sky130_fd_sc_hd.v")]
     results = {}
     for bench in BENCHES:
         image = os.path.join(work, f"{bench}.vvp")
         run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-I", work, "-s", bench,
-             "-o", image, f"benches/{bench}.sv"] + sources,
+             "-o", image, f"tb/{bench}.sv"] + sources,
             os.path.join(work, f"{bench}.compile.log"))
         log = run(["vvp", "-N", image], os.path.join(work, f"{bench}.log"))
         for line in log.splitlines():
