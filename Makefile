@@ -62,9 +62,10 @@ test-seq-rtl: rtl/navdet_seq.sv tb/seq_rtl_tb.sv
 logic: build/navdet_seq.json
 	@$(PYTHON) tb/logic.py
 
-# navdet_seq through the stock ORFS flow on one core into build/flow, then STA of the routed
-# design at the slow and fast corners. Prints setup_slack_ns, hold_slack_ns and route_violations.
-flow:
+# build/navdet_seq.v placed and routed by the stock ORFS flow on one core into build/flow, then
+# STA at the slow and fast corners, the routed netlist's equivalence with build/navdet_seq.v and
+# the logic benches on it. Prints setup_slack_ns, hold_slack_ns, route_violations and routed_*.
+flow: build/navdet_seq.json
 	@$(PYTHON) flow/navflow.py
 
 # navdet_core's GDS from its script (klayout.db), rewritten every time.

@@ -3,7 +3,7 @@ NAVDET design review
 
 This is the project's review table. It holds every serious finding of the first plan review
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
-revised plan (R2-1 to R2-5), and what the model and the logic benches showed (M1, M2, L1, L2). Each row gives the failing case, its severity, the fix or the
+revised plan (R2-1 to R2-5), and what the model and the logic benches showed (M1, M2, L1 to L3). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
@@ -235,6 +235,15 @@ row, and medium where a margin or a measurement is at stake.
        and the assert that follows holds for 64 edges.
      - logic (gate netlist, seen in the narrow-low group)
      - Open.
+   * - L3
+     - The flow synthesised the RTL itself, so the counter that was routed and timed was not
+       build/navdet_seq.v, the netlist of the logic bench and of the transistor runs.
+     - medium
+     - The flow places build/navdet_seq.v (SYNTH_NETLIST_FILES). The flow bench proves the
+       routed netlist (after CTS, resizing and buffering, without fill, tap and decap cells)
+       equal to it with yosys-abc's dsec, and runs the logic benches on it.
+     - flow: routed_equivalent, routed_logic_failures, routed_unknown_outputs
+     - Fixed: proved equal, 0 failures and 0 unknown outputs (make flow, one run).
 
 
 Other things seen and left open: the trip drift is 36.2 mV at tt, inside the 60 mV row and

@@ -6,11 +6,11 @@ export DESIGN_NAME     = navdet_seq
 export DESIGN_NICKNAME = navdet_seq
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(FLOW_CONFIG_DIR)/../rtl/navdet_seq.sv
-export SDC_FILE      = $(FLOW_CONFIG_DIR)/constraint.sdc
+export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 
-# The same front end as scripts/synth_seq.tcl
-export SYNTH_HDL_FRONTEND = slang
+# The flow skips its own synthesis and places build/navdet_seq.v (make seq), the netlist that the
+# logic benches and the transistor runs use.
+export SYNTH_NETLIST_FILES = $(abspath $(FLOW_CONFIG_DIR)/../build/navdet_seq.v)
 
 # Repair at both ends of the 1.62 to 1.98 V domain. At 1.6 V the cells are slower cold than hot
 # (temperature inversion), so the slow corner is the -40 C view.

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""navdet_seq through the stock ORFS flow (sky130hd), then OpenSTA on the routed design."""
+"""build/navdet_seq.v through the stock ORFS flow (sky130hd), then OpenSTA, an equivalence proof
+and the logic benches on the routed design."""
 import argparse
+import filecmp
 import math
 import os
 import re
@@ -9,7 +11,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import logic  # noqa: E402
+
 DESIGN = "navdet_seq"
+NETLIST = "build/navdet_seq.v"
 
 # Each corner is timed in its own session. The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and
 # we time the hot views as well. The kit's hot views are at 100 C, the nearest to the 105 C limit.
@@ -19,11 +25,16 @@ CORNERS = {
     "fast_cold": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
     "fast_hot": "sky130_fd_sc_hd__ff_100C_1v95.lib",
 }
+# Cell functions for the equivalence proof, the same in every view
+TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 DRC_ENTRY = re.compile(r"^violation type:", re.M)
 DRC_SUMMARY = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+PORTS = [("input", "clk"), ("input", "ok"), ("output", "rst_n")]
+VERDICT = re.compile(r"^Networks are (equivalent|NOT EQUIVALENT|UNDECIDED)(?: after [a-z ]+)?\."
+                     r"(?:\s+Time =\s+[\d.]+ sec)?$")
 
 
 class FlowError(Exception):
@@ -93,6 +104,81 @@ def route_violations(report_path, route_log_path):
     return entries
 
 
+def aiger_ports(map_text, header):
+    """[(kind, name)] of the ports in a write_aiger map, in AIGER order, checked against the
+    file's header line (aig M I L O A)."""
+    fields = header.split()
+    if len(fields) != 6 or fields[0] != "aig" or not all(f.isdigit() for f in fields[1:]):
+        raise FlowError(f"AIGER header {header!r} is not 'aig M I L O A'")
+    inputs, outputs = int(fields[2]), int(fields[4])
+    ports = {"input": [], "output": []}
+    for line in map_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "latch" and len(words) == 4:
+            continue
+        if words[0] not in ports or len(words) != 4 or not words[1].isdigit() \
+                or words[2] != "0":
+            raise FlowError(f"AIGER map: unreadable line {line!r}")
+        if int(words[1]) != len(ports[words[0]]):
+            raise FlowError(f"AIGER map: {words[0]} {words[1]} out of order")
+        ports[words[0]].append(words[3])
+    # An input that the map does not name (an undriven net, a flop without a start value) would
+    # make the proof hold for some value of it only.
+    if len(ports["input"]) != inputs or len(ports["output"]) != outputs:
+        raise FlowError(f"AIGER map names {len(ports['input'])} inputs and "
+                        f"{len(ports['output'])} outputs, the file has {inputs} and {outputs}")
+    return [("input", n) for n in ports["input"]] + [("output", n) for n in ports["output"]]
+
+
+def same_ports(gold, routed):
+    """Both designs must have exactly the counter's ports in the same AIGER order."""
+    if gold != PORTS:
+        raise FlowError(f"{NETLIST} gives the ports {gold}, not {PORTS}")
+    if routed != gold:
+        raise FlowError(f"the routed netlist gives the ports {routed}, {NETLIST} {gold}")
+
+
+def dsec_verdict(text):
+    """True for a proof of equivalence, False for a shown difference. Anything else is an error."""
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("Networks are")]
+    if len(lines) != 1:
+        raise FlowError(f"dsec gave {len(lines)} verdicts")
+    match = VERDICT.match(lines[0])
+    if not match:
+        raise FlowError(f"dsec: unreadable verdict {lines[0]!r}")
+    if match.group(1) == "UNDECIDED":
+        raise FlowError("dsec left the equivalence undecided")
+    return match.group(1) == "equivalent"
+
+
+def routed_equivalent(gold_path, routed_path, liberty, work):
+    """Whether the routed netlist equals build/navdet_seq.v, by yosys-abc's dsec."""
+    os.makedirs(work)
+    env = dict(os.environ, NAVDET_LIBERTY=liberty, NAVDET_GOLD=gold_path,
+               NAVDET_ROUTED=routed_path, NAVDET_EQUIV_DIR=work)
+    run(["yosys", "-q", "-l", os.path.join(work, "yosys.log"), "-c",
+         os.path.join(ROOT, "flow/equiv.tcl")], os.path.join(work, "yosys.out"), env=env,
+        timeout=300)
+    ports = {}
+    for name in ("gold", "routed"):
+        with open(os.path.join(work, f"{name}.aig"), "rb") as fh:
+            header = fh.readline().decode("ascii", "replace")
+        with open(os.path.join(work, f"{name}.map")) as fh:
+            ports[name] = aiger_ports(fh.read(), header)
+    same_ports(ports["gold"], ports["routed"])
+    log = run(["yosys-abc", "-c", f"dsec {work}/gold.aig {work}/routed.aig"],
+              os.path.join(work, "dsec.log"), timeout=300)
+    return dsec_verdict(log)
+
+
+def routed_logic(results):
+    """Failures and unknown outputs of the gate netlist alone, and its narrow-low misses."""
+    failures, unknown = logic.figures(results, ("gates",))
+    return failures, unknown, logic.narrow_misses(results)["gates"]
+
+
 def run(cmd, log_path, env=None, timeout=900):
     with open(log_path, "w") as log:
         try:
@@ -117,9 +203,12 @@ def main():
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     liberty_dir = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/lib")
     work = os.path.join(ROOT, args.work)
-    for tool in ("make", "openroad", "yosys", "klayout"):
+    for tool in ("make", "openroad", "yosys", "yosys-abc", "klayout", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not installed")
+    netlist = os.path.join(ROOT, NETLIST)
+    if not os.path.isfile(netlist):
+        raise FlowError(f"{NETLIST} is missing (make seq)")
 
     # Stale results must never be read, so every run starts from an empty work folder.
     shutil.rmtree(work, ignore_errors=True)
@@ -131,9 +220,11 @@ def main():
 
     base = f"{DESIGN}/base"
     results = os.path.join(work, "results/sky130hd", base)
-    for name in ("6_final.odb", "6_final.spef"):
+    for name in ("1_2_yosys.v", "6_final.odb", "6_final.spef", "6_final.v"):
         if not os.path.isfile(os.path.join(results, name)):
             raise FlowError(f"the flow left no {name}")
+    if not filecmp.cmp(netlist, os.path.join(results, "1_2_yosys.v"), shallow=False):
+        raise FlowError(f"the flow did not start from {NETLIST} (SYNTH_NETLIST_FILES)")
 
     per_corner = {}
     for corner, liberty in CORNERS.items():
@@ -151,14 +242,27 @@ def main():
     violations = route_violations(os.path.join(work, "reports/sky130hd", base, "5_route_drc.rpt"),
                                   os.path.join(work, "logs/sky130hd", base, "5_2_route.log"))
     setup, hold = worst_slacks(per_corner)
+
+    # The routed netlist (6_final.v, without fill, tap and decap cells) against the simulated one
+    routed = os.path.join(results, "6_final.v")
+    equivalent = routed_equivalent(netlist, routed, os.path.join(liberty_dir, TYPICAL),
+                                   os.path.join(work, "equiv"))
+    print(f"routed netlist {'proved equal to' if equivalent else 'differs from'} {NETLIST} (dsec)")
+    print("logic benches, with the routed netlist as gates:")
+    failures, unknown, narrow = routed_logic(logic.simulate(routed, os.path.join(work, "logic")))
+    print(f"routed netlist, narrow lows (logic_narrow_tb, not in failures): {narrow} mismatches")
+
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"routed_equivalent = {int(equivalent)}")
+    print(f"routed_logic_failures = {failures}")
+    print(f"routed_unknown_outputs = {unknown}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, OSError) as err:
+    except (FlowError, logic.BenchError, OSError) as err:
         print(f"flow: {err}", file=sys.stderr)
         sys.exit(1)

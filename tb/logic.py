@@ -13,7 +13,7 @@ GATED = ("logic_tb", "logic_reset_tb")
 NARROW = "logic_narrow_tb"
 IMPLEMENTATIONS = ("rtl", "gates")
 FLOP = re.compile(r"^\s*sky130_fd_sc_hd__dfrtp_\d+\s+(\\\S+\s|[A-Za-z_][\w$]*)\s*\(", re.M)
-STORAGE = re.compile(r"^\s*sky130_fd_sc_hd__((?:df|dl|sdf|edf)\w*)\s", re.M)
+STORAGE = re.compile(r"^\s*sky130_fd_sc_hd__((?:df|dl(?!y)|sdf|sdl|edf)\w*)\s", re.M)
 RESULT = re.compile(r"^result (\w+) (\w+): (\d+) checks, (\d+) mismatches(?:, (\d+) unknown)?$")
 
 
@@ -74,13 +74,13 @@ def parse_results(log, bench):
     return results
 
 
-def figures(results):
+def figures(results, implementations=IMPLEMENTATIONS):
     """logic.failures and logic.unknown_outputs from the gated benches' results."""
     for bench in GATED:
         if bench not in results:
             raise BenchError(f"no results from {bench}")
-    failures = sum(r[1] for bench in GATED for r in results[bench].values())
-    unknown = sum(r[2] for r in results["logic_reset_tb"].values())
+    failures = sum(results[bench][impl][1] for bench in GATED for impl in implementations)
+    unknown = sum(results["logic_reset_tb"][impl][2] for impl in implementations)
     return failures, unknown
 
 
@@ -115,22 +115,14 @@ def run(cmd, log_path, timeout=600):
     return text
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", default="build/navdet_seq.v")
-    parser.add_argument("--work", default="build/logic")
-    args = parser.parse_args()
-
+def simulate(netlist_path, work):
+    """{bench: results} of the three benches on the RTL and on the gate netlist at netlist_path."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     cells = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
-    work = os.path.join(ROOT, args.work)
     os.makedirs(work, exist_ok=True)
     for stale in os.listdir(work):
         os.remove(os.path.join(work, stale))
 
-    netlist_path = os.path.join(ROOT, args.netlist)
-    if not os.path.isfile(netlist_path):
-        raise BenchError(f"{args.netlist} is missing (make seq)")
     with open(netlist_path) as fh:
         netlist = fh.read()
     with open(os.path.join(work, "navdet_seq_gates.v"), "w") as fh:
@@ -154,7 +146,19 @@ def main():
         results[bench] = parse_results(log, bench)
         for impl, (checks, mismatches, unknown) in results[bench].items():
             print(f"{bench} {impl}: {checks} checks, {mismatches} mismatches, {unknown} unknown")
+    return results
 
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="build/navdet_seq.v")
+    parser.add_argument("--work", default="build/logic")
+    args = parser.parse_args()
+
+    netlist = os.path.join(ROOT, args.netlist)
+    if not os.path.isfile(netlist):
+        raise BenchError(f"{args.netlist} is missing (make seq)")
+    results = simulate(netlist, os.path.join(ROOT, args.work))
     failures, unknown = figures(results)
     for line in summary(failures, unknown, narrow_misses(results)):
         print(line)

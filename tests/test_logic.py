@@ -85,6 +85,14 @@ def test_flop_header_other_storage_fails():
         logic.flop_header(NETLIST.replace("dfrtp_2", "dfxtp_1"))
 
 
+def test_flop_header_takes_delay_gates_but_not_latches():
+    delayed = NETLIST.replace("endmodule", "  sky130_fd_sc_hd__dlygate4sd3_1 hold4 (\n"
+                              "    .A(sync1),\n    .X(net3)\n  );\nendmodule")
+    assert "`define GATE_FLOP_COUNT 2\n" in logic.flop_header(delayed)
+    with pytest.raises(logic.BenchError):
+        logic.flop_header(delayed.replace("dlygate4sd3_1", "dlxtp_1"))
+
+
 def test_flop_header_without_flops_fails():
     combinational = NETLIST[:NETLIST.index("  sky130_fd_sc_hd__dfrtp_1")] + "endmodule\n"
     with pytest.raises(logic.BenchError):
@@ -100,6 +108,11 @@ def test_results_known_answer():
 
 def test_figures_sum_both_benches_and_implementations():
     assert logic.figures(all_results()) == (4, 7)
+
+
+def test_figures_of_one_implementation():
+    assert logic.figures(all_results(), ("gates",)) == (3, 7)
+    assert logic.figures(all_results(), ("rtl",)) == (1, 0)
 
 
 def test_figures_missing_bench_fails():

@@ -129,3 +129,126 @@ def test_drc_garbled_report_fails(tmp_path):
         report.write_text(fh.read() + "3 violations of something\n")
     with pytest.raises(nf.FlowError):
         nf.route_violations(str(report), route_log(tmp_path, 3))
+
+
+# ------------------------------------------------------------------ equivalence proof
+MAP = "input 0 0 clk\ninput 1 0 ok\noutput 0 0 rst_n\n"
+HEADER = "aig 47 2 20 1 25\n"
+EQUAL = "Networks are equivalent.  Time =     0.01 sec\n"
+DIFFERENT = "Networks are NOT EQUIVALENT.  Time =    12.42 sec\n"
+LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A/libs.ref/sky130_fd_sc_hd/lib", nf.TYPICAL)
+
+
+def test_aiger_ports_known_answer():
+    assert nf.aiger_ports("latch 0 0 sync1\n" + MAP, HEADER) == nf.PORTS
+
+
+def test_aiger_ports_unnamed_input_fails():
+    with pytest.raises(nf.FlowError):
+        nf.aiger_ports(MAP, "aig 48 3 20 1 25\n")
+
+
+def test_aiger_ports_garbled_fails():
+    with pytest.raises(nf.FlowError):
+        nf.aiger_ports(MAP.replace("input 1 0 ok", "input 1 ok"), HEADER)
+    with pytest.raises(nf.FlowError):
+        nf.aiger_ports(MAP, "aag 47 2 20 1 25\n")
+    with pytest.raises(nf.FlowError):
+        nf.aiger_ports(MAP + "bad 0 0 x\n", HEADER)
+
+
+def test_aiger_ports_out_of_order_fails():
+    with pytest.raises(nf.FlowError):
+        nf.aiger_ports(MAP.replace("input 1 0 ok", "input 2 0 ok"), HEADER)
+
+
+def test_ports_in_another_order_fail():
+    swapped = [nf.PORTS[1], nf.PORTS[0], nf.PORTS[2]]
+    nf.same_ports(nf.PORTS, list(nf.PORTS))
+    with pytest.raises(nf.FlowError):
+        nf.same_ports(nf.PORTS, swapped)
+    with pytest.raises(nf.FlowError):
+        nf.same_ports(swapped, swapped)
+
+
+def test_dsec_verdicts():
+    assert nf.dsec_verdict("======== ABC command line\n" + EQUAL) is True
+    assert nf.dsec_verdict("Networks are equivalent after structural hashing.\n") is True
+    assert nf.dsec_verdict(DIFFERENT) is False
+    assert nf.dsec_verdict("Networks are NOT EQUIVALENT after simulation.   Time =     0.01 sec") \
+        is False
+
+
+def test_dsec_undecided_fails():
+    with pytest.raises(nf.FlowError):
+        nf.dsec_verdict("Networks are UNDECIDED.  Time =   300.00 sec\n")
+
+
+def test_dsec_missing_or_garbled_fails():
+    with pytest.raises(nf.FlowError):
+        nf.dsec_verdict("Reading AIG from file has failed.\n")
+    with pytest.raises(nf.FlowError):
+        nf.dsec_verdict(EQUAL + DIFFERENT)
+    with pytest.raises(nf.FlowError):
+        nf.dsec_verdict("Networks are equivalnet.  Time =     0.01 sec\n")
+    with pytest.raises(nf.FlowError):
+        nf.dsec_verdict("Networks are not equivalent.\n")
+
+
+def sync_netlist(tmp_path, name, *edits):
+    with open(os.path.join(CASES, "sync_netlist.v")) as fh:
+        text = fh.read()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / f"{name}.v"
+    path.write_text(text)
+    return str(path)
+
+
+def prove(tmp_path, routed):
+    gold = sync_netlist(tmp_path, "gold")
+    return nf.routed_equivalent(gold, routed, LIBERTY, str(tmp_path / "equiv"))
+
+
+def test_proof_of_a_buffered_clock(tmp_path):
+    routed = sync_netlist(tmp_path, "buffered", (
+        "  wire high;\n",
+        "  wire high;\n  wire clock;\n"
+        "  sky130_fd_sc_hd__clkbuf_8 tree (\n    .A(clk),\n    .X(clock)\n  );\n"),
+        (".CLK(clk),\n    .D(sync1)", ".CLK(clock),\n    .D(sync1)"))
+    assert prove(tmp_path, routed) is True
+
+
+def test_proof_finds_a_falling_edge_flop(tmp_path):
+    routed = sync_netlist(tmp_path, "falling", (
+        "sky130_fd_sc_hd__dfrtp_1 second (\n    .CLK(clk)",
+        "sky130_fd_sc_hd__dfrtn_1 second (\n    .CLK_N(clk)"))
+    assert prove(tmp_path, routed) is False
+
+
+def test_proof_finds_a_flop_without_clear(tmp_path):
+    routed = sync_netlist(tmp_path, "no_clear", (".Q(sync2),\n    .RESET_B(ok)",
+                                                 ".Q(sync2),\n    .RESET_B(high)"))
+    assert prove(tmp_path, routed) is False
+
+
+def test_proof_refuses_an_undriven_net(tmp_path):
+    routed = sync_netlist(tmp_path, "undriven", (".D(sync1)", ".D(floating)"),
+                          ("  wire high;\n", "  wire high;\n  wire floating;\n"))
+    with pytest.raises(nf.FlowError):
+        prove(tmp_path, routed)
+
+
+# ------------------------------------------------------------------ logic benches on the routed netlist
+def test_routed_logic_counts_the_netlist_alone():
+    results = {"logic_tb": {"rtl": (100, 4, 0), "gates": (100, 1, 0)},
+               "logic_reset_tb": {"rtl": (50, 2, 3), "gates": (50, 5, 7)},
+               "logic_narrow_tb": {"rtl": (80, 9, 0), "gates": (80, 30, 0)}}
+    assert nf.routed_logic(results) == (6, 7, 30)
+
+
+def test_routed_logic_missing_bench_fails():
+    with pytest.raises(nf.logic.BenchError):
+        nf.routed_logic({"logic_tb": {"rtl": (100, 0, 0), "gates": (100, 0, 0)}})

@@ -320,3 +320,14 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     with every other block, so each point solved the bias and four cores. Fix: the unit sweep is
     its own deck (model/decks/unit.sp); the whole model bench now takes about 15 s a corner and
     the record 74 s for three corners.
+
+54. **Flow timed another netlist than the one simulated (flow).** Symptom: the routed counter
+    held cells (ha_1, a21oi_1) that build/navdet_seq.v does not. Cause: the flow ran its own
+    synthesis of the RTL, while the logic bench and the transistor runs use the project's Yosys
+    netlist. Fix: the flow places build/navdet_seq.v (SYNTH_NETLIST_FILES), proves its routed
+    netlist equal to it with yosys-abc's dsec and runs the logic benches on it (review row L3).
+
+55. **Delay gates read as latches (logic bench).** Symptom: the logic bench refused the routed
+    netlist with "storage other than dfrtp: dlygate4sd3_1". Cause: the storage pattern took every
+    cell whose name starts with dl, and the flow's hold repair puts in dlygate4sd3_1. Fix: dly
+    cells are left out of the pattern (the kit's latches are dlx, dlr and dlclkp).
