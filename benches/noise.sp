@@ -7,34 +7,59 @@
 * rail to EP - EN is the string ratio in both places. Not in this figure: the comparator's own
 * input noise. KLU is not used here (it breaks .noise).
 * Figure: trip_jitter_est_mv (rms, rail-referred).
-Vrail rail 0 dc {vdd} ac 1
+Vrail rail 0 dc {vdd} ac 1 pwl(0 0 5u {vdd})
 Rrail rail VDD33 1
 Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
 Xbias VDD33 0 pg vm mb mtap eb en nb bv navdet_bias
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cl okr 0 5f   $ deglitch input and wire, estimated
-* the OK state with the reference running, the assist off and BV's logic settled, from a
-* transient at tt: a guess close enough that Newton's method converges without the transient
-* fallback
-.nodeset v(xcmp.bvb)=0 v(xcmp.d)={vdd} v(xcmp.d5)={vdd - 1.022} v(xcmp.n5)=0.908
-+ v(xcmp.nt2)=0.927 v(xcmp.nt3)={vdd - 1.508} v(xcmp.nt4)={vdd - 1.463} v(xcmp.nt5)=0.905
-+ v(xcmp.nx)=0 v(xcmp.okb)=0 v(xcmp.p4)={vdd} v(xcmp.q4)={vdd - 1.270}
-+ v(xcmp.s3a)={vdd - 0.071} v(xcmp.s3b)={vdd - 0.071} v(xcmp.s4a)={vdd - 0.071}
-+ v(xcmp.s4b)={vdd - 0.071} v(xcmp.x2)={vdd - 0.067} v(xcmp.x3)={vdd} v(xcmp.y2)={vdd - 0.462}
-+ v(xcmp.y3)={vdd - 0.401} v(dp)={vdd - 1.262} v(dn)={vdd - 1.145} v(nt)=1.164
-+ v(xbias.pr)={vdd - 1.104} v(pg)={vdd - 1.130} v(ep)={vdd - 0.855} v(en)={vdd - 0.867}
-+ v(eb)={vdd - 0.854} v(nb)=0.816 v(ta)=1.831 v(vm)=1.764 v(mb)=1.094 v(htap)={vdd} v(mtap)=0
-+ v(xbias.g1)={vdd - 1.081} v(xbias.xs)=0 v(xbias.v1)={vdd} v(xbias.w1)=0 v(xbias.c)={vdd}
-+ v(xbias.j1)=0 v(xbias.t)={vdd} v(xbias.td)={vdd} v(xbias.su)=0 v(xbias.sua)=0.011
-+ v(xbias.a1)={vdd} v(xbias.al)={vdd - 0.027} v(xbias.d)=0 v(xbias.sub)={vdd}
-+ v(xbias.enl)={vdd} v(okr)={vdd} v(bv)={vdd}
-* more Newton iterations from the guess, and a 1 TOhm shunt on every node: with both the
-* operating point converges without the transient fallback (3 pA of leakage at most)
-.options itl1=500 rshunt=1e12
+
+* operating-point guesses, filled in from the power-up below
+* Newton's method converges from a guess on every net of the comparator's chain and on the nets
+* between the blocks. A guess that is left out, or taken from another corner, sends the chain's
+* high-impedance nodes astray, and ngspice then settles on a transient operating point that is
+* not a DC solution. A comparator net not in the cmp list starts from ngspice's default; one that
+* no longer exists fails the run where its guess is read.
+.param g_pg=0 g_htap=0 g_ta=0 g_vm=0 g_mb=0 g_ep=0 g_en=0 g_eb=0 g_dp=0 g_dn=0 g_nt=0 g_nb=0
++ g_bv=0 g_mtap=0 g_okr=0
+.param c_s3a=0 c_s3b=0 c_s4a=0 c_s4b=0 c_nt2=0 c_y2=0 c_x2=0 c_nt3=0 c_y3=0 c_x3=0 c_nt4=0
++ c_p4=0 c_q4=0 c_bvb=0 c_nt5=0 c_d5=0 c_n5=0 c_d=0 c_okb=0 c_nx=0
+.nodeset v(pg)={g_pg} v(htap)={g_htap} v(ta)={g_ta} v(vm)={g_vm} v(mb)={g_mb} v(ep)={g_ep}
++ v(en)={g_en} v(eb)={g_eb} v(dp)={g_dp} v(dn)={g_dn} v(nt)={g_nt} v(nb)={g_nb} v(bv)={g_bv}
++ v(mtap)={g_mtap} v(okr)={g_okr}
+.nodeset v(xcmp.s3a)={c_s3a} v(xcmp.s3b)={c_s3b} v(xcmp.s4a)={c_s4a} v(xcmp.s4b)={c_s4b}
++ v(xcmp.nt2)={c_nt2} v(xcmp.y2)={c_y2} v(xcmp.x2)={c_x2} v(xcmp.nt3)={c_nt3} v(xcmp.y3)={c_y3}
++ v(xcmp.x3)={c_x3} v(xcmp.nt4)={c_nt4} v(xcmp.p4)={c_p4} v(xcmp.q4)={c_q4}
++ v(xcmp.bvb)={c_bvb} v(xcmp.nt5)={c_nt5} v(xcmp.d5)={c_d5} v(xcmp.n5)={c_n5} v(xcmp.d)={c_d}
++ v(xcmp.okb)={c_okb} v(xcmp.nx)={c_nx}
+.options itl1=500
 .control
+set deck_nets = ( pg htap ta vm mb ep en eb dp dn nt nb bv mtap okr )
+set cmp_nets = ( s3a s3b s4a s4b nt2 y2 x2 nt3 y3 x3 nt4 p4 q4 bvb nt5 d5 n5 d okb nx )
+
+* power-up: rail 0 to vdd in 5 us, then 15 us for start-up, BV and the timers
+tran 10n 20u
+let last = length(time) - 1
+foreach net $deck_nets
+  let guess = v($net)[last]
+  alterparam g_$net = $&guess
+end
+foreach net $cmp_nets
+  let guess = v(xcmp.$net)[last]
+  alterparam c_$net = $&guess
+end
+destroy all
+
+* DC operating point from those guesses
+* reset rebuilds the circuit with the new guesses and drops optran's settings, so optran comes
+* after it. optran 1 1 1 0 0 0 keeps Newton, gmin and source stepping and turns the transient
+* fallback off: a failed operating point ends the run without a figure.
+reset
+optran 1 1 1 0 0 0
 op
 let okr_v = v(okr)
 let bv_v = v(bv)
+
 * the figure only from the OK state with BV high
 if okr_v > 1.5
   if bv_v > 1.5

@@ -320,3 +320,16 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     with every other block, so each point solved the bias and four cores. Fix: the unit sweep is
     its own deck (model/decks/unit.sp); the whole model bench now takes about 15 s a corner and
     the record 74 s for three corners.
+
+54. **Noise bench at ff_hot on a transient operating point (bench).** Symptom: the run log at
+    ff_hot showed Newton, gmin and source stepping failing and "Transient op started", and at
+    ss_cold source stepping. At tt the jitter read 3.06 mV on the transient point against
+    3.04 mV on the DC solution. Cause: the fixed guesses were taken at tt, and at ff_hot the
+    emitters sit 0.6 V lower, so Newton's method lost the comparator's high-impedance nodes
+    (stage 4's tail went to thousands of volts). Source stepping cannot help, because it has to
+    cross the rising trip, where the hysteresis folds the DC curve. Fix: the deck powers the
+    circuit up in a 20 us transient, takes every net between the blocks and every comparator net
+    from its end as the guess, rebuilds the circuit with them (alterparam, reset) and turns the
+    transient fallback off (optran). Newton converges at once at tt, ss_cold and ff_hot, also with
+    twice the comparator current or reset-current switches added to it. A whole new stage
+    needed its nets in the list.
