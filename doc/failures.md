@@ -323,13 +323,13 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 
 54. **Noise bench at ff_hot on a transient operating point (bench).** Symptom: the run log at
     ff_hot showed Newton, gmin and source stepping failing and "Transient op started", and at
-    ss_cold source stepping. At tt the jitter read 3.06 mV on the transient point against
-    3.04 mV on the DC solution. Cause: the fixed guesses were taken at tt, and at ff_hot the
+    ss_cold source stepping. A transient point is not a DC solution: at tt without guesses it
+    gave 3.06 mV of jitter against 3.04 mV on the DC solution. Cause: the fixed guesses were taken at tt, and at ff_hot the
     emitters sit 0.6 V lower, so Newton's method lost the comparator's high-impedance nodes
     (stage 4's tail went to thousands of volts). Source stepping cannot help, because it has to
     cross the rising trip, where the hysteresis folds the DC curve. Fix: the deck powers the
     circuit up in a 20 us transient, takes every net between the blocks and every comparator net
     from its end as the guess, rebuilds the circuit with them (alterparam, reset) and turns the
-    transient fallback off (optran). Newton converges at once at tt, ss_cold and ff_hot, also with
-    twice the comparator current or reset-current switches added to it. A whole new stage
-    needed its nets in the list.
+    transient fallback off (optran). Newton converges at once at tt, ss_cold and ff_hot. On copies
+    of the comparator with twice its current, or with switched tail units added, it still did;
+    a copy with a whole extra stage needed that stage's nets in the list.
