@@ -101,7 +101,9 @@ coeffs: setup
 	signoff sim benches/design.toml coeffs --corner tt --samples 0 --schematic
 
 # The model's records, outside CI: the trip at 15 temperatures, 1,000 mismatch draws from the
-# kit's device sigmas and the jitter estimate, at each corner (benches/design.toml model_record).
+# kit's device sigmas with the sigma of each mismatch term drawn alone, and the jitter estimate,
+# at each corner (benches/design.toml model_record); then the tables, with the mean's error split
+# from 3 sigma. MODEL_JOBS=N caps the ngspice runs side by side (default: every core).
 MODEL_CORNERS := tt ss_cold ff_hot
 
 model-record: setup seq layout

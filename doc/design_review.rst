@@ -203,22 +203,27 @@ row, and medium where a margin or a measurement is at stake.
      - offset: 30 samples (row offset_sigma)
      - Fixed: sigma 0.87 mV over 30 samples at tt (row met).
    * - M1
-     - ss_cold over mismatch: the model's 1,000 draws from the kit's device sigmas reach 2.834 V,
-       and 1.1 % of them fall below 2.85 V. Each millivolt of comparator offset is worth about
-       28 mV of trip (R_A/R4 plus the multiplier's response), not 23.
+     - ss_cold over mismatch: the model's 1,000 draws from the kit's device sigmas reach 2.785 V,
+       and 0.7 % of them fall below 2.85 V; mean - 3 sigma is 2.8355 V. Each millivolt of
+       comparator offset is worth about 28 mV of trip (R_A/R4 plus the multiplier's response),
+       not 23, and the comparator's PMOS mirror (16 mV of trip sigma at tt) had no budget line.
      - high
-     - None in this step. The transistor mismatch row runs at tt only, as the limits file
-       asks, and meets it (2.887 to 2.999 V). A larger input pair or a lower sensitivity is the
-       way out, and both cost speed or headroom.
-     - make model-record (doc/design.md, section 11)
+     - None in the cells in this step. The budget is split by term and by corner (design notes,
+       section 12): the aim holds at tt and ff_hot with 15 mV to spare and misses at ss_cold by
+       14.5 mV. Base-current cancellation at TA with re-centring gains 4.4 mV there (model only).
+       A smaller comparator offset, the mirror first, is the larger lever. The transistor
+       mismatch row runs at tt only, as the limits file asks, and meets it (2.887 to 2.999 V).
+     - make model-record (doc/design.md, sections 11 and 12)
      - Open: model only, not shown on transistors at ss_cold.
    * - M2
-     - ff_hot: the model's hysteresis is 64.1 mV against 58.5 mV from the trip bench.
+     - ff_hot: the model's hysteresis was 64.1 mV against 58.5 mV from the trip bench.
      - medium
-     - None. The comparator block's own hysteresis at 105 C (0.35 mV at its input) is the
-       suspect. The falling trip, which the model row judges, agrees within 2.1 mV.
+     - The comparator block fed NB from a fixed 200 nA; the reference gives 290 nA at ff and
+       105 C, and with it the comparator's internal hysteresis is 0.15 mV, not 0.35 mV. The block
+       now copies the reference's NB unit current (doc/failures.md 55).
      - model (row model_agreement), trip
-     - Open, noted in doc/design.md, section 11.
+     - Fixed: 58.7 mV from the model against 58.7 mV from the trip bench at ff_hot, 105 C
+       (both run after the fix); within 1.1 mV at tt and ss_cold.
    * - L1
      - A low on OK18 shorter than the cells' clear time (about 1 ns) that ends within it
        before a clock edge: the gate netlist releases RST_N at once instead of after 64 edges.

@@ -9,6 +9,10 @@ shorted by their switches; rising trip: both are in the string.
     Vs = VEB1*(1 + R1/R2) + I_BM*R1 + (R_A/R4)*(dVBE + Vos) + eps_B,   R_A = R3 + R4 + R_top
     eps_B = -(I_B8 + I_BR)*(R3 + R_top)
     I_E1 = (dVBE + Vos)/R4 + I_B1x - VEB1(I_E1/4)/R2                (multiplier, implicit)
+
+Mismatch enters through perturbed(): resistors, emitter currents, the PNPs' saturation currents
+and current gains, and the comparator's threshold, each a model quantity (QUANTITIES) that a draw
+shifts. sigma_by_term() draws each term of a table alone and all of them together.
 """
 import json
 import math
@@ -25,6 +29,22 @@ KEYS = (
     "ie_p_a", "ie_n_a", "ie_replica_a", "veb_8x_v", "veb_1x_v",
     "vos_falling_v", "vos_rising_v",
 )
+
+
+# quantities a mismatch draw can shift: relative, but vos (V at the comparator's input)
+QUANTITIES = (
+    "r_hys", "r3", "r4", "r2", "r1a", "r1s",
+    "ie_p", "ie_n",
+    "is_8x", "is_1x", "is_multiplier",
+    "beta_8x", "beta_1x", "beta_multiplier",
+    "vos",
+)
+
+# pnp_05v5 W3p40L3p40 card: xti = 5*(1 + mm_is) at tref = 30 C, so a saturation-current draw
+# moves VEB by VT*mm_is*(1 + xti*ln(T/Tref)): a third of it, of the other sign, at -40 C and
+# twice it at 105 C
+PNP_XTI = 5.0
+PNP_TREF_C = 30.0
 
 
 class ModelError(Exception):
@@ -128,15 +148,22 @@ def parallel(a, b):
     return a * b / (a + b)
 
 
+def base_current_scale(c, device):
+    """A mismatch draw's factor on one device's base current (1 without mismatch)."""
+    return c.get(f"ib_scale_{device}", 1.0)
+
+
 def pair_base_currents_ta(c):
-    """Base current the 8x side and the BV replica push into TA."""
-    return (PAIR_RATIO * unit_base_current(c, c["ie_p_a"] / PAIR_RATIO)
-            + unit_base_current(c, c["ie_replica_a"]))
+    """Base current the 8x side and the BV replica push into TA, less any share cancelled there
+    (ta_base_current_left, 1 as built)."""
+    pushed = (PAIR_RATIO * unit_base_current(c, c["ie_p_a"] / PAIR_RATIO) * base_current_scale(c, "8x")
+              + unit_base_current(c, c["ie_replica_a"]))
+    return pushed * c.get("ta_base_current_left", 1.0)
 
 
 def base_current_1x(c):
     """Base current the 1x device pushes into VM."""
-    return unit_base_current(c, c["ie_n_a"])
+    return unit_base_current(c, c["ie_n_a"]) * base_current_scale(c, "1x")
 
 
 def multiplier_current(c, string_current):
@@ -147,11 +174,11 @@ def multiplier_current(c, string_current):
     low, high = float(table[0]), min(float(table[-1]), feed)
 
     def residual(ie1):
-        return ie1 - feed + float(unit_veb(c, ie1 / MULTIPLIER_UNITS)) / c["r2"]
+        return ie1 - feed + multiplier_veb(c, ie1) / c["r2"]
 
     if high <= low or residual(low) > 0 or residual(high) < 0:
         raise ModelError(f"no multiplier current within the unit's table for a feed of {feed:.3e} A")
-    for _ in range(100):
+    for _ in range(60):
         mid = math.sqrt(low * high)
         if residual(mid) < 0:
             low = mid
@@ -161,11 +188,12 @@ def multiplier_current(c, string_current):
 
 
 def multiplier_veb(c, ie1):
-    return unit_veb(c, ie1 / MULTIPLIER_UNITS)
+    return unit_veb(c, ie1 / MULTIPLIER_UNITS) + c.get("multiplier_veb_shift_v", 0.0)
 
 
 def multiplier_base_current(c, ie1):
-    return MULTIPLIER_UNITS * unit_base_current(c, ie1 / MULTIPLIER_UNITS)
+    return (MULTIPLIER_UNITS * unit_base_current(c, ie1 / MULTIPLIER_UNITS)
+            * base_current_scale(c, "multiplier"))
 
 
 def vm_term_multiplier(c, veb1, edge):
@@ -259,10 +287,13 @@ def jitter(c, noise_ep_en_v, edge="falling"):
     return trip_sensitivity_to_threshold(c, edge) * noise_ep_en_v
 
 
-# mismatch: each device group its own draw, from the kit's own mismatch coefficients
+# mismatch
 def perturbed(c, draw):
-    """A copy of c with one mismatch draw: relative shifts of resistors, emitter currents and
-    saturation currents, and an absolute shift of the comparator's threshold (V)."""
+    """A copy of c with one mismatch draw, a mapping of QUANTITIES to shifts: relative for
+    resistors, emitter currents, saturation currents and current gains, absolute (V) for vos."""
+    unknown = sorted(set(draw) - set(QUANTITIES))
+    if unknown:
+        raise ModelError(f"no mismatch quantity {', '.join(unknown)}")
     p = dict(c)
     for key in ("r_hys", "r3", "r4", "r2", "r1a", "r1s"):
         p[key] = c[key] * (1 + draw.get(key, 0.0))
@@ -272,15 +303,33 @@ def perturbed(c, draw):
     p["ie_n_a"] = c["ie_n_a"] * (1 + draw.get("ie_n", 0.0))
     p["ie_p_a"] = c["ie_p_a"] * (1 + draw.get("ie_p", 0.0))
     p["veb_1x_v"] = c["veb_1x_v"] + vt * (math.log1p(draw.get("ie_n", 0.0))
-                                          - math.log1p(draw.get("is_1x", 0.0)))
+                                          - saturation_current_log_shift(c, draw.get("is_1x", 0.0)))
     p["veb_8x_v"] = c["veb_8x_v"] + vt * (math.log1p(draw.get("ie_p", 0.0))
-                                          - math.log1p(draw.get("is_8x", 0.0)))
-    p["unit_veb_v"] = (np.asarray(c["unit_veb_v"], dtype=float)
-                       - vt * math.log1p(draw.get("is_multiplier", 0.0)))
+                                          - saturation_current_log_shift(c, draw.get("is_8x", 0.0)))
+    p["multiplier_veb_shift_v"] = -vt * saturation_current_log_shift(c, draw.get("is_multiplier", 0.0))
+
+    # a higher current gain takes base current away and gives it to the collector
+    for device, current in (("1x", c["ie_n_a"]), ("8x", c["ie_p_a"] / PAIR_RATIO)):
+        scale = 1 / (1 + draw.get(f"beta_{device}", 0.0))
+        p[f"ib_scale_{device}"] = scale
+        p[f"veb_{device}_v"] += collector_share_shift(c, current, scale)
+    p["ib_scale_multiplier"] = 1 / (1 + draw.get("beta_multiplier", 0.0))
 
     p["vos_falling_v"] = c["vos_falling_v"] + draw.get("vos", 0.0)
     p["vos_rising_v"] = c["vos_rising_v"] + draw.get("vos", 0.0)
     return p
+
+
+def saturation_current_log_shift(c, relative):
+    """ln(Is'/Is) at the record's temperature for a relative draw of Is at tref (xti moves too)."""
+    kelvin = c["temp_c"] + 273.15
+    return math.log1p(relative) + PNP_XTI * relative * math.log(kelvin / (PNP_TREF_C + 273.15))
+
+
+def collector_share_shift(c, emitter_current, base_scale):
+    """VEB change of a unit at a fixed emitter current when its base current is scaled."""
+    share = unit_base_current(c, emitter_current) / emitter_current
+    return thermal_voltage(c["temp_c"]) * math.log((1 - base_scale * share) / (1 - share))
 
 
 def thermal_voltage(temp_c):
@@ -288,8 +337,51 @@ def thermal_voltage(temp_c):
 
 
 def spread(c, sigmas, draws=1000, seed=1, edge="falling"):
-    """Trips over a fixed-seed mismatch run, sigmas one a device group (see perturbed)."""
+    """Trips over a fixed-seed mismatch run, sigmas one a quantity (see perturbed)."""
+    return spread_by_term(c, {"all": sigmas}, draws, seed, edge)["all"]
+
+
+def term_draws(terms, draws, seed):
+    """One fixed-seed normal matrix for every (term, quantity) of a table, terms in their order."""
+    columns = [(term, quantity) for term, sigmas in terms.items() for quantity in sorted(sigmas)]
+    for term, quantity in columns:
+        if quantity not in QUANTITIES:
+            raise ModelError(f"term {term}: no mismatch quantity {quantity}")
+        sigma = terms[term][quantity]
+        if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma >= 0):
+            raise ModelError(f"term {term}: sigma of {quantity} is not a number >= 0")
     rng = np.random.default_rng(seed)
-    names = sorted(sigmas)
-    shifts = rng.standard_normal((draws, len(names))) * np.array([sigmas[n] for n in names])
-    return np.array([float(trip(perturbed(c, dict(zip(names, row))), edge)) for row in shifts])
+    return columns, rng.standard_normal((draws, len(columns)))
+
+
+def spread_by_term(c, terms, draws=1000, seed=1, edge="falling", only=None):
+    """Trips over one fixed-seed run of the table terms ({term: {quantity: sigma}}), with every
+    term drawn, or only the term named; the same numbers serve every term."""
+    columns, normal = term_draws(terms, draws, seed)
+    chosen = [k for k, (term, _) in enumerate(columns) if only is None or term == only]
+    if only is not None and not chosen:
+        raise ModelError(f"no term {only}")
+    trips = []
+    for row in normal:
+        shift = {}
+        for k in chosen:
+            term, quantity = columns[k]
+            shift[quantity] = shift.get(quantity, 0.0) + terms[term][quantity] * row[k]
+        trips.append(float(trip(perturbed(c, shift), edge)))
+    return {only or "all": np.array(trips)}
+
+
+def sigma_by_term(c, terms, draws=1000, seed=1, edge="falling"):
+    """Trip sigma (V) of each term drawn alone, their root-sum-square, and the sigma and mean of
+    all terms drawn together."""
+    alone = {term: float(np.std(spread_by_term(c, terms, draws, seed, edge, only=term)[term]))
+             for term in terms}
+    together = spread_by_term(c, terms, draws, seed, edge)["all"]
+    return {
+        "terms": alone,
+        "rss": math.sqrt(sum(v * v for v in alone.values())),
+        "all": float(np.std(together)),
+        "mean": float(np.mean(together)),
+        "lowest": float(np.min(together)),
+        "highest": float(np.max(together)),
+    }

@@ -131,7 +131,8 @@ def plot_trip_spread(rows, records, out):
     samples = mismatch_samples(rows)
     r = records["tt"]
     coeffs = next(c for c in r["coefficients"] if c["temp_c"] == r["temp_c"])
-    draws = model.spread(coeffs, r["sigmas"], draws=r["mismatch_draws"], seed=r["mismatch_seed"])
+    draws = model.spread_by_term(coeffs, r["mismatch_terms"], draws=r["mismatch_draws"],
+                                 seed=r["mismatch_seed"])["all"]
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     bins = np.linspace(2.85, 3.05, 41)
     ax.hist(draws, bins=bins, density=True, color="0.75",

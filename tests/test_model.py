@@ -184,6 +184,7 @@ def block_readings():
         "i(vbvm)": -2e-6,                   # R2: 0.7 V over 350 kOhm
         "i(vbmb)": -(1e-6 - 2e-6),          # R1A: 1.02 V over 1.02 MOhm
         "i(vbmt)": -(2e-6 - 1e-6),          # R1S: 30 mV over 15 kOhm
+        "i(vnbu)": 2.1e-7,
         "i_sep_pg": 6e-7 * 1.015, "i_sen_pg": 6.1e-7 * 1.015,
     }
     sweep = 0.55 + 0.026 * np.log(np.logspace(-7, -5, 12) / 1e-7)
@@ -205,11 +206,16 @@ def test_coefficients_from_blocks_known_answer():
     assert c["ie_n_a"] == pytest.approx(6.1e-7) and c["ie_p_a"] == pytest.approx(6e-7)
     assert c["unit_ie_a"] == pytest.approx(list(np.logspace(-7, -5, 12)))
     assert c["unit_ib_a"] == pytest.approx(list(np.logspace(-7, -5, 12) / 15))
+    assert c["nb_unit_a"] == pytest.approx(2.1e-7)
 
 
-def test_coefficients_refuse_bv_low():
+def test_coefficients_refuse_bv_low_and_a_dead_reference():
     params, op, unit = block_readings()
     op["v(sbv)"] = 0.1
+    with pytest.raises(bench.BenchError):
+        bench.coefficients_from_blocks(27, params, op, unit)
+    params, op, unit = block_readings()
+    op["i(vnbu)"] = -2.1e-7
     with pytest.raises(bench.BenchError):
         bench.coefficients_from_blocks(27, params, op, unit)
 
@@ -220,17 +226,134 @@ def test_arithmetic_reads_sizes_only():
         bench.arithmetic("__import__('os')")
 
 
-def test_device_sigmas_from_the_schematic():
-    root = os.path.join(os.path.dirname(__file__), "..")
-    c = dict(hand_case(), source_gm_over_id=15.0)
-    s = bench.device_sigmas(os.path.join(root, "cells", "navdet_core.spice"),
-                            os.path.join(root, "cells", "navdet_bias.spice"), c)
-    unit = 2.06e-2 / math.sqrt(1.41 * 28.7)
-    assert s["r4"] == pytest.approx(unit / math.sqrt(2), rel=1e-3)
-    assert s["r_hys"] == pytest.approx(unit, rel=1e-3)
-    assert s["is_8x"] == pytest.approx(s["is_1x"] / math.sqrt(8))
-    # each side of the pair: two W=10 L=16 halves
-    assert 0.5e-3 < s["vos"] < 1.5e-3
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def schematic_terms(c, referrals=None, terms=bench.TERMS):
+    return bench.mismatch_table(dict(c, source_gm_over_id=15.0), referrals, terms)
+
+
+def unit_referrals():
+    devices = bench.cell_devices(os.path.join(ROOT, "cells", "navdet_cmp.spice"))
+    return {d.name.lower(): 0.1 for d in bench.referral_devices(bench.TERMS, devices)}
+
+
+def test_mismatch_terms_from_the_schematic():
+    c = hand_case()
+    t = schematic_terms(c, unit_referrals())
+    # input pair: two W=10 L=16 halves a side, one 8.2 mV*um draw each
+    assert t["input pair"]["vos"] == pytest.approx(8.2e-3 / math.sqrt(160), rel=1e-6)
+    # sources: two W=25 L=20 halves a side, 12 mV*um, times gm/Id
+    side = 12e-3 / math.sqrt(500) / math.sqrt(2)
+    assert t["emitter sources"]["ie_p"] == pytest.approx(15 * side, rel=1e-6)
+    # R_hys: one unit of 6 kOhm; its head 345.83/(1.41 + 0.155) ohm at 6.3 %/sqrt(1.41)
+    head = 345.83 / 1.565
+    assert t["string resistor heads"]["r_hys"] == pytest.approx(head * 0.063 / math.sqrt(1.41) / 6e3, rel=1e-6)
+    assert t["string resistor bodies"]["r_hys"] == pytest.approx(
+        (6e3 - head) * 0.0206 / math.sqrt(1.41 * 28.7) / 6e3, rel=1e-6)
+    assert t["pair saturation currents"]["is_8x"] == pytest.approx(0.13 * 1.662e-2 / math.sqrt(8))
+    assert t["pair saturation currents"]["is_1x"] == pytest.approx(0.13 * 1.662e-2)
+    assert t["multiplier current gain"]["beta_multiplier"] == pytest.approx(0.45 * 5.537e-2 / 2)
+    # mirror: four W=8 L=8 units, each referred by 0.1
+    assert t["comparator mirror"]["vos"] == pytest.approx(0.1 * 12e-3 / 8 * 2, rel=1e-6)
+
+
+def test_a_new_device_pair_is_one_more_entry():
+    c = hand_case()
+    followers = bench.Term("source followers", "navdet_core", (("vos", r"XM1[AB]$", r"XM2[AB]$"),))
+    t = schematic_terms(c, unit_referrals(), bench.TERMS + (followers,))
+    assert list(t)[-1] == "source followers"
+    assert t["source followers"] == t["input pair"]
+
+
+def test_mismatch_terms_refuse_missing_devices_and_referrals():
+    c = hand_case()
+    with pytest.raises(bench.BenchError):
+        schematic_terms(c)          # threshold terms without their referral runs
+    absent = bench.Term("absent", "navdet_core", (("vos", r"XMNOPE$", r"XM2[AB]$"),))
+    with pytest.raises(bench.BenchError):
+        schematic_terms(c, unit_referrals(), (absent,))
+    wrong = bench.Term("wrong", "navdet_core", (("vth", r"XM1[AB]$", r"XM2[AB]$"),))
+    with pytest.raises(bench.BenchError):
+        schematic_terms(c, unit_referrals(), (wrong,))
+    core_threshold = bench.Term("core", "navdet_core", (("vos", r"XM1[AB]$"),), rule="threshold")
+    with pytest.raises(bench.BenchError):
+        schematic_terms(c, unit_referrals(), (core_threshold,))
+
+
+def test_series_sigma_known_answer_and_too_many_heads():
+    unit = bench.Device("XR", "res", 1.41, 28.7, 1.0)
+    head = 345.83 / 1.565
+    assert bench.series_sigma([unit, unit], 2 * 6900.0, "head") == pytest.approx(
+        math.sqrt(2) * head * 0.063 / math.sqrt(1.41) / 13800.0)
+    with pytest.raises(bench.BenchError):
+        bench.series_sigma([unit, unit], 300.0, "body")
+
+
+def test_referral_control_moves_and_restores_each_device():
+    devices = [bench.Device("XM3A", "pfet", 8, 8, 1), bench.Device("XRL2X", "res", 0.35, 480, 1)]
+    lines, runs = bench.referral_control(27, devices)
+    text = "\n".join(lines)
+    assert "alter @m.xdut.xm3a.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&moved" in text
+    assert "alter @m.xdut.xm3a.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $base_value" in text
+    assert "alter @r.xdut.xrl2x.rbody[resistance] = $&moved" in text
+    assert [r[0] for r in runs] == ["nominal", "xm3a", "xrl2x"]
+    assert text.count("tran 5n 100u") == 3
+    with pytest.raises(bench.BenchError):
+        bench.referral_control(27, [bench.Device("XQ", "pnp", 3.4, 3.4, 1)])
+
+
+def test_saturation_current_shift_follows_xti():
+    # the kit's W3p40 card, one unit moved by +0.216 %: VEB at 0.6 uA moved by -0.053, +0.014
+    # and -0.149 mV at 27, -40 and 105 C in ngspice
+    for temp, ngspice_mv in ((27, -0.0532), (-40, 0.0140), (105, -0.1493)):
+        c = dict(hand_case(), temp_c=temp)
+        shift = -model.thermal_voltage(temp) * model.saturation_current_log_shift(c, 0.00216)
+        assert shift * 1e3 == pytest.approx(ngspice_mv, rel=0.05)
+
+
+def test_beta_draw_moves_base_currents_and_veb():
+    c = hand_case()
+    p = model.perturbed(c, {"beta_1x": 0.01, "beta_multiplier": -0.02})
+    assert model.base_current_1x(p) == pytest.approx(model.base_current_1x(c) / 1.01)
+    assert model.multiplier_base_current(p, 4e-6) == pytest.approx(4e-6 / 15 / 0.98)
+    # IB = IE/15: the collector gains 1/15 of 1/101 of the emitter current
+    expected = model.thermal_voltage(27) * math.log((1 - 1 / 15 / 1.01) / (1 - 1 / 15))
+    assert p["veb_1x_v"] - c["veb_1x_v"] == pytest.approx(expected, rel=1e-9)
+    assert p["veb_8x_v"] == c["veb_8x_v"]
+    with pytest.raises(model.ModelError):
+        model.perturbed(c, {"beta_2x": 0.01})
+
+
+def test_sigma_by_term_known_answer():
+    c = hand_case()
+    terms = {"small": {"vos": 0.5e-3}, "large": {"vos": 1e-3}}
+    result = model.sigma_by_term(c, terms, draws=400, seed=3)
+    assert result["terms"]["large"] == pytest.approx(1e-3 * SENSITIVITY, rel=0.1)
+    assert result["terms"]["small"] == pytest.approx(0.5e-3 * SENSITIVITY, rel=0.1)
+    assert result["rss"] == pytest.approx(math.hypot(result["terms"]["small"], result["terms"]["large"]))
+    assert result["all"] == pytest.approx(result["rss"], rel=0.1)
+    # the order of the table does not change a term's own line
+    swapped = model.sigma_by_term(c, {"large": terms["large"], "small": terms["small"]}, draws=400, seed=3)
+    assert swapped["rss"] == pytest.approx(result["rss"], rel=0.1)
+
+
+def test_sigma_by_term_refuses_garbled_tables():
+    c = hand_case()
+    with pytest.raises(model.ModelError):
+        model.sigma_by_term(c, {"x": {"vth": 1e-3}}, draws=5)
+    with pytest.raises(model.ModelError):
+        model.sigma_by_term(c, {"x": {"vos": -1e-3}}, draws=5)
+    with pytest.raises(model.ModelError):
+        model.sigma_by_term(c, {"x": {"vos": float("nan")}}, draws=5)
+    with pytest.raises(model.ModelError):
+        model.spread_by_term(c, {"x": {"vos": 1e-3}}, draws=5, only="y")
+
+
+def test_base_current_cancellation_lifts_the_trip_by_eps_b():
+    c = hand_case()
+    lifted = model.trip(dict(c, ta_base_current_left=0.0)) - model.trip(c)
+    assert lifted == pytest.approx(0.09e-6 * 202e3, rel=1e-3)
 
 
 # ---------------------------------------------------------------- record tables
@@ -265,3 +388,69 @@ def test_record_table_failures(tmp_path):
         record_table.load(str(path))
     with pytest.raises(record_table.RecordError):
         record_table.load(os.path.join(CASES, "garbled_coefficients.json"))
+
+
+def budget_record(corner, temp, trip27, trip_own, base27, mean, sigma_mv, terms=("pair", "mirror")):
+    return {"corner": corner, "temp_c": temp,
+            "terms_at": {"27": {"trip_v": trip27, "multiplier_base_v": base27, "epsilon_b_v": -0.016}},
+            "falling_trip_v_at": {"27": trip27, f"{temp:g}": trip_own},
+            "mismatch_mean_v": mean, "mismatch_sigma_mv": sigma_mv,
+            "sigma_by_term_mv": {t: 10.0 + k for k, t in enumerate(terms)}, "sigma_rss_mv": 21.0}
+
+
+def test_sigma_table_rows_and_order():
+    records = [budget_record("tt", 27, 2.957, 2.957, 0.061, 2.9568, 26.0),
+               budget_record("ss_cold", -40, 2.952, 2.919, 0.048, 2.9185, 28.0)]
+    table = record_table.sigma_table(records)
+    assert "| mirror | 11.00 | 11.00 |" in table
+    assert "| every term drawn together | 26.00 | 28.00 |" in table
+    records[1]["sigma_by_term_mv"] = {"mirror": 1.0, "pair": 2.0}
+    with pytest.raises(record_table.RecordError):
+        record_table.sigma_table(records)
+
+
+def test_budget_split_known_answer():
+    tt = budget_record("tt", 27, 2.957, 2.957, 0.061, 2.9568, 26.0)
+    cold = budget_record("ss_cold", -40, 2.952, 2.919, 0.048, 2.9185, 28.0)
+    parts, mean, three = record_table.split(cold, tt)
+    assert parts["centring"] == pytest.approx(0.007)
+    assert parts["beta"] == pytest.approx(0.048 - 0.061)
+    assert parts["process"] == pytest.approx(-0.005 + 0.013)
+    assert parts["temperature"] == pytest.approx(-0.033)
+    assert parts["mismatch mean"] == pytest.approx(-0.0005)
+    assert sum(parts.values()) == pytest.approx(mean - 2.95)
+    assert three == pytest.approx(0.084)
+    table = record_table.budget_table([tt, cold])
+    assert "| margin to 2.85 V / to 3.05 V | +28.8 / +15.2 | -15.5 / +47.5 |" in table
+    with pytest.raises(record_table.RecordError):
+        record_table.budget_table([cold])
+    del cold["falling_trip_v_at"]["-40"]
+    with pytest.raises(record_table.RecordError):
+        record_table.split(cold, tt)
+
+
+def test_margins_either_side():
+    low, high = record_table.margins(2.92, 0.085)
+    assert (low, high) == (pytest.approx(-0.015), pytest.approx(0.045))
+    low, high = record_table.margins(3.0, 0.06)
+    assert (low, high) == (pytest.approx(0.09), pytest.approx(-0.01))
+
+
+def test_recentring_puts_the_trip_back():
+    c = hand_case()
+    assert record_table.recentred_r3_scale(c, model.trip(c), left=1.0) == pytest.approx(1.0, abs=1e-9)
+    scale = record_table.recentred_r3_scale(c, model.trip(c))
+    assert scale < 1
+    assert model.trip(dict(c, r3=c["r3"] * scale, ta_base_current_left=0.0)) == pytest.approx(model.trip(c), abs=1e-9)
+    with pytest.raises(record_table.RecordError):
+        record_table.recentred_r3_scale(c, model.trip(c) + 0.5)
+
+
+def test_common_shift_balances_the_worst_edges_in_either_order():
+    pairs = [(0.0287, 0.0151), (-0.0145, 0.0489), (0.0218, 0.0159)]
+    for order in (pairs, pairs[::-1]):
+        shift, worst = record_table.common_shift(order)
+        assert shift == pytest.approx(0.0148)
+        assert worst == pytest.approx(0.0003)
+    with pytest.raises(record_table.RecordError):
+        record_table.common_shift([])

@@ -15,6 +15,11 @@ Vsep sep 0 {vep}
 Vsen sen 0 {vep}
 Vseb seb 0 {vep}
 
+* a copy of the NB unit at the reference's own gate and drain voltage, for the comparator block
+XNBU nbd snb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+Enbu nbe 0 snb 0 1
+Vnbu nbe nbd 0
+
 * pair: bases on TA and VM, each side fed with the current its own sources gave above
 Vprail prail 0 {vrail}
 Xpair prail 0 prail prail pta pvm pvm pep pen pta 0 0 0 navdet_core
@@ -46,7 +51,7 @@ foreach t $temps
   let veb_8x = v(pep) - v(pta)
   let veb_1x = v(pen) - v(pvm)
   set fn = blocks_op_t{$t}.txt
-  print v(sbv) i(vsep) i(vsen) i(vseb) veb_8x veb_1x i(vttop) i(vth) i(vtvm) i(vbvm) i(vbmb) i(vbmt) > $fn
+  print v(sbv) i(vsep) i(vsen) i(vseb) veb_8x veb_1x i(vttop) i(vth) i(vtvm) i(vbvm) i(vbmb) i(vbmt) i(vnbu) > $fn
   alter vdpg dc = 1m
   op
   let i_sep_pg = i(vsep)

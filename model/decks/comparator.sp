@@ -1,6 +1,7 @@
-* model blocks: navdet_cmp with navdet_core's input pair, thresholds and switch resistances
-* Included after the kit header, the cells, .param vrail cmo ih im (the rail at the trip, the
-* emitters' distance below it, the string and R1 currents) and a list variable temps.
+* model blocks: navdet_cmp with navdet_core's input pair, for its thresholds (thresholds.sp) and
+* their shift with each device (the bench's referral deck)
+* Included after the kit header, the cells and .param vrail cmo ih im inb (the rail at the trip,
+* the emitters' distance below it, the string and R1 currents, the reference's NB unit current).
 * EP and EN are driven through 1 kOhm at the trip's common mode. The difference steps into OK,
 * then ramps down and up at 0.05 mV/us (the input rate of a 1.2 mV/us rail ramp) through both
 * thresholds. While OK, the hysteresis switches carry the string's and R1's current beside a kit
@@ -9,8 +10,10 @@ Vrail VR 0 PWL(0 0 5u {vrail})
 VDUT VR VDD33 0
 VSTR VR VSTRING 0
 
-* bias stand-in: 200 nA into an NB diode
-Inb VSTRING NB 200n
+* bias stand-in: the reference's own NB unit current (blocks.sp) into an NB diode
+* The stage currents follow NB, and with a fixed 200 nA the block read 0.35 mV of hysteresis at
+* ff_hot, where the reference gives 290 nA and the comparator 0.15 mV.
+Inb VSTRING NB {inb}
 XMNB NB NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 
 VD VDIFF 0 PWL(0 -2m 10u -2m 11u 2m 20u 2m 100u -2m 102u -2m 182u 2m)
@@ -38,34 +41,3 @@ XLP OKRL OKR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3
 XLN OKRL OKR 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 XDUT VDD33 0 DP DN NT NB BV HTAP MTAP OKR navdet_cmp
-
-.csparam ih = {ih}
-.csparam im = {im}
-.options reltol=1e-5
-.control
-set numdgt=12
-foreach t $temps
-  option temp=$t
-  save v(OKR) v(VDIFF) v(VR) v(HTAP) v(MTAP) i(VHT) i(VMT)
-  tran 5n 182u 0 20n
-  meas tran vrail_at find v(VR) at=18u
-  let half = vrail_at/2
-  meas tran t_dn when v(OKR)=half fall=1 from=20u to=102u
-  meas tran t_up when v(OKR)=half rise=1 from=102u to=182u
-  meas tran vdn find v(VDIFF) at=t_dn
-  meas tran vup find v(VDIFF) at=t_up
-  meas tran okr_ok find v(OKR) at=19u
-  meas tran vdd33_ok find v(VR) at=19u
-  meas tran htap_ok find v(HTAP) at=19u
-  meas tran iht_ok find i(VHT) at=19u
-  meas tran mtap_ok find v(MTAP) at=19u
-  meas tran imt_ok find i(VMT) at=19u
-  let ron_top = (vdd33_ok - htap_ok)/(ih - iht_ok)
-  let ron_bottom = mtap_ok/(im - imt_ok)
-  let okr_high = okr_ok/vrail_at
-  set fn = comparator_t{$t}.txt
-  print vdn vup ron_top ron_bottom okr_high > $fn
-  destroy all
-end
-echo "comparator done"
-.endc

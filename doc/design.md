@@ -302,8 +302,10 @@ the extracted core, at the corner's own temperature:
 | blocks.sp | the reference and the matched sources, every PNP at VEB = 0, emitters held at the trip's EP voltage | I_EP, I_EN, the replica's current, the sources' gm/Id |
 | blocks.sp | the 1:8 pair fed with those currents, bases at TA and VM | VEB of the 8x side and of the 1x device, so ΔVBE |
 | blocks.sp | the core's string and the bias's R1A, R1S, R2 at their trip voltages | R_hys, R3, R4, R1A, R1S, R2 |
-| comparator.sp | navdet_cmp with the core's input pair, inputs ramped at 0.05 mV/us | both thresholds (offset and internal hysteresis), R_on of both switches while OK |
-| noise.sp | bias, core and comparator at vdd, .noise | rms noise at EP - EN, 10 Hz to 10 MHz |
+| blocks.sp | a copy of the reference's NB unit at its gate voltage | the NB unit current, which the comparator block copies |
+| comparator.sp, thresholds.sp | navdet_cmp with the core's input pair, inputs ramped at 0.05 mV/us, NB fed with the reference's own unit current | both thresholds (offset and internal hysteresis), R_on of both switches while OK |
+| comparator.sp and a referral deck the bench writes (record only) | the same block, each comparator device moved in turn (2 mV of threshold, 2 % of a resistor's body) | the falling threshold's shift per device, for the mismatch terms |
+| noise.sp | bias, core and comparator at vdd, guesses from a 20 us power-up, then .noise | rms noise at EP - EN, 10 Hz to 10 MHz |
 
 The first pass takes its node voltages from a guess. Each later pass holds the nodes where the
 model last put them, until the trip moves by less than 0.1 mV (one extra pass at every corner).
@@ -312,69 +314,196 @@ window around the model's trip at 1 mV/us (trip.sp), and prints model.trip_error
 
 | at the corner's temperature | tt, 27 C | ss_cold, -40 C | ff_hot, 105 C |
 |---|---|---|---|
-| (n + 2)·VEB1 (V) | 1.6510 | 1.9254 | 1.2941 |
-| I_BM·R1 (mV) | 61.3 | 30.0 | 84.7 |
+| (n + 2)·VEB1 (V) | 1.6510 | 1.9254 | 1.2943 |
+| I_BM·R1 (mV) | 61.3 | 30.0 | 84.8 |
 | (R_A/R4)·ΔVBE (V) | 1.2621 | 0.9813 | 1.5914 |
-| (R_A/R4)·Vos (mV) | -1.6 | -1.1 | -4.1 |
+| (R_A/R4)·Vos (mV) | -1.5 | -1.2 | -2.4 |
 | ε_B (mV) | -16.0 | -16.8 | -14.9 |
-| model falling trip (V) | 2.9569 | 2.9189 | 2.9513 |
-| transistor falling trip, same bench (V) | 2.9579 | 2.9192 | 2.9533 |
-| model.trip_error_mv | 0.99 | 0.26 | 2.07 |
-| model rising trip (V), hysteresis (mV) | 3.0127, 55.8 | 2.9729, 54.0 | 3.0154, 64.1 |
+| model falling trip (V) | 2.9571 | 2.9188 | 2.9531 |
+| transistor falling trip, same bench (V) | 2.9580 | 2.9192 | 2.9546 |
+| model.trip_error_mv | 0.91 | 0.37 | 1.47 |
+| model rising trip (V), hysteresis (mV) | 3.0128, 55.7 | 2.9727, 53.9 | 3.0119, 58.7 |
 | ΔVBE (mV), I_E (uA), β of a multiplier unit | 54.44, 0.643, 14.1 | 42.34, 0.460, 10.3 | 68.62, 0.880, 18.3 |
 
-(model bench, `signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core; the
-same figures came from the clean-clone sign-off run of commit a33cd35.)
-The model's hysteresis is within 1.2 mV of the trip bench's at tt and ss_cold, and 5.6 mV higher
-at ff_hot (64.1 against 58.5 mV). There the comparator block reads 0.35 mV of internal hysteresis
-at its input, five times its figure at tt and worth about 9 mV of trip. The whole circuit shows
-less of it, and we did not find why.
+(model bench, `signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core.)
+The transistor trip on this bench is read at 1 mV/us with steps of up to 1 us, and it moved by up
+to 1.3 mV between runs whose window moved with the model's trip.
+
+The model's hysteresis is within 1.1 mV of the trip bench's at every corner: 55.7 / 53.9 /
+58.7 mV against 55.1 / 52.9 / 58.7 mV (`signoff sim signoff/navdet.toml trip --corner C --samples
+0 --at temp=T` at tt 27 C, ss_cold -40 C and ff_hot 105 C). It used to read 64.1 mV at ff_hot. The comparator block fed its NB line from a fixed
+200 nA, while the reference gives 290 nA at ff and 105 C (242 nA at 27 C, 195 nA at -40 C). The
+stage currents, and with them the gains ahead of the latch, follow NB, so the block read 0.35 mV
+of internal hysteresis at its input where the whole circuit has 0.15 mV, about 5 mV too much at
+the rail. The block now copies the reference's own NB unit current (a bench copy of the unit in
+blocks.sp), and the falling trip at ff_hot moved 1.8 mV closer to the transistors as well.
 
 ### Records from the model (make model-record)
 
 `make model-record` runs benches/design.toml model_record at each corner: the same block passes at
-15 temperatures from -40 to 105 C, then 1,000 mismatch draws at the corner's own temperature, and
-the jitter estimate. The draws come from the kit's own mismatch coefficients applied to each
-device group's size in the schematic: res_high_po 2.06 % over √(w·l) per device, the PNP's
-saturation current 0.13 × 1.662 % per unit, and threshold shifts of 8.2 mV·um (nfet_g5v0d10v5,
-two draws, one scaled by its geometry) and 12 mV·um (pfet_g5v0d10v5) over √(W·L). A source's
-threshold shift becomes a current shift through the sources' gm/Id from the block run. Left out:
-β mismatch, the resistor heads' own mismatch, and the comparator's devices other than its input
-pair. The run took 74 s on 8 cores.
+15 temperatures from -40 to 105 C and at 27 C, the referral runs of the comparator, then 1,000
+mismatch draws at the corner's own temperature, each term of the budget drawn alone and all of them
+together from the same fixed-seed numbers, and the jitter estimate. model/record_table.py writes the
+tables below into build/model/record.md (`MODEL_JOBS=2 make model-record`, about 4 minutes on two
+cores).
 
 | temperature (C) | tt falling / rising (V) | ss_cold falling / rising (V) | ff_hot falling / rising (V) |
 |---|---|---|---|
-| -40.0 | 2.9204 / 2.9742 | 2.9189 / 2.9729 | 2.9222 / 2.9757 |
-| -29.6 | 2.9313 / 2.9854 | 2.9288 / 2.9831 | 2.9341 / 2.9880 |
-| -19.3 | 2.9397 / 2.9940 | 2.9363 / 2.9908 | 2.9435 / 2.9976 |
-| -8.9 | 2.9461 / 3.0007 | 2.9419 / 2.9966 | 2.9508 / 3.0052 |
-| 1.4 | 2.9509 / 3.0057 | 2.9459 / 3.0008 | 2.9562 / 3.0112 |
-| 11.8 | 2.9542 / 3.0094 | 2.9486 / 3.0038 | 2.9602 / 3.0157 |
-| 22.1 | 2.9563 / 3.0119 | 2.9502 / 3.0057 | 2.9629 / 3.0189 |
-| 32.5 | 2.9574 / 3.0134 | 2.9508 / 3.0066 | 2.9645 / 3.0211 |
-| 42.9 | 2.9575 / 3.0139 | 2.9505 / 3.0067 | 2.9650 / 3.0236 |
-| 53.2 | 2.9567 / 3.0137 | 2.9494 / 3.0060 | 2.9646 / 3.0236 |
-| 63.6 | 2.9552 / 3.0127 | 2.9475 / 3.0046 | 2.9634 / 3.0230 |
-| 73.9 | 2.9529 / 3.0112 | 2.9450 / 3.0026 | 2.9614 / 3.0217 |
-| 84.3 | 2.9500 / 3.0100 | 2.9419 / 3.0000 | 2.9586 / 3.0198 |
-| 94.6 | 2.9464 / 3.0070 | 2.9382 / 2.9968 | 2.9553 / 3.0182 |
-| 105.0 | 2.9423 / 3.0035 | 2.9340 / 2.9933 | 2.9513 / 3.0154 |
-| drift, falling (mV) | 37.1 | 31.9 | 42.8 |
+| -40.0 | 2.9203 / 2.9740 | 2.9188 / 2.9727 | 2.9221 / 2.9756 |
+| -29.6 | 2.9312 / 2.9852 | 2.9287 / 2.9829 | 2.9341 / 2.9880 |
+| -19.3 | 2.9397 / 2.9939 | 2.9362 / 2.9906 | 2.9436 / 2.9977 |
+| -8.9 | 2.9461 / 3.0006 | 2.9418 / 2.9964 | 2.9509 / 3.0054 |
+| 1.4 | 2.9509 / 3.0057 | 2.9458 / 3.0007 | 2.9564 / 3.0113 |
+| 11.8 | 2.9542 / 3.0094 | 2.9486 / 3.0038 | 2.9605 / 3.0158 |
+| 22.1 | 2.9564 / 3.0119 | 2.9502 / 3.0057 | 2.9633 / 3.0189 |
+| 32.5 | 2.9575 / 3.0134 | 2.9508 / 3.0066 | 2.9650 / 3.0210 |
+| 42.9 | 2.9577 / 3.0139 | 2.9505 / 3.0067 | 2.9656 / 3.0220 |
+| 53.2 | 2.9571 / 3.0136 | 2.9495 / 3.0060 | 2.9654 / 3.0222 |
+| 63.6 | 2.9556 / 3.0125 | 2.9477 / 3.0046 | 2.9643 / 3.0215 |
+| 73.9 | 2.9535 / 3.0107 | 2.9453 / 3.0025 | 2.9625 / 3.0201 |
+| 84.3 | 2.9507 / 3.0083 | 2.9423 / 2.9998 | 2.9600 / 3.0180 |
+| 94.6 | 2.9473 / 3.0053 | 2.9387 / 2.9965 | 2.9569 / 3.0152 |
+| 105.0 | 2.9434 / 3.0017 | 2.9346 / 2.9927 | 2.9531 / 3.0119 |
+| drift, falling (mV) | 37.4 | 32.0 | 43.5 |
 
 | corner | draws | mean (V) | sigma (mV) | lowest (V) | highest (V) | jitter, estimate from .noise (mV rms) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 2.9570 | 25.7 | 2.8820 | 3.0442 | 2.21 |
-| ss_cold | 1000 | 2.9189 | 28.3 | 2.8340 | 3.0136 | 2.10 |
-| ff_hot | 1000 | 2.9514 | 24.8 | 2.8784 | 3.0359 | 2.37 |
+| tt | 1000 | 2.9568 | 26.0 | 2.8364 | 3.0439 | 2.21 |
+| ss_cold | 1000 | 2.9183 | 27.6 | 2.7852 | 3.0110 | 2.10 |
+| ff_hot | 1000 | 2.9529 | 27.0 | 2.8340 | 3.0432 | 2.37 |
 
-The model's drift at tt (37.1 mV over 15 temperatures) agrees with the drift bench's 36.2 mV over
-seven. Its spread at tt (σ 25.7 mV) is wider than the 30-sample transistor run's 21.6 mV. Most
-of it is the input pair: 0.89 mV of offset σ from the kit's coefficients, worth 24.6 mV of trip
-at 27.7 mV/mV. The comparator's own 30-sample offset run gave σ 0.87 mV with its mirror included,
-so the transistor trip run's 21.6 mV is itself on the low side (a σ from 30 samples is uncertain
-by about 13 %). Note that the model puts 1.1 % of draws below 2.85 V at ss_cold (lowest
-2.834 V). The transistor mismatch run is at tt only, as the limits file asks, so it cannot show
-this. The jitter estimate is the rms noise at EP - EN times the model's own dVs/dVos. The noise
-bench refers the same noise to the rail through .noise's own transfer, which falls at high
-frequency, and reads higher (2.5 to 3.2 mV). Both are estimates from .noise and neither is a
-transient noise run.
+The model's drift at tt (37.4 mV over 15 temperatures) agrees with the drift bench's 36.2 mV over
+seven. The draws put 0.1 / 0.7 / 0.1 % of parts below 2.85 V (tt / ss_cold / ff_hot) and none
+above 3.05 V. The lowest draw is the same row of random numbers at every corner, with the input
+pair at -3.6 sigma and the mirror at -2 sigma. The jitter estimate is the rms noise at EP - EN times
+the model's own dVs/dVos. The noise bench refers the same noise to the rail through .noise's own
+transfer, which falls at high frequency, and reads higher (3.0 / 2.5 / 3.2 mV). Both are estimates
+from .noise and neither is a transient noise run.
+
+### Mismatch terms
+
+The draws come from the kit's own mismatch coefficients, applied to each device's size in the
+schematic, one line of model/bench.py's TERMS table a term:
+
+| kind | kit statistic, a device | how it reaches the trip |
+|---|---|---|
+| nfet_g5v0d10v5, pfet_g5v0d10v5 | threshold, 8.2 and 12 mV·um over √(W·L·m) | input pair directly; emitter sources through their gm/Id from the block run; comparator devices through their referral run |
+| res_high_po body | 2.06 % over √(w·l) | string and multiplier groups, by each body's share of the group's resistance |
+| res_high_po head | 6.3 % over √w of 345.83 Ω·um/(w + 0.155 um) | the same groups; about 220 Ω a w = 1.41 unit, whose spread is half the body's |
+| pnp_05v5 W3p40 saturation current | 0.13 × 1.662 % a unit | VEB, with the card's xti = 5·(1 + mm_is) at tref = 30 C, so a third of the 27 C effect, of the other sign, at -40 C and twice it at 105 C |
+| pnp_05v5 W3p40 current gain | 0.45 × 5.537 % a unit | the base currents (I_BM, I_B8, I_B1x) and VEB at a fixed emitter current |
+
+These were checked against ngspice's own draws over 900 seeds of single devices at tt: an nfet
+W = L = 10 gave 0.855 mV, a pfet 1.26 mV, a W3p40 unit's VEB at 0.6 uA 71 uV and a w = 1.41,
+l = 28.7 resistor 0.36 %, each within 5 % of these coefficients. The first record drew the nfet
+threshold twice (0.89 mV of offset for the input pair instead of 0.65 mV) and left the comparator's
+mirror out, and the two errors nearly cancelled in the total.
+
+A device of navdet_cmp is referred to the comparator's input by its own run: the block is built at
+the trip, the device is moved by 2 mV of threshold or 2 % of its resistor body, and the falling
+threshold's shift is read from the same ramp as the thresholds. At tt a mirror unit is worth 0.20
+mV a volt, a stage 2 input 0.11, a stage 3 input 0.028 and a latch input 0.0085. The devices of
+navdet_core are extracted and renumbered, so the input pair is referred by its own definition (half
+the threshold of each half-device) and the sources by their gm/Id.
+
+Left out, because they do not move the static trip or are far below the rest: the comparator's
+tails, switches, kick capacitors and the resistor between the mirror drains (common mode, no
+current at balance, or out of the static trip); stage 5 and the gates behind the latch; the BV
+replica's base current (about 5 nA into TA); the reference, whose current the string does not use;
+the PNPs' Early voltage, which the kit draws with the current gain. The extracted core's wiring
+adds no mismatch of its own in ngspice.
+
+A device added later gets its own line by one more entry in TERMS. A pair of source followers
+between the emitters and the input pair, drawn in navdet_core, would be
+
+    Term("source followers", "navdet_core", (("vos", r"XMF1[AB]$", r"XMF2[AB]$"),)),
+
+and in navdet_cmp it would take rule="threshold" and be referred by its own run.
+
+| term, drawn alone (mV) | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
+|---|---|---|---|
+| input pair | 17.52 | 19.38 | 16.85 |
+| comparator mirror | 16.23 | 16.32 | 17.46 |
+| mirror degeneration | 2.67 | 2.16 | 3.49 |
+| comparator stage 2 | 5.80 | 6.64 | 6.23 |
+| comparator stage 3 | 2.27 | 2.46 | 2.59 |
+| comparator latch | 1.99 | 1.90 | 2.49 |
+| emitter sources | 5.47 | 5.91 | 5.27 |
+| string resistor bodies | 3.24 | 2.80 | 3.91 |
+| string resistor heads | 1.75 | 1.37 | 2.37 |
+| multiplier resistor bodies | 0.56 | 0.61 | 0.45 |
+| multiplier resistor heads | 0.04 | 0.04 | 0.04 |
+| pair saturation currents | 1.54 | 0.44 | 4.15 |
+| multiplier saturation currents | 0.06 | 0.02 | 0.18 |
+| pair current gain | 1.23 | 1.35 | 1.17 |
+| multiplier current gain | 0.76 | 0.37 | 1.05 |
+| root-sum-square of the terms | 25.86 | 27.34 | 26.86 |
+| every term drawn together | 26.04 | 27.60 | 27.03 |
+
+The terms add in quadrature to within 1 % of the full draw, so the trip is linear in them over
+these spreads. The comparator is 25.0 mV of the 26.0 at tt, that is 0.90 mV of offset at 27.7 mV
+of trip a millivolt, against the offset bench's 0.87 mV over 30 samples (mirror and later stages
+included). The 30-sample transistor run's 21.6 mV at tt is 17 % under the model's 26.0 mV, at the
+edge of what 30 samples allow (their sigma is uncertain by about 13 %).
+
+## 12. Error budget of the falling trip
+
+The plan held four sigma lines: comparator offset 13 mV, emitter currents 5.7 mV, resistor
+ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms above at tt:
+
+| planned line | planned (mV) | model's terms at tt (mV) |
+|---|---|---|
+| comparator offset | 13 | input pair 17.5, comparator mirror 16.2, stages 2, 3, latch and degeneration 7.2 in quadrature: 25.0 |
+| emitter currents | 5.7 | 5.5 |
+| resistor ratios | 4 | string bodies 3.2, heads 1.8, multiplier 0.6: 3.7 |
+| pair | 4 | saturation currents 1.5, current gain 1.2: 2.0 |
+| total | 15.3 | 25.9 |
+
+The term that no planned line held is the comparator's PMOS mirror, 16.2 mV of trip at tt (0.60 mV
+at the comparator's input), with another 7.2 mV from the stages behind it. The 13 mV line was the
+input pair alone, and even that is 17.5 mV: the pair's offset is 0.65 mV and each millivolt of it
+is worth 27.7 mV of trip, not R_A/R4 = 23.2, because the multiplier's current follows I4 (section
+11). The remaining lines hold.
+
+The specification's ±100 mV then splits at each corner's own temperature as follows. Centring is
+tt at 27 C against 2.95 V; process and β compare the corner with tt at 27 C, β being the change of
+the two base-current terms (I_BM·R1 and ε_B); temperature goes from 27 C to the corner's own.
+
+| mV | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
+|---|---|---|---|
+| centring, tt at 27 C less 2.95 V | +7.1 | +7.1 | +7.1 |
+| process, at 27 C, less β | +0.0 | +2.6 | -2.4 |
+| β, the base-current terms at 27 C | +0.0 | -9.0 | +9.6 |
+| temperature, 27 C to the corner's own | +0.0 | -31.8 | -11.1 |
+| mean shift of the draws | -0.3 | -0.5 | -0.2 |
+| mean's error, total | +6.8 | -31.7 | +2.9 |
+| 3 sigma of the draws | 78.1 | 82.8 | 81.1 |
+| mean - 3 sigma / mean + 3 sigma (V) | 2.8787 / 3.0349 | 2.8355 / 3.0011 | 2.8718 / 3.0341 |
+| margin to 2.85 V / to 3.05 V (mV) | +28.7 / +15.1 | -14.5 / +48.9 | +21.8 / +15.9 |
+
+The aim of mean error plus 3 sigma inside 2.85 to 3.05 V holds at tt (15.1 mV to spare, at the
+top) and at ff_hot (15.9 mV, at the top), and misses at ss_cold by 14.5 mV at the bottom. The cold
+end is the temperature line, the curvature and tilt of section 4 (-31.8 mV from 27 to -40 C),
+plus the β corner's -9.0 mV. Note that tt and ff at -40 C sit as low as ss_cold (2.920 and 2.922
+V without mismatch), so the cold end, not the ss process, is what misses. One shift of every trip
+by +14.8 mV (R3) would balance the worst bottom and top edges at +0.3 mV, with the tt centring at
++22 mV.
+
+Base-current cancellation at TA (the pair's and the replica's base currents returned into the tap)
+was tried in the model only; the cells are as built. It removes ε_B, which lifts the trip by 16.0 /
+16.8 / 14.9 mV at tt 27 C / ss_cold -40 C / ff_hot 105 C, and with R3 scaled by 0.9867 to keep tt
+at 27 C where it is:
+
+| | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
+|---|---|---|---|
+| falling trip, no mismatch (V) | 2.9571 | 2.9232 | 2.9479 |
+| change against as built, re-centred (mV) | +0.0 | +4.4 | -5.2 |
+| mean (V) / 3 sigma (mV) of the draws | 2.9568 / 77.3 | 2.9227 / 82.0 | 2.9477 / 80.2 |
+| margin to 2.85 V / to 3.05 V (mV) | +29.5 / +15.9 | -9.3 / +45.3 | +17.5 / +22.1 |
+
+At these corners the pair's base current hardly changes with temperature (I_E falls with β at
+-40 C and rises with it at 105 C), so the cancellation mostly offsets the trip, and the cold end
+gains 4.4 mV after re-centring: ss_cold still misses, by 9.3 mV. With the cancellation, one further
+shift of +12.6 mV would leave 3.3 mV at the worst edge. The larger lever is the comparator's offset:
+every 0.1 mV taken off its 0.90 mV gives about 8 mV of 3 sigma, and the mirror is the half of it
+that no line budgeted.

@@ -333,3 +333,18 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     transient fallback off (optran). Newton converges at once at tt, ss_cold and ff_hot. On copies
     of the comparator with twice its current, or with switched tail units added, it still did;
     a copy with a whole extra stage needed that stage's nets in the list.
+
+55. **Model hysteresis 5.6 mV high at ff_hot (model bench).** Symptom: 64.1 mV from the model
+    against 58.5 mV on the trip bench, within 1.2 mV at tt and ss_cold. Cause: the comparator
+    block fed NB from a fixed 200 nA, while the reference gives 290 nA at ff and 105 C. The stage
+    currents follow NB, so the block read 0.35 mV of internal hysteresis at its input instead of
+    0.15 mV. Fix: blocks.sp reads the reference's NB unit current through a copy of the unit, and
+    the comparator block uses it; the model now reads 58.7 mV, and its falling trip moved 1.8 mV
+    towards the transistors.
+
+56. **Model's mismatch draws: one term twice, one left out (model bench).** Symptom: the σ terms
+    of the plan added to 15.3 mV, the model's draws to 25 to 28 mV, and no term of the model
+    accounted for the difference. Cause: the model drew the nfet threshold twice (0.89 mV of input
+    pair offset instead of the kit's 0.65 mV, checked over 900 seeds) and left out the comparator's
+    mirror and later stages, and the two errors nearly cancelled. Fix: one draw, a mismatch table
+    by term, and a referral run for each comparator device. The mirror is 16 mV of trip at tt.
