@@ -330,13 +330,14 @@ The transistor trip on this bench is read at 1 mV/us with steps of up to 1 us, a
 to 1.3 mV between runs whose window moved with the model's trip.
 
 The model's hysteresis is within 1.1 mV of the trip bench's at every corner: 55.7 / 53.9 /
-58.7 mV against 55.1 / 52.9 / 58.7 mV (`signoff sim signoff/navdet.toml trip --corner C --samples
-0 --at temp=T` at tt 27 C, ss_cold -40 C and ff_hot 105 C). It used to read 64.1 mV at ff_hot. The comparator block fed its NB line from a fixed
-200 nA, while the reference gives 290 nA at ff and 105 C (242 nA at 27 C, 195 nA at -40 C). The
-stage currents, and with them the gains ahead of the latch, follow NB, so the block read 0.35 mV
-of internal hysteresis at its input where the whole circuit has 0.15 mV, about 5 mV too much at
-the rail. The block now copies the reference's own NB unit current (a bench copy of the unit in
-blocks.sp), and the falling trip at ff_hot moved 1.8 mV closer to the transistors as well.
+58.7 mV against 55.1 / 52.9 / 58.7 mV (`signoff sim signoff/navdet.toml trip --corner C
+--samples 0 --at temp=T` at tt 27 C, ss_cold -40 C and ff_hot 105 C). It used to read 64.1 mV at
+ff_hot. The comparator block fed its NB line from a fixed 200 nA, while the reference gives 290 nA
+at ff and 105 C (242 nA at 27 C, 195 nA at -40 C). The stage currents, and with them the gains
+ahead of the latch, follow NB, so the block read 0.35 mV of internal hysteresis at its input, and
+0.15 mV with the reference's 290 nA: about 5 mV too much at the rail. The block now copies the
+reference's own NB unit current (a bench copy of the unit in blocks.sp). The model's falling trip
+at ff_hot rose by 1.8 mV with it, and model.trip_error_mv went from 2.07 to 1.47 mV.
 
 ### Records from the model (make model-record)
 
