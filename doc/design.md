@@ -449,10 +449,10 @@ edge of what 30 samples allow (their sigma is uncertain by about 13 %).
 
 ## 12. Error budget of the falling trip
 
-The plan held four sigma lines: comparator offset 13 mV, emitter currents 5.7 mV, resistor
+The first trip budget held four sigma lines: comparator offset 13 mV, emitter currents 5.7 mV, resistor
 ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms above at tt:
 
-| planned line | planned (mV) | model's terms at tt (mV) |
+| budget line | budgeted (mV) | model's terms at tt (mV) |
 |---|---|---|
 | comparator offset | 13 | input pair 17.5, comparator mirror 16.2, stages 2, 3, latch and degeneration 7.2 in quadrature: 25.0 |
 | emitter currents | 5.7 | 5.5 |
@@ -460,11 +460,12 @@ ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms above at
 | pair | 4 | saturation currents 1.5, current gain 1.2: 2.0 |
 | total | 15.3 | 25.9 |
 
-The term that no planned line held is the comparator's PMOS mirror, 16.2 mV of trip at tt (0.60 mV
-at the comparator's input), with another 7.2 mV from the stages behind it. The 13 mV line was the
-input pair alone, and even that is 17.5 mV: the pair's offset is 0.65 mV and each millivolt of it
-is worth 27.7 mV of trip, not R_A/R4 = 23.2, because the multiplier's current follows I4 (section
-11). The remaining lines hold.
+The difference is the comparator line: 25.0 mV against 13 mV, about 21 mV more in quadrature.
+Its biggest part is the term that no budget line held, the comparator's PMOS mirror, 16.2 mV of
+trip at tt (0.60 mV at the comparator's input), with another 7.2 mV from the stages behind it.
+The input pair alone is 17.5 mV: its offset is 0.65 mV, and each millivolt is worth 27.7 mV of
+trip, not R_A/R4 = 23.2, because the multiplier's current follows I4 (section 11). The other
+three lines hold.
 
 The specification's ±100 mV then splits at each corner's own temperature as follows. Centring is
 tt at 27 C against 2.95 V; process and β compare the corner with tt at 27 C, β being the change of
