@@ -331,3 +331,31 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     netlist with "storage other than dfrtp: dlygate4sd3_1". Cause: the storage pattern took every
     cell whose name starts with dl, and the flow's hold repair puts in dlygate4sd3_1. Fix: dly
     cells are left out of the pattern (the kit's latches are dlx, dlr and dlclkp).
+
+56. **Noise bench at ff_hot on a transient operating point (bench).** Symptom: the run log at
+    ff_hot showed Newton, gmin and source stepping failing and "Transient op started", and at
+    ss_cold source stepping. A transient point is not a DC solution: at tt without guesses it
+    gave 3.06 mV of jitter against 3.04 mV on the DC solution. Cause: the fixed guesses were taken at tt, and at ff_hot the
+    emitters sit 0.6 V lower, so Newton's method lost the comparator's high-impedance nodes
+    (stage 4's tail went to thousands of volts). Source stepping cannot help, because it has to
+    cross the rising trip, where the hysteresis folds the DC curve. Fix: the deck powers the
+    circuit up in a 20 us transient, takes every net between the blocks and every comparator net
+    from its end as the guess, rebuilds the circuit with them (alterparam, reset) and turns the
+    transient fallback off (optran). Newton converges at once at tt, ss_cold and ff_hot. On copies
+    of the comparator with twice its current, or with switched tail units added, it still did;
+    a copy with a whole extra stage needed that stage's nets in the list.
+
+57. **Model hysteresis 5.6 mV high at ff_hot (model bench).** Symptom: 64.1 mV from the model
+    against 58.5 mV on the trip bench, within 1.2 mV at tt and ss_cold. Cause: the comparator
+    block fed NB from a fixed 200 nA, while the reference gives 290 nA at ff and 105 C. The stage
+    currents follow NB, so the block read 0.35 mV of internal hysteresis at its input instead of
+    0.15 mV. Fix: blocks.sp reads the reference's NB unit current through a copy of the unit, and
+    the comparator block uses it; the model now reads 58.7 mV, and its falling trip moved 1.8 mV
+    towards the transistors.
+
+58. **Model's mismatch draws: one term twice, one left out (model bench).** Symptom: the σ terms
+    of the plan added to 15.3 mV, the model's draws to 25 to 28 mV, and no term of the model
+    accounted for the difference. Cause: the model drew the nfet threshold twice (0.89 mV of input
+    pair offset instead of the kit's 0.65 mV, checked over 900 seeds) and left out the comparator's
+    mirror and later stages, and the two errors nearly cancelled. Fix: one draw, a mismatch table
+    by term, and a referral run for each comparator device. The mirror is 16 mV of trip at tt.
