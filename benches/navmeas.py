@@ -412,6 +412,9 @@ class Sequence:
         self.low = 0.1 * self.v18
         self.checks = checks
 
+    def rail_at(self, tq):
+        return value_at(self.t, self.rail, tq)
+
     def stays_low(self, name, t1, t2):
         self.checks[name] = extreme(self.t, self.rst, t1, t2, "max") <= self.low
 
@@ -468,6 +471,21 @@ def func_deep_checks(a):
     return checks
 
 
+def glitch_clean(s, t_k, t_next):
+    """One short disturbance at t_k: reset must be high when it comes, then either stay above
+    90 % until t_next or go fully low once and release on the 64th edge before t_next (F9)."""
+    t, rst, v18 = s.t, s.rst, s.v18
+    if value_at(t, rst, t_k) < 0.9 * v18:
+        return False
+    lowest = extreme(t, rst, t_k, t_next, "min")
+    if lowest >= 0.9 * v18:
+        return True
+    falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_next)
+    ok_edges = {}
+    release_edges_ok(t, s.clk, s.ok18, rst, v18, t_k, "d", ok_edges, before=t_next)
+    return lowest <= s.low and len(falls) == 1 and ok_edges["d_release_64"]
+
+
 DIP_WIDTHS_NS = (200, 240, 280, 320)
 DIP_FIRST, DIP_PITCH = 20e-6, 16e-6
 
@@ -477,24 +495,30 @@ def func_dips_checks(a):
     asserts fully once and releases on the 64th edge, with no runt (F9)."""
     checks = {}
     s = Sequence(a, checks)
-    t, rst, v18 = s.t, s.rst, s.v18
     s.releases("powerup", 2 * US, DIP_FIRST + 1 * US)
     for k, width in enumerate(DIP_WIDTHS_NS):
         t_k = DIP_FIRST + k * DIP_PITCH
-        # reset must be high when the dip comes, or the dip proves nothing
-        if value_at(t, rst, t_k) < 0.9 * v18:
-            checks[f"dip{width}ns_clean"] = False
-            continue
-        lowest = extreme(t, rst, t_k, t_k + DIP_PITCH, "min")
-        if lowest >= 0.9 * v18:
-            checks[f"dip{width}ns_clean"] = True
-        else:
-            falls = crossings(t, rst, 0.5 * v18, "fall", start=t_k, stop=t_k + DIP_PITCH)
-            ok_edges = {}
-            release_edges_ok(t, s.clk, s.ok18, rst, v18, t_k, "d", ok_edges,
-                             before=t_k + DIP_PITCH)
-            checks[f"dip{width}ns_clean"] = (lowest <= s.low and len(falls) == 1
-                                             and ok_edges["d_release_64"])
+        checks[f"dip{width}ns_clean"] = glitch_clean(s, t_k, t_k + DIP_PITCH)
+    s.no_runts()
+    return checks
+
+
+BV_LOW_NS = (5, 20, 100, 300)
+BV_FIRST, BV_PITCH = 18e-6, 8e-6
+
+
+def bvlow_checks(a):
+    """BV pulled low for 5 to 300 ns with the rail up: RST_N either stays above 90 % or asserts
+    fully once and releases on the 64th edge, with no runt on OK18 or RST_N. BV must really have
+    gone low each time, or the event proves nothing."""
+    checks = {}
+    s = Sequence(a, checks)
+    bv = column(a, "v(xdut.bv)")
+    s.releases("powerup", 2 * US, BV_FIRST)
+    for k, width in enumerate(BV_LOW_NS):
+        t_k = BV_FIRST + k * BV_PITCH
+        pulled = extreme(s.t, bv, t_k, t_k + width * 1e-9 + 2e-9, "min") < 0.1 * s.rail_at(t_k)
+        checks[f"bv{width}ns_clean"] = pulled and glitch_clean(s, t_k, t_k + BV_PITCH)
     s.no_runts()
     return checks
 
@@ -564,6 +588,10 @@ def bench_func_dips(run):
     return check_figures("func_dips", func_dips_checks(load(os.path.join(run, "func_dips.dat"))))
 
 
+def bench_bvlow(run):
+    return check_figures("bvlow", bvlow_checks(load(os.path.join(run, "bvlow.dat"))))
+
+
 def bench_func_midway(run):
     return check_figures("func_midway",
                          func_midway_checks(load(os.path.join(run, "func_midway_trip.dat")),
@@ -579,7 +607,8 @@ BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "ripple_trip": bench_ripple_trip,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
-           "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18}
+           "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18,
+           "bvlow": bench_bvlow}
 
 
 def emit(figures, out=None):

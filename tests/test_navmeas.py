@@ -637,3 +637,64 @@ def test_ripple_min_short_or_garbled_record_fails():
     del d["v(vdd18)"]
     with pytest.raises(nm.MeasureError):
         nm.ripple_min_pct(d, 40e-6, "r")
+
+
+# ------------------------------------------------------------------ BV lows
+def bvlow_record(pulled=(True, True, True, True), assert_on=(300,), **kw):
+    """Rail up at 3 us; BV high from 6 us and pulled low at each event of BV_LOW_NS. The ideal
+    monitor resets only for the events in assert_on, which a short rail dip stands in for."""
+    rail = [(0, 0), (2 * US, 0), (3 * US, 3.3)]
+    for k, width in enumerate(nm.BV_LOW_NS):
+        if width in assert_on:
+            t_k = nm.BV_FIRST + k * nm.BV_PITCH
+            rail += [(t_k, 3.3), (t_k + 1e-9, 2.5), (t_k + width * 1e-9, 2.5),
+                     (t_k + width * 1e-9 + 1e-9, 3.3)]
+    rail.append((50 * US, 3.3))
+    kw.setdefault("delay", 0.3e-6)
+    a = behaviour(rail, 50 * US, **kw)
+    bv = []
+    for tt in a["time"]:
+        low = tt < 6 * US
+        for k, width in enumerate(nm.BV_LOW_NS):
+            t_k = nm.BV_FIRST + k * nm.BV_PITCH
+            low = low or (pulled[k] and t_k <= tt <= t_k + width * 1e-9)
+        bv.append(0.05 if low else 3.3)
+    a["v(xdut.bv)"] = bv
+    return a
+
+
+def test_bvlow_known_answer(tmp_path):
+    save(tmp_path, "bvlow.dat", bvlow_record())
+    fig = nm.bench_bvlow(str(tmp_path))
+    assert fig["sequence_ok"] == 1
+    assert [fig[f"check_bv{w}ns_clean"] for w in nm.BV_LOW_NS] == [1, 1, 1, 1]
+
+
+def test_bvlow_every_event_asserting_passes():
+    checks = nm.bvlow_checks(bvlow_record(assert_on=nm.BV_LOW_NS))
+    assert all(checks.values())
+
+
+def test_bvlow_bv_not_pulled_fails():
+    checks = nm.bvlow_checks(bvlow_record(pulled=(True, False, True, True)))
+    assert not checks["bv20ns_clean"]
+    assert checks["bv5ns_clean"] and checks["bv100ns_clean"] and checks["bv300ns_clean"]
+
+
+def test_bvlow_release_on_wrong_edge_fails():
+    checks = nm.bvlow_checks(bvlow_record(edges=63))
+    assert not checks["bv300ns_clean"] and not checks["powerup_release_64"]
+
+
+def test_bvlow_runt_fails():
+    a = patch(bvlow_record(), "v(rst_n)", 26.5 * US, 26.6 * US, 0.9)
+    checks = nm.bvlow_checks(a)
+    assert not checks["bv20ns_clean"] and not checks["no_runt_rst_n"]
+
+
+def test_bvlow_missing_bv_column_fails(tmp_path):
+    a = bvlow_record()
+    del a["v(xdut.bv)"]
+    save(tmp_path, "bvlow.dat", a)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_bvlow(str(tmp_path))

@@ -359,3 +359,41 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     pair offset instead of the kit's 0.65 mV, checked over 900 seeds) and left out the comparator's
     mirror and later stages, and the two errors nearly cancelled. Fix: one draw, a mismatch table
     by term, and a referral run for each comparator device. The mirror is 16 mV of trip at tt.
+
+## Fourth step: release latency, attempt 4
+
+59. **Release lag, attempt 4: current while reset is asserted, and source followers.** The row
+    ramp_release is still missed, and neither lever was adopted. Every figure here is from the
+    schematic core (kit devices), run with scratch decks that were not kept: one derived from
+    benches/cmplag.sp (each emitter a 43 kOhm source, 1.4 mV/us), and a whole-monitor deck that
+    finds the static rising trip on a 1 mV/us pass and then ramps the rail from 2.6 to 3.2 V at
+    33 mV/us, giving L from the rail at that trip to OK18. With today's comparator that deck
+    reads L = 365 / 621 / 293 ns (tt / ss_cold / ff_hot).
+    - Scaling every comparator stage by four (tails x4, loads /4) cut the comparator's own lag
+      at tt from 289 to 73 ns, but its input hysteresis rose from 0.12 to 1.2 mV, because the
+      stages left weak inversion and their gains fell from 11 / 3.6 / 3.1 to 5 / 2.3 / 2.0. At
+      ss_cold the lag grew from 384 to 643 ns: the pair's drains sat 0.165 V from triode.
+    - A switched boost held the gains within 10 % between the two states. It had tails switched
+      by OKB, parallel loads switched with them, a stage-1 load of W = 25, L = 2.5 for cold
+      headroom, a symmetric stage-1 load (the drain resistor split, its centre on the load
+      gates), a full-swing stage 5 and a latch ratio of 1.0. The whole monitor read L = 163 /
+      260 / 156 ns, but OKR oscillated at both trips: 392 crossings on the trip bench's slow pass
+      at tt, -40 C. Cause: switching stage 1's tail steps the pair's source by the change in VGS.
+      The pair's 0.64 pF of gate capacitance couples that step onto EP and EN (80 to 450 mV).
+      The emitters' unequal capacitance (eight emitters on EP, one on EN) then turns the
+      recovery into a differential error larger than the 2.4 mV of hysteresis at the input.
+    - Boosting only stages 3 to 5 gave L = 247 / 387 / 251 ns, with stage 1 fixed at 3.2 uA and
+      its load degeneration doubled to hold the offset (sigma 0.87 mV over 30 samples at tt;
+      1.04 mV with the wider load alone). On a slow pass OKR still crossed 100 to 130 times at
+      -40 C at every corner and 4 times at 27 C.
+    - Source followers between EP/EN and the pair (NMOS W = 160, L = 4 a side, 2 uA) took the
+      input lag at ss_cold from 163 to 55 ns (emitters and followers), because the pair's
+      drains gain about a volt. But the followers' gain is 0.79 (body effect, measured on the
+      common-mode ramp), so every offset behind them grows by 1.27. The comparator's 0.87 mV
+      would become 1.10 mV before the followers' own mismatch. Holding the 1 mV row would need
+      the pair and the followers at about 1,000 um2 a side, four times today's pair.
+    Cause of the miss: the offset budget fixes stage 1 (the pair's area, the load's
+    degeneration, stage 2's size), which leaves about 50 ns in stage 1 even at 3.2 uA. The input
+    stages cannot change current at the decision without disturbing the emitters. The level
+    shifter and deglitch add 32 ns against a 10 ns budget. The best figures stay those of
+    attempt 2 (item 47).
