@@ -299,20 +299,28 @@ def _released_before(t, rst_n, vdd18, when, what):
         raise MeasureError(f"{what}: reset had not released by {when * 1e6:g} us")
 
 
-def ripple_min_pct(d, start, what):
-    """Lowest RST_N, in % of VDD18, from the ripple's start to 2 us after its 6 us train; reset
+RIPPLE_TRAIN = 5e-6      # s: 500 periods of the 100 MHz ripple
+RIPPLE_AFTER = 2e-6      # s: watched after the train
+RIPPLE_START = 15e-6     # s: ripple bench, train start
+RIPPLE_TRIP_START = 20e-6   # s: ripple_trip bench, train start
+FALL_START = 15e-6       # s: fall bench, start of the 1 us fall
+
+
+def ripple_min_pct(d, start, what, train=RIPPLE_TRAIN):
+    """Lowest RST_N, in % of VDD18, from the ripple's start to 2 us after its train; reset
     must have released before the ripple."""
     t, rst = d["time"], column(d, "v(rst_n)")
     vdd18 = value_at(t, column(d, "v(vdd18)"), start)
     _released_before(t, rst, vdd18, start - 0.1e-6, what)
-    if t[-1] < start + 7.9e-6:
+    stop = start + train + RIPPLE_AFTER
+    if t[-1] < stop - 1e-9:
         raise MeasureError(f"{what}: record ends before the ripple window does")
-    return 100.0 * extreme(t, rst, start, start + 8e-6, "min") / vdd18
+    return 100.0 * extreme(t, rst, start, min(stop, t[-1]), "min") / vdd18
 
 
 def bench_ripple(run):
     d = load(os.path.join(run, "ripple_nom.dat"))
-    return {"rst_n_min_pct": ripple_min_pct(d, 40e-6, "rst_n_min_pct")}
+    return {"rst_n_min_pct": ripple_min_pct(d, RIPPLE_START, "rst_n_min_pct")}
 
 
 def bench_ripple_trip(run):
@@ -320,16 +328,17 @@ def bench_ripple_trip(run):
     _, vf = trip_at(own["time"], column(own, "v(vdd33)"), column(own, "v(xdut.okr)"), "fall",
                     30e-6, COARSE_RATE, "own falling trip")
     d = load(os.path.join(run, "ripple_at_trip.dat"))
-    return {"own_falling_v": vf, "at_trip_min_pct": ripple_min_pct(d, 60e-6, "at_trip_min_pct")}
+    return {"own_falling_v": vf,
+            "at_trip_min_pct": ripple_min_pct(d, RIPPLE_TRIP_START, "at_trip_min_pct")}
 
 
 def bench_fall(run):
     d = load(os.path.join(run, "fall.dat"))
     t, rst = d["time"], column(d, "v(rst_n)")
-    vdd18 = value_at(t, column(d, "v(vdd18)"), 39e-6)
-    _released_before(t, rst, vdd18, 39.9e-6, "fall")
-    ta = first_crossing(t, rst, 0.1 * vdd18, "fall", start=40e-6, what="reset assert")
-    return {"assert_us": 1e6 * (ta - 40e-6)}
+    vdd18 = value_at(t, column(d, "v(vdd18)"), FALL_START - 1e-6)
+    _released_before(t, rst, vdd18, FALL_START - 0.1e-6, "fall")
+    ta = first_crossing(t, rst, 0.1 * vdd18, "fall", start=FALL_START, what="reset assert")
+    return {"assert_us": 1e6 * (ta - FALL_START)}
 
 
 def bench_ramp(run):
@@ -388,14 +397,17 @@ def bench_startup(run):
     return out
 
 
+TRIP_PASS_TURN = 335e-6  # s: the function benches' trip pass turns up at 2.8 V
+
+
 def own_trips(trip, rising=True):
     """This part's own falling trip (and rising trip) from a function bench's trip pass at
-    1 mV/us, CLK low."""
+    1 mV/us, CLK low: down from 3.1 V to 2.8 V, then (for the rising trip) back up."""
     t, rail, okr = trip["time"], column(trip, "v(vdd33)"), column(trip, "v(xdut.okr)")
     _, vf = trip_at(t, rail, okr, "fall", 30e-6, COARSE_RATE, "own falling trip")
     if not rising:
         return vf, None
-    _, vr = trip_at(t, rail, okr, "rise", 0.5 * t[-1], COARSE_RATE, "own rising trip")
+    _, vr = trip_at(t, rail, okr, "rise", TRIP_PASS_TURN, COARSE_RATE, "own rising trip")
     return vf, vr
 
 
@@ -417,6 +429,11 @@ class Sequence:
 
     def stays_low(self, name, t1, t2):
         self.checks[name] = extreme(self.t, self.rst, t1, t2, "max") <= self.low
+
+    def ok18_stays_low(self, name, t1, t2):
+        """OK18 below 10 % over [t1, t2]: a false OK that ends before it could count 64 edges
+        never shows on RST_N."""
+        self.checks[name] = extreme(self.t, self.ok18, t1, t2, "max") <= self.low
 
     def asserts(self, name, t_fall):
         """RST_N below 10 % within 5 us of t_fall (or already there)."""
@@ -442,29 +459,33 @@ US = 1e-6
 
 
 def func_checks(trip, a):
-    """Main sequence: plateaus, power-up, brown-out to 2.5 V, recovery, slow power-down."""
+    """Main sequence: plateaus, power-up, brown-out to 2.5 V, recovery, power-down."""
     checks = {}
     vf, _ = own_trips(trip, rising=False)
     s = Sequence(a, checks)
-    s.stays_low("plateaus_low", 3 * US, 41.5 * US)
-    s.releases("powerup", 41 * US, 60 * US)
-    s.asserts("brownout_assert", 59 * US)
-    s.releases("recovery", 63 * US, 82 * US)
-    t_f = first_crossing(s.t, s.rail, vf, "fall", start=81 * US, what="power-down at f")
+    # plateaus 2..21 us, power-up 21, brown-out 31..35, recovery 35, power-down from 45 us
+    s.stays_low("plateaus_low", 3 * US, 21.5 * US)
+    s.ok18_stays_low("plateaus_ok18_low", 3 * US, 21 * US)
+    s.releases("powerup", 21 * US, 32 * US)
+    s.asserts("brownout_assert", 31 * US)
+    s.releases("recovery", 35 * US, 46 * US)
+    t_f = first_crossing(s.t, s.rail, vf, "fall", start=45 * US, what="power-down at f")
     s.asserts("powerdown_assert", t_f)
     s.stays_low("powerdown_low", t_f + 5 * US, s.t[-1])
+    s.ok18_stays_low("powerdown_ok18_low", t_f + 5 * US, s.t[-1])
     s.no_runts()
     return checks
 
 
 def func_deep_checks(a):
-    """1 us falls to 2.7 V (2 us at the bottom), 1.2 and 1.0 V (3 us each), 17 us apart (F3)."""
+    """1 us falls to 2.7 V (2 us at the bottom), 1.2 and 1.0 V (3 us each), 13 to 14 us apart
+    (F3)."""
     checks = {}
     s = Sequence(a, checks)
-    s.releases("powerup", 2 * US, 21 * US)
+    s.releases("powerup", 2 * US, 16 * US)
     # name, fall starts, recovery starts, next event (us)
-    for name, t_fall, t_up, t_next in (("dip27", 20, 23, 41), ("fall12", 41, 45, 63),
-                                       ("fall10", 63, 67, 85)):
+    for name, t_fall, t_up, t_next in (("dip27", 15, 18, 28), ("fall12", 28, 32, 42),
+                                       ("fall10", 42, 46, 58)):
         s.asserts(name + "_assert", t_fall * US)
         s.releases(name, t_up * US, (t_next + 1) * US)
     s.no_runts()
@@ -487,7 +508,7 @@ def glitch_clean(s, t_k, t_next):
 
 
 DIP_WIDTHS_NS = (200, 240, 280, 320)
-DIP_FIRST, DIP_PITCH = 20e-6, 16e-6
+DIP_FIRST, DIP_PITCH = 15e-6, 10e-6
 
 
 def func_dips_checks(a):
@@ -529,14 +550,14 @@ def func_midway_checks(trip, a):
     checks = {}
     vf, vr = own_trips(trip)
     s = Sequence(a, checks)
-    s.releases("powerup", 2 * US, 21 * US)
-    s.asserts("brownout_assert", 20 * US)
+    s.releases("powerup", 2 * US, 15 * US)
+    s.asserts("brownout_assert", 14 * US)
     # until 6.3 us after the recovery starts: no legal release can come earlier
-    s.stays_low("midway_after_brownout_low", 25 * US, 40.3 * US)
-    s.releases("recovery1", 34 * US, 53 * US)
-    s.asserts("zero_assert", 52 * US)
-    s.stays_low("midway_from_zero_low", 57 * US, 73.3 * US)
-    s.releases("recovery2", 67 * US, s.t[-1])
+    s.stays_low("midway_after_brownout_low", 19 * US, 34.3 * US)
+    s.releases("recovery1", 28 * US, 38 * US)
+    s.asserts("zero_assert", 37 * US)
+    s.stays_low("midway_from_zero_low", 42 * US, 58.3 * US)
+    s.releases("recovery2", 52 * US, s.t[-1])
     s.no_runts()
     checks["own_trips_ordered"] = vr > vf
     return checks
@@ -544,22 +565,22 @@ def func_midway_checks(trip, a):
 
 def func_vdd18_checks(b):
     """Sequence B (review case 1): VDD33 up first, VDD18 from 0 V at 12..32 us, then a dip of
-    VDD18 to 0.9 V at 42..52 us with the rail up. Reset stays low until the 64th edge after
+    VDD18 to 0.9 V at 38..48 us with the rail up. Reset stays low until the 64th edge after
     OK18 rises, both times."""
     checks = {}
     t, rst = b["time"], column(b, "v(rst_n)")
     ok18, clk, vdd18 = column(b, "v(xdut.ok18)"), column(b, "v(clk)"), column(b, "v(vdd18)")
-    v18 = value_at(t, vdd18, 41 * US)
+    v18 = value_at(t, vdd18, 37 * US)
     try:
         t1 = first_crossing(t, ok18, 0.5 * v18, "rise", start=12 * US, what="OK18 (VDD18 last)")
         checks["vdd18_last_low"] = extreme(t, rst, 0, t1 + 6.2 * US, "max") <= 0.1 * v18
     except MeasureError:
         checks["vdd18_last_low"] = False
-    release_edges_ok(t, clk, ok18, rst, v18, 12 * US, "vdd18_last", checks, before=42 * US)
-    checks["vdd18_last_high"] = value_at(t, rst, 41.5 * US) >= 0.9 * v18
-    checks["vdd18_dip_low"] = extreme(t, rst, 45 * US, 46 * US, "max") <= 0.1 * v18
-    release_edges_ok(t, clk, ok18, rst, v18, 46 * US, "vdd18_dip", checks, before=62 * US)
-    checks["vdd18_dip_high"] = value_at(t, rst, 61.5 * US) >= 0.9 * v18
+    release_edges_ok(t, clk, ok18, rst, v18, 12 * US, "vdd18_last", checks, before=38 * US)
+    checks["vdd18_last_high"] = value_at(t, rst, 37.5 * US) >= 0.9 * v18
+    checks["vdd18_dip_low"] = extreme(t, rst, 41 * US, 42 * US, "max") <= 0.1 * v18
+    release_edges_ok(t, clk, ok18, rst, v18, 42 * US, "vdd18_dip", checks, before=56 * US)
+    checks["vdd18_dip_high"] = value_at(t, rst, 55.5 * US) >= 0.9 * v18
     return checks
 
 

@@ -18,7 +18,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import navdet_model as model  # noqa: E402
+from navmeas import RIPPLE_AFTER, RIPPLE_START, RIPPLE_TRAIN  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -173,15 +175,17 @@ def plot_ripple(signoff, out):
     w = read_wave(os.path.join(signoff, "spec", "ripple", "tt", "ripple_nom.dat"),
                   ["time", "v(vdd33)", "v(rst_n)"])
     t = w["time"] * 1e6
+    start, stop = RIPPLE_START * 1e6, (RIPPLE_START + RIPPLE_TRAIN) * 1e6
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2))
-    zoom = (t > 42.0) & (t < 42.05)
-    top.plot((t[zoom] - 42.0) * 1e3, w["v(vdd33)"][zoom])
-    top.set_xlabel("time after 42 us (ns)")
+    zoom_at = start + 2.0
+    zoom = (t > zoom_at) & (t < zoom_at + 0.05)
+    top.plot((t[zoom] - zoom_at) * 1e3, w["v(vdd33)"][zoom])
+    top.set_xlabel(f"time after {zoom_at:g} us (ns)")
     top.set_ylabel("VDD33 (V)")
     top.set_title("200 mVpp 100 MHz ripple through 1 ohm on 3.15 V, tt", fontsize=10)
-    span = (t > 38.0) & (t < 48.0)
+    span = (t > start - 2.0) & (t <= stop + RIPPLE_AFTER * 1e6)
     bottom.plot(t[span], w["v(rst_n)"][span], color="tab:orange")
-    bottom.axvspan(40.0, 46.0, color="0.9", zorder=0)
+    bottom.axvspan(start, stop, color="0.9", zorder=0)
     bottom.set_ylim(-0.1, 2.0)
     bottom.set_xlabel("time (us), ripple on in the shaded span")
     bottom.set_ylabel("RST_N (V)")

@@ -307,17 +307,17 @@ def test_drift_picks_spread_in_any_order(tmp_path):
 
 def test_fall_assert_time(tmp_path):
     rows = []
-    for i in range(0, 551):
+    for i in range(0, 221):
         tt = i * 0.1e-6
-        rst = 1.8 if i < 425 else 0.0          # falls between 42.4 and 42.5 us
-        rows.append((tt, 3.3 if i < 400 else 2.7, rst, 1.8))
+        rst = 1.8 if 100 <= i < 175 else 0.0   # released at 10 us, falls between 17.4 and 17.5 us
+        rows.append((tt, 3.3 if i < 150 else 2.7, rst, 1.8))
     write(tmp_path, "fall.dat", ["time", "v(vdd33)", "v(rst_n)", "v(vdd18)"], rows)
     fig = nm.bench_fall(str(tmp_path))
     assert fig["assert_us"] == pytest.approx(2.49, abs=0.01)
 
 
 def test_fall_not_released_fails(tmp_path):
-    rows = [(i * 0.1e-6, 3.3, 0.0, 1.8) for i in range(551)]
+    rows = [(i * 0.1e-6, 3.3, 0.0, 1.8) for i in range(221)]
     write(tmp_path, "fall.dat", ["time", "v(vdd33)", "v(rst_n)", "v(vdd18)"], rows)
     with pytest.raises(nm.MeasureError):
         nm.bench_fall(str(tmp_path))
@@ -341,7 +341,7 @@ def pwl(points, tq):
     return points[-1][1]
 
 
-def behaviour(rail, end, f=2.95, r=3.01, delay=7e-6, edges=64, vdd18=((0, 0), (2e-6, 1.8)),
+def behaviour(rail, end, f=2.95, r=3.01, delay=1.5e-6, edges=64, vdd18=((0, 0), (2e-6, 1.8)),
               clk_start=0.0, ok18_min=1.5, dt=5e-9):
     """An ideal monitor: OKR falls as soon as the rail is below f and rises `delay` after the
     rail passes r; OK18 is OKR with VDD18 above ok18_min. RST_N rises on the `edges`-th CLK
@@ -377,11 +377,10 @@ def behaviour(rail, end, f=2.95, r=3.01, delay=7e-6, edges=64, vdd18=((0, 0), (2
 
 
 def trip_pass(f=2.95, r=3.01, vdd=3.3, both=True):
-    """The function benches' trip pass: 0 -> vdd in 20 us, down to 2.70 V at 1 mV/us (and back
-    up); OKR follows the rail above the trip, with hysteresis."""
-    tdn = 30e-6 + (vdd - 2.70) * 1e-3
-    pts = [(0, 0), (20e-6, vdd), (30e-6, vdd), (tdn, 2.70)]
-    pts += [(2 * tdn - 30e-6, vdd), (2 * tdn - 25e-6, vdd)] if both else [(tdn + 5e-6, 2.70)]
+    """The function benches' trip pass: 0 -> vdd in 20 us, to 3.1 V in 5 us, down to 2.8 V at
+    1 mV/us (and back up to 3.2 V); OKR follows the rail above the trip, with hysteresis."""
+    pts = [(0, 0), (20e-6, vdd), (30e-6, vdd), (35e-6, 3.1), (335e-6, 2.8)]
+    pts += [(735e-6, 3.2), (740e-6, 3.2)] if both else [(340e-6, 2.8)]
     t, rail, okr, ok = [], [], [], False
     for i in range(int(round(pts[-1][0] / 1e-6)) + 1):
         tt = i * 1e-6
@@ -408,71 +407,102 @@ def patch(data, name, t1, t2, value):
 
 
 US = 1e-6
-MAIN_RAIL = [(0, 0), (2 * US, 1.0), (9 * US, 1.0), (10 * US, 1.5), (17 * US, 1.5), (18 * US, 2.0),
-             (25 * US, 2.0), (26 * US, 2.4), (33 * US, 2.4), (34 * US, 2.7), (41 * US, 2.7),
-             (42 * US, 3.3), (59 * US, 3.3), (60 * US, 2.5), (63 * US, 2.5), (64 * US, 3.3),
-             (81 * US, 3.3), (121 * US, 0), (123 * US, 0)]
-DEEP_RAIL = [(0, 0), (2 * US, 0), (3 * US, 3.3), (20 * US, 3.3), (21 * US, 2.7), (23 * US, 2.7),
-             (24 * US, 3.3), (41 * US, 3.3), (42 * US, 1.2), (45 * US, 1.2), (46 * US, 3.3),
-             (63 * US, 3.3), (64 * US, 1.0), (67 * US, 1.0), (68 * US, 3.3), (85 * US, 3.3)]
+T_LOW = 45 * US + 40 * US * 0.9 / 3.3      # main sequence: the power-down reaches 2.4 V
+MAIN_END = T_LOW + 10 * US
+MAIN_RAIL = [(0, 0), (2 * US, 1.0), (5 * US, 1.0), (6 * US, 1.5), (9 * US, 1.5), (10 * US, 2.0),
+             (13 * US, 2.0), (14 * US, 2.4), (17 * US, 2.4), (18 * US, 2.7), (21 * US, 2.7),
+             (22 * US, 3.3), (31 * US, 3.3), (32 * US, 2.5), (35 * US, 2.5), (36 * US, 3.3),
+             (45 * US, 3.3), (T_LOW, 2.4), (T_LOW + 8 * US, 0), (MAIN_END, 0)]
+DEEP_RAIL = [(0, 0), (2 * US, 0), (3 * US, 3.3), (15 * US, 3.3), (16 * US, 2.7), (18 * US, 2.7),
+             (19 * US, 3.3), (28 * US, 3.3), (29 * US, 1.2), (32 * US, 1.2), (33 * US, 3.3),
+             (42 * US, 3.3), (43 * US, 1.0), (46 * US, 1.0), (47 * US, 3.3), (58 * US, 3.3)]
 
 
 def dips_rail():
     pts = [(0, 0), (2 * US, 0), (3 * US, 3.3)]
     for k, width in enumerate((200e-9, 240e-9, 280e-9, 320e-9)):
-        t_k = (20 + 16 * k) * US
+        t_k = (15 + 10 * k) * US
         pts += [(t_k, 3.3), (t_k + 20e-9, 2.6), (t_k + 20e-9 + width, 2.6),
                 (t_k + 40e-9 + width, 3.3)]
-    return pts + [(84 * US, 3.3)]
+    return pts + [(55 * US, 3.3)]
 
 
 def midway_rail(vmid):
-    return [(0, 0), (2 * US, 0), (3 * US, 3.3), (20 * US, 3.3), (21 * US, 2.5), (24 * US, 2.5),
-            (25 * US, vmid), (34 * US, vmid), (35 * US, 3.3), (52 * US, 3.3), (53 * US, 0),
-            (57 * US, 0), (58 * US, vmid), (67 * US, vmid), (68 * US, 3.3), (86 * US, 3.3)]
+    return [(0, 0), (2 * US, 0), (3 * US, 3.3), (14 * US, 3.3), (15 * US, 2.5), (18 * US, 2.5),
+            (19 * US, vmid), (28 * US, vmid), (29 * US, 3.3), (37 * US, 3.3), (38 * US, 0),
+            (42 * US, 0), (43 * US, vmid), (52 * US, vmid), (53 * US, 3.3), (61 * US, 3.3)]
 
 
-VDD18_LATE = [(0, 0), (12 * US, 0), (32 * US, 1.8), (42 * US, 1.8), (44 * US, 0.9), (46 * US, 0.9),
-              (52 * US, 1.8), (62 * US, 1.8)]
+VDD18_LATE = [(0, 0), (12 * US, 0), (32 * US, 1.8), (38 * US, 1.8), (40 * US, 0.9), (42 * US, 0.9),
+              (48 * US, 1.8), (56 * US, 1.8)]
 
 
 def vdd18_record(**kw):
-    return behaviour([(0, 0), (10 * US, 3.3), (62 * US, 3.3)], 62 * US, vdd18=VDD18_LATE,
+    return behaviour([(0, 0), (10 * US, 3.3), (56 * US, 3.3)], 56 * US, vdd18=VDD18_LATE,
                      clk_start=12 * US, **kw)
 
 
 def test_func_main_known_answer(tmp_path):
     save(tmp_path, "func_trip.dat", trip_pass(both=False))
-    save(tmp_path, "func_a.dat", behaviour(MAIN_RAIL, 123 * US))
+    save(tmp_path, "func_a.dat", behaviour(MAIN_RAIL, MAIN_END))
     fig = nm.bench_func(str(tmp_path))
     assert fig["sequence_ok"] == 1 and fig["failed_checks"] == 0
     names = {k[len("check_"):] for k in fig if k.startswith("check_")}
-    assert names == {"plateaus_low", "powerup_release_64", "brownout_assert",
-                     "recovery_release_64", "powerdown_assert", "powerdown_low",
-                     "no_runt_rst_n", "no_runt_ok18"}
+    assert names == {"plateaus_low", "plateaus_ok18_low", "powerup_release_64",
+                     "brownout_assert", "recovery_release_64", "powerdown_assert",
+                     "powerdown_low", "powerdown_ok18_low", "no_runt_rst_n", "no_runt_ok18"}
 
 
 def test_func_main_release_on_wrong_edge_fails():
-    checks = nm.func_checks(trip_pass(both=False), behaviour(MAIN_RAIL, 123 * US, edges=63))
+    checks = nm.func_checks(trip_pass(both=False), behaviour(MAIN_RAIL, MAIN_END, edges=63))
     assert not checks["powerup_release_64"] and not checks["recovery_release_64"]
     assert checks["plateaus_low"] and checks["powerdown_assert"]
 
 
 def test_func_main_reset_high_on_plateau_fails():
-    a = patch(behaviour(MAIN_RAIL, 123 * US), "v(rst_n)", 20 * US, 21 * US, 1.8)
+    a = patch(behaviour(MAIN_RAIL, MAIN_END), "v(rst_n)", 11 * US, 12 * US, 1.8)
     checks = nm.func_checks(trip_pass(both=False), a)
     assert not checks["plateaus_low"]
 
 
 def test_func_main_power_down_not_asserted_fails():
-    # reset held high for 8 us after the rail passes f on the way down (85.2 us)
-    a = patch(behaviour(MAIN_RAIL, 123 * US), "v(rst_n)", 84 * US, 93 * US, 1.8)
+    # reset held high for 8 us after the rail passes f on the way down (49.2 us)
+    a = patch(behaviour(MAIN_RAIL, MAIN_END), "v(rst_n)", 48 * US, 57 * US, 1.8)
     checks = nm.func_checks(trip_pass(both=False), a)
     assert not checks["powerdown_assert"] and not checks["powerdown_low"]
 
 
+def test_func_main_ok18_high_on_plateau_fails():
+    # OK18 high for 3 us on the 1.5 V plateau: too short to release, so only the OK18 check sees it
+    a = patch(behaviour(MAIN_RAIL, MAIN_END), "v(xdut.ok18)", 6 * US, 9 * US, 1.8)
+    checks = nm.func_checks(trip_pass(both=False), a)
+    assert not checks["plateaus_ok18_low"]
+    assert checks["plateaus_low"] and checks["powerdown_ok18_low"]
+
+
+def test_func_main_ok18_high_in_power_down_fails():
+    # OK18 back high for 2 us with the rail near 0.8 V, 12 us after f
+    a = patch(behaviour(MAIN_RAIL, MAIN_END), "v(xdut.ok18)", 61 * US, 63 * US, 1.8)
+    checks = nm.func_checks(trip_pass(both=False), a)
+    assert not checks["powerdown_ok18_low"]
+    assert checks["powerdown_low"] and checks["plateaus_ok18_low"]
+
+
+def test_own_trips_known_answer():
+    vf, vr = nm.own_trips(trip_pass(f=2.93, r=3.00))
+    assert vf == pytest.approx(2.93, abs=1.5e-3) and vr == pytest.approx(3.00, abs=1.5e-3)
+    vf, vr = nm.own_trips(trip_pass(f=2.93, r=3.00, both=False), rising=False)
+    assert vf == pytest.approx(2.93, abs=1.5e-3) and vr is None
+
+
+def test_own_trips_outside_the_pass_fails():
+    # a falling trip above 3.1 V is crossed in the fast segment, not on the 1 mV/us pass
+    with pytest.raises(nm.MeasureError):
+        nm.own_trips(trip_pass(f=3.12, r=3.17, both=False), rising=False)
+
+
 def test_func_deep_known_answer(tmp_path):
-    save(tmp_path, "func_deep.dat", behaviour(DEEP_RAIL, 85 * US))
+    save(tmp_path, "func_deep.dat", behaviour(DEEP_RAIL, 58 * US))
     fig = nm.bench_func_deep(str(tmp_path))
     assert fig["sequence_ok"] == 1
     for name in ("dip27", "fall12", "fall10"):
@@ -481,19 +511,19 @@ def test_func_deep_known_answer(tmp_path):
 
 def test_func_deep_missed_fall_fails():
     # reset stays high through the fall to 1.0 V
-    a = patch(behaviour(DEEP_RAIL, 85 * US), "v(rst_n)", 63 * US, 70 * US, 1.8)
+    a = patch(behaviour(DEEP_RAIL, 58 * US), "v(rst_n)", 42 * US, 49 * US, 1.8)
     checks = nm.func_deep_checks(a)
     assert not checks["fall10_assert"] and checks["fall12_assert"]
 
 
 def test_func_deep_release_too_late_fails():
     # a 12 us delay puts every release past the next event
-    checks = nm.func_deep_checks(behaviour(DEEP_RAIL, 85 * US, delay=12e-6))
+    checks = nm.func_deep_checks(behaviour(DEEP_RAIL, 58 * US, delay=12e-6))
     assert not checks["dip27_release_64"] and not checks["fall10_release_64"]
 
 
 def test_func_dips_assert_and_release_pass(tmp_path):
-    save(tmp_path, "func_dips.dat", behaviour(dips_rail(), 84 * US))
+    save(tmp_path, "func_dips.dat", behaviour(dips_rail(), 55 * US))
     fig = nm.bench_func_dips(str(tmp_path))
     assert fig["sequence_ok"] == 1
     assert [fig[f"check_dip{w}ns_clean"] for w in (200, 240, 280, 320)] == [1, 1, 1, 1]
@@ -502,16 +532,16 @@ def test_func_dips_assert_and_release_pass(tmp_path):
 def test_func_dips_ignored_dips_pass():
     # a monitor that filters out the dips: reset stays high through all four
     rail = [(tt, max(v, 2.96)) if tt > 10 * US else (tt, v) for tt, v in dips_rail()]
-    a = behaviour(rail, 84 * US)
-    assert nm.extreme(a["time"], a["v(rst_n)"], 20 * US, 84 * US, "min") == 1.8
+    a = behaviour(rail, 55 * US)
+    assert nm.extreme(a["time"], a["v(rst_n)"], 15 * US, 55 * US, "min") == 1.8
     checks = nm.func_dips_checks(a)
     assert all(checks.values())
 
 
 def test_func_dips_runt_fails():
     # a half-height dip of RST_N 1 us after the 240 ns dip, with no rail event under it
-    a = behaviour([(0, 0), (2 * US, 0), (3 * US, 3.3), (84 * US, 3.3)], 84 * US)
-    a = patch(a, "v(rst_n)", 37 * US, 37.1 * US, 0.9)
+    a = behaviour([(0, 0), (2 * US, 0), (3 * US, 3.3), (55 * US, 3.3)], 55 * US)
+    a = patch(a, "v(rst_n)", 26 * US, 26.1 * US, 0.9)
     checks = nm.func_dips_checks(a)
     assert not checks["dip240ns_clean"] and not checks["no_runt_rst_n"]
     assert checks["dip200ns_clean"] and checks["dip320ns_clean"]
@@ -519,13 +549,13 @@ def test_func_dips_runt_fails():
 
 def test_func_dips_reset_low_before_dip_fails():
     # released too late: reset is still low when the first dip comes
-    checks = nm.func_dips_checks(behaviour(dips_rail(), 84 * US, delay=12e-6))
+    checks = nm.func_dips_checks(behaviour(dips_rail(), 55 * US, delay=12e-6))
     assert not checks["dip200ns_clean"]
 
 
 def test_func_midway_known_answer(tmp_path):
     save(tmp_path, "func_midway_trip.dat", trip_pass())
-    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 86 * US))
+    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 61 * US))
     fig = nm.bench_func_midway(str(tmp_path))
     assert fig["sequence_ok"] == 1
     assert fig["check_midway_after_brownout_low"] == 1
@@ -535,13 +565,13 @@ def test_func_midway_known_answer(tmp_path):
 
 def test_func_midway_release_on_plateau_fails():
     # the part's rising trip sits below the plateau: reset releases during it
-    a = behaviour(midway_rail(2.98), 86 * US, r=2.96)
+    a = behaviour(midway_rail(2.98), 61 * US, r=2.96)
     checks = nm.func_midway_checks(trip_pass(), a)
     assert not checks["midway_after_brownout_low"] and not checks["midway_from_zero_low"]
 
 
 def test_func_midway_trips_in_both_orders():
-    a = behaviour(midway_rail(2.98), 86 * US)
+    a = behaviour(midway_rail(2.98), 61 * US)
     assert nm.func_midway_checks(trip_pass(f=2.95, r=3.01), a)["own_trips_ordered"]
     # OKR rising 50 mV below where it fell
     assert not nm.func_midway_checks(trip_pass(f=2.95, r=2.90), a)["own_trips_ordered"]
@@ -584,7 +614,7 @@ def test_func_deep_garbled_file_fails(tmp_path):
 
 
 def test_func_dips_missing_column_fails(tmp_path):
-    a = behaviour(dips_rail(), 84 * US)
+    a = behaviour(dips_rail(), 55 * US)
     del a["v(xdut.ok18)"]
     save(tmp_path, "func_dips.dat", a)
     with pytest.raises(nm.MeasureError):
@@ -593,7 +623,7 @@ def test_func_dips_missing_column_fails(tmp_path):
 
 def test_func_midway_trip_pass_without_rise_fails(tmp_path):
     save(tmp_path, "func_midway_trip.dat", trip_pass(both=False))
-    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 86 * US))
+    save(tmp_path, "func_midway.dat", behaviour(midway_rail(2.98), 61 * US))
     with pytest.raises(nm.MeasureError):
         nm.bench_func_midway(str(tmp_path))
 
@@ -623,6 +653,14 @@ def test_ripple_min_known_answer_both_orders():
     for dips in ([(42e-6, 1.2), (44e-6, 1.5)], [(42e-6, 1.5), (44e-6, 1.2)]):
         d = ripple_record(dips + [(49e-6, 0.0)])
         assert nm.ripple_min_pct(d, 40e-6, "r") == pytest.approx(66.67, abs=0.1)
+
+
+def test_ripple_min_window_follows_train():
+    # a dip 6.5 us after the start lies after a 5 us train and its 2 us watch only if the train
+    # is shorter than 4.5 us
+    d = ripple_record([(46.5e-6, 0.9), (44e-6, 1.5)])
+    assert nm.ripple_min_pct(d, 40e-6, "r") == pytest.approx(50.0, abs=0.1)
+    assert nm.ripple_min_pct(d, 40e-6, "r", train=4e-6) == pytest.approx(83.33, abs=0.1)
 
 
 def test_ripple_min_not_released_fails():
