@@ -29,14 +29,28 @@ test: setup seq pytest test-seq-rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations share the cores (JOBS, default all of them), so that no more simulations
+# run than there are cores. With four or more, the drawn core's (nine short trip runs, DRC, LVS)
+# takes one beside the whole monitor's; with fewer, each runs in turn on all of them, because a
+# whole-monitor run on one core would take longer than both in turn.
+JOBS ?= $(shell nproc)
+
 signoff: seq layout
 	@echo "--- signoff/pending (open items, printed by CI)"
 	@cat signoff/pending
 	@mkdir -p build
-	signoff run signoff/navdet_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/navdet.toml; whole=$$?; \
-	wait $$core; drawn=$$?; \
-	echo "--- signoff run signoff/navdet_core.toml (run beside it)"; cat build/signoff_core.log; \
+	@jobs=$(JOBS); \
+	if [ "$$jobs" -ge 4 ]; then \
+	    echo "signoff run -j 1 signoff/navdet_core.toml (beside) and -j $$((jobs - 1)) signoff/navdet.toml"; \
+	    signoff run -j 1 signoff/navdet_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	    signoff run -j $$((jobs - 1)) signoff/navdet.toml; whole=$$?; \
+	    wait $$core; drawn=$$?; \
+	else \
+	    echo "signoff run -j $$jobs signoff/navdet.toml, then signoff/navdet_core.toml"; \
+	    signoff run -j $$jobs signoff/navdet.toml; whole=$$?; \
+	    signoff run -j $$jobs signoff/navdet_core.toml > build/signoff_core.log 2>&1; drawn=$$?; \
+	fi; \
+	echo "--- signoff run signoff/navdet_core.toml"; cat build/signoff_core.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
 # navdet_seq: RTL -> Yosys (sky130_fd_sc_hd, tt Liberty) -> SPICE subcircuit on the kit's cells.

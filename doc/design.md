@@ -177,7 +177,7 @@ sigma of 0.87 mV (30 seeds at tt); W = L = 6 gave 1.02 mV.
 | hysteresis at the input (mV) | 0.12 | 0.13 | 0.41 | cmplag.hyst_mv |
 | supply current (uA) | 5.0 | 5.0 | 5.0 | cmplag.iq_ua |
 
-(`signoff sim signoff/navdet.toml cmplag --corner C --samples 0`, each emitter a 32.3 kOhm
+(`signoff sim benches/design.toml cmplag --corner C --samples 0`, each emitter a 32.3 kOhm
 source, VT/I_E at 0.8 uA, loaded to 0.8 pF; the emitters now run at 0.6 uA and the bench at
 43 kOhm, which adds ~10 ns of input RC.) The lag is far above the 40 ns aim. Stage 1 alone
 takes about 140 ns at tt, because its output node carries the drain resistor's own capacitance,
