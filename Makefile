@@ -8,7 +8,7 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs model-record datasheet-plots clean
+.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs model-record release-record datasheet-plots clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
@@ -127,6 +127,14 @@ model-record: setup seq layout
 	done
 	$(PYTHON) model/record_table.py $(foreach c,$(MODEL_CORNERS),build/model/$(c).json) > build/model/record.md
 	@cat build/model/record.md
+
+# The release on 30 and 300 us ramps at each corner, outside CI (benches/design.toml ramp_record,
+# extracted core): CLK starts at 80 % of the ramp, and the table goes to build/release.md.
+release-record: setup seq layout
+	signoff sim benches/design.toml ramp_record --corner tt,ss_cold,ff_hot --samples 0 \
+	    --at tramp=30e-6,300e-6 --at clkfrac=0.8 -j $(JOBS) --out build/release
+	$(PYTHON) scripts/release_table.py build/release/spec/ramp_record > build/release.md
+	@cat build/release.md
 
 # The datasheet's curves from the last sign-off run (make test) and the model record.
 datasheet-plots:

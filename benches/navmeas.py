@@ -546,7 +546,8 @@ def bvlow_checks(a):
 
 def func_midway_checks(trip, a):
     """1 us rises to midway between this part's own trips, after a brown-out to 2.5 V and from
-    0 V: reset stays low until 6.3 us after the recovery starts (review case 2)."""
+    0 V: OK18 stays low on both plateaus and reset until 6.3 us after the recovery starts
+    (review case 2)."""
     checks = {}
     vf, vr = own_trips(trip)
     s = Sequence(a, checks)
@@ -554,9 +555,13 @@ def func_midway_checks(trip, a):
     s.asserts("brownout_assert", 14 * US)
     # until 6.3 us after the recovery starts: no legal release can come earlier
     s.stays_low("midway_after_brownout_low", 19 * US, 34.3 * US)
+    # OK itself must not be read between the trips: a false OK shorter than 64 edges leaves
+    # RST_N low, but a rise past the rising trip during it would release early
+    s.ok18_stays_low("midway_after_brownout_ok18_low", 19 * US, 28 * US)
     s.releases("recovery1", 28 * US, 38 * US)
     s.asserts("zero_assert", 37 * US)
     s.stays_low("midway_from_zero_low", 42 * US, 58.3 * US)
+    s.ok18_stays_low("midway_from_zero_ok18_low", 43 * US, 52 * US)
     s.releases("recovery2", 52 * US, s.t[-1])
     s.no_runts()
     checks["own_trips_ordered"] = vr > vf

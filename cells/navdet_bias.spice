@@ -94,13 +94,23 @@ XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.
 XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
 XMA2 AL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 25 nA
 
-* power-on delay: D = NAND(AL, SUB), low once the reference runs and the assist is off
+* emitter sources alive: a PG copy at 1/5 of a source half against less than half of that from NB
+* A rail that drops to 0 V for a few us leaves NB charged, so the reference reads alive at once,
+* the assist does not run and PG takes ~5 us to come down; without this flag BV rose on a
+* replica that drew no current, and at ss_cold OK was read at a rail between the trips.
+XMAG1 AG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.5 as=1.5 pd=11.2 ps=11.2   $ 60 nA with PG settled
+XMAG2 AG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 25 nA: empties AG quickly after the rail couples it up
+
+* power-on delay: D = NAND(AL, AG, SUB), low once the reference and the sources run and the
+* assist is off
 XI2P SUB SU VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XI2N SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XD2P D AL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XD3P D SUB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XD2N D AL DN2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XD3N DN2 SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XD3N DN2 SUB DN3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XD4P D AG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XD4N DN3 AG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 * While D is low, C charges through a bias-free stack: the delay belongs to power-on only and
 * is not restarted by a loss of headroom. D high empties C at once.
 XMC1 K1 VSS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.46 ps=1.46

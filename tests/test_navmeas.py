@@ -560,6 +560,8 @@ def test_func_midway_known_answer(tmp_path):
     assert fig["sequence_ok"] == 1
     assert fig["check_midway_after_brownout_low"] == 1
     assert fig["check_midway_from_zero_low"] == 1
+    assert fig["check_midway_after_brownout_ok18_low"] == 1
+    assert fig["check_midway_from_zero_ok18_low"] == 1
     assert fig["check_own_trips_ordered"] == 1
 
 
@@ -568,6 +570,14 @@ def test_func_midway_release_on_plateau_fails():
     a = behaviour(midway_rail(2.98), 61 * US, r=2.96)
     checks = nm.func_midway_checks(trip_pass(), a)
     assert not checks["midway_after_brownout_low"] and not checks["midway_from_zero_low"]
+
+
+def test_func_midway_false_ok_on_plateau_fails():
+    # OK18 high for 3.8 us on the plateau after the fall to 0 V; RST_N stays low throughout
+    a = patch(behaviour(midway_rail(2.98), 61 * US), "v(xdut.ok18)", 45 * US, 48.8 * US, 1.8)
+    checks = nm.func_midway_checks(trip_pass(), a)
+    assert not checks["midway_from_zero_ok18_low"] and checks["midway_after_brownout_ok18_low"]
+    assert checks["midway_from_zero_low"]
 
 
 def test_func_midway_trips_in_both_orders():

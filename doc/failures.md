@@ -416,8 +416,12 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     func_midway at ss_cold, rail 4 us at 0 V and then 1 us up to (f + r)/2: OKR and BV rose
     together 2.4 us after the rail settled and OK18 stayed high for 3.8 us. RST_N stayed low
     only because 64 edges take 6.4 us, so a rise past the rising trip during that time would
-    release early. tt and ff_hot are clean. Cause: the 4 us at 0 V leave NB at 0.76 V and EP,
-    EN at 0.69 V, so BV's timer finishes while PG is still settling (2.5 V when BV rises, 1.69 V
-    5 us later) and the emitters sit near 1.44 V with EP - EN at +12 mV. BV then gates a
-    comparator that reads OK until the emitters settle. Fix: none yet. The midway plateaus keep
-    their 9 us, so the row midway_from_zero passes.
+    release early. tt and ff_hot are clean. Cause: the 4 us at 0 V leave NB at 0.76 V, so the
+    reference reads alive at once and the assist does not run, and PG takes about 5 us to come
+    down (2.5 V when BV rose, 1.69 V 5 us later). With PG still high the replica draws no
+    current, its emitter is far from the rail, and the headroom detector reads valid. BV then
+    gates a comparator that reads OK until the emitters settle. Fix: a third input to BV's
+    power-on delay, AG, a PG copy at 60 nA against a 25 nA NB copy, so the delay starts only once
+    the emitter sources run. func_midway now also requires OK18 low on both plateaus: at
+    ss_cold it fails with the old bias (midway_from_zero_ok18_low = 0) and passes with the new
+    one, which leaves start-up at 4.20 / 4.32 / 4.28 us (tt / ss_cold / ff_hot).
