@@ -127,10 +127,14 @@ EP and EN with their full current.
 
 BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
 
-- Power-on delay (J1): once the reference is alive and the assist is off, a bias-free current
-  charges a W=10 L=10 PMOS gate for ~2 us. Only a dead reference or a new assist empties it, so a
-  brown-out that starves the pair does not restart it. This takes BV's long delay off the release
-  path (R2-4). The ramp bench prints BV's lead over the rising trip (bv_lead_us).
+- Power-on delay (J1): once the reference is alive, the emitter sources run and the assist is
+  off, a bias-free current charges a W=10 L=10 PMOS gate for ~2 us. Only a dead reference,
+  sources that have stopped or a new assist empties it, so a brown-out that starves the pair
+  does not restart it. This takes BV's long delay off the release path (R2-4). The ramp bench
+  prints BV's lead over the rising trip (bv_lead_us). The sources' flag (AG, a PG copy at 60 nA
+  against 25 nA from NB) was added after a rail that sat at 0 V for 4 us came back with NB still
+  charged: the reference read alive, no assist ran, and BV rose on a replica that drew no
+  current while PG was still coming down (failure 61).
 - Headroom (W1): the replica (XQR in navdet_core) is a 1x unit on TA fed at I_E/8, so its
   emitter EB sits where EP does and starves with the pair, not before it. A common-gate PMOS
   pair (XMD1 at 100 nA, XMD2 4x) against a 20 nA sink flags EB within n·VT·ln 20 (~0.1 V at
