@@ -2,7 +2,7 @@
 """Release record: one markdown table from the ramp_record runs of `make release-record`.
 
 Usage: release_table.py RUN_FOLDER   (the bench's folder, holding one sub-folder a run)
-Each run's deck (run.sp) names its corner and ramp length; its post.log holds the ramp bench's
+Each run's deck (run.sp) names its process, supply and temperature and its ramp length; its post.log holds the ramp bench's
 figures. A run without either, or without a figure, is an error.
 """
 import os
@@ -26,7 +26,7 @@ def read_run(folder):
             raise RecordError(f"{path} is missing")
     with open(deck) as fh:
         text = fh.read()
-    corner = re.search(r"^\* run at (\w+),", text, re.M)
+    corner = re.search(r"^\* run at (\w+, [-0-9.]+ V, [-0-9.]+ C.*?)\s*$", text, re.M)
     ramp = re.findall(r"^\.param tramp=([-+0-9.eE]+)\s*$", text, re.M)
     if not corner or not ramp:
         raise RecordError(f"{deck}: no corner or ramp length")
@@ -46,7 +46,7 @@ def read_run(folder):
 
 
 def table(runs):
-    rows = ["| ramp (us) | corner | release, worst phase (us) | release range (us) | lag to OK18 (ns) "
+    rows = ["| ramp (us) | process, supply, temperature | release, worst phase (us) | release range (us) | lag to OK18 (ns) "
             "| of which the emitters (ns) | static rising trip (V) |",
             "|---|---|---|---|---|---|---|"]
     for corner, ramp, f in sorted(runs, key=lambda r: (r[1], r[0])):

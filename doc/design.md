@@ -513,3 +513,38 @@ gains 4.4 mV after re-centring: ss_cold still misses, by 9.3 mV. With the cancel
 shift of +12.6 mV would leave 3.3 mV at the worst edge. The larger lever is the comparator's offset:
 every 0.1 mV taken off its 0.90 mV gives about 8 mV of 3 sigma, and the mirror is the half of it
 that no line budgeted.
+
+## 13. Release latency
+
+The release is L + φ + 6.3 us, where L runs from the rail at its static rising trip to OK18,
+and φ from OK18 to the next clock edge (0 to 100 ns). The counter keeps its 64 edges (R3-1), so
+the 6.3 to 6.5 us window needs L under 100 ns at both phase extremes, and the plan's budget is
+85 ns. L hardly changes with the ramp's slope, so it is the sum of the chain's time constants
+rather than an overdrive that has to build up:
+
+| ramp (us) | process, supply, temperature | release, worst phase (us) | release range (us) | lag to OK18 (ns) | of which the emitters (ns) | static rising trip (V) |
+|---|---|---|---|---|---|---|
+| 30 | ff, 3.465 V, 105 C, res low, cap low | 6.697 | 6.597 to 6.697 | 297 | 39 | 3.0125 |
+| 30 | ss, 3.135 V, -40 C, res high, cap high | 7.105 | 7.005 to 7.105 | 704 | 273 | 2.9729 |
+| 30 | tt, 3.3 V, 27 C | 6.719 | 6.619 to 6.719 | 319 | 41 | 3.0135 |
+| 300 | ff, 3.465 V, 105 C, res low, cap low | 6.710 | 6.610 to 6.710 | 310 | 57 | 3.0125 |
+| 300 | ss, 3.135 V, -40 C, res high, cap high | 7.037 | 6.937 to 7.037 | 636 | 140 | 2.9729 |
+| 300 | tt, 3.3 V, 27 C | 6.743 | 6.643 to 6.743 | 343 | 67 | 3.0134 |
+
+(`make release-record`, commit f2a8051, extracted core; the 100 us ramp is the sign-off row's,
+in the README.) On the 30 us ramp at ss_cold the emitters alone take 273 ns. There the pair's
+drains sit about 0.19 V from triode at -40 C, so its gate-drain capacitance, multiplied by the
+first stage's gain, loads EN.
+
+A fourth attempt used two levers the first three had not: more comparator current while reset
+is asserted, and source followers between the emitters and the pair (failure 59). Neither was
+adopted. Boosting the input stages made OKR oscillate at the trips, because switching stage 1's
+current steps the pair's source, and its 0.64 pF of gates carries the step onto the unequal
+emitter nodes. Boosting only stages 3 to 5 left L at 247 / 387 / 251 ns on the schematic core
+and still oscillated at -40 C. The followers' gain of 0.79 multiplies every offset behind them
+by 1.27, which the 1 mV offset row does not allow at today's device areas. The row
+ramp_release stays pending with four recorded attempts.
+
+Transient runs are noiseless. On a real part the trip's noise (the noise bench's estimate,
+3.0 / 2.5 / 3.2 mV rms at tt / ss_cold / ff_hot) over the 100 us ramp's slope (33 / 31 /
+35 mV/us) puts about 90 / 80 / 95 ns rms of jitter on the release, an estimate from .noise.
