@@ -3,7 +3,9 @@ NAVDET design review
 
 This is the project's review table. It holds every serious finding of the first plan review
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
-revised plan (R2-1 to R2-5), and what the model and the logic benches showed (M1, M2, L1 to L3). Each row gives the failing case, its severity, the fix or the
+revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
+benches showed (M1, M2, L1 to L3), and the bias-valid lows and the false OK after a short loss
+of the rail (B1, B2). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
@@ -249,6 +251,67 @@ row, and medium where a margin or a measurement is at stake.
        equal to it with yosys-abc's dsec, and runs the logic benches on it.
      - flow: routed_equivalent, routed_logic_failures, routed_unknown_outputs
      - Fixed: proved equal, 0 failures and 0 unknown outputs (make flow, one run).
+   * - R3-1
+     - Releasing on edge 64 - k after OK18 to absorb the ramp's ~350 ns of latency: a 1 us
+       recovery, a dip just past the deglitch or VDD18 arriving last has tens of ns of latency
+       and would release 61 to 63 clocks after the crossing.
+     - high
+     - The counter keeps 64 edges. The latency itself was attacked a fourth time: current while
+       reset is asserted, and source followers between the emitters and the pair (failure 59).
+       Neither was adopted: boosting the input stages made OKR oscillate at the trips, the
+       stages behind them alone left L at 247 / 387 / 251 ns on the schematic core and still
+       oscillated at -40 C, and the followers' gain of 0.79 raises the offset past the 1 mV row.
+     - ramp: lag_ns, emitter_lag_ns, release_us (row ramp_release); every function bench's
+       release checks count 64 edges; make release-record (30 and 300 us ramps)
+     - **Missed**, pending with four recorded attempts; 64 edges kept.
+   * - R3-2
+     - A latency band not tied to the clock grid: L = 300 / 360 / 295 ns fits a 70 ns band yet
+       releases at 6.295 us or 6.56 us, depending on the phase and the edge chosen.
+     - medium
+     - Withdrawn with R3-1. The budget is L at most 85 ns at every corner with 64 edges, and
+       the ramp bench takes both phase extremes from the measured run.
+     - ramp: release_us at both phase extremes
+     - Closed with R3-1; the row stays missed.
+   * - R3-3
+     - ss_cold over mismatch: mean 2.920 V and sigma 28.3 mV give mean - 3 sigma = 2.835 V; the
+       planned sigma terms add to 15.3 mV against 21.6 mV (30 seeds) and 25 to 28 mV (model).
+     - high
+     - The model prints sigma by term at each corner, and the budget is split into the mean's
+       error and 3 sigma (design notes, sections 11 and 12). The missing line is the
+       comparator's PMOS mirror (16.2 mV of trip at tt), with 7 mV more from the stages behind
+       it. The aim (mean error plus 3 sigma inside 2.85 to 3.05 V) holds at tt and ff_hot and
+       misses at ss_cold by 14.5 mV. No cell was changed for it in this step.
+     - make model-record (sigma_<term>_mv, the split); trip rows
+     - Open at ss_cold (model only); see M1.
+   * - R3-4
+     - CI on 8 cores took 44.5 min and ~345 CPU-min, the function benches timed out at their
+       12 minutes, and 345 CPU-min need ~173 min on 2 cores, over CI's 120.
+     - high
+     - Each bench simulates only what its checks need, each bench's minutes is at least twice
+       its longest measured run, and the two configurations share the cores with signoff -j.
+     - the clean-clone CI run (README)
+     - Fixed: the clean-clone CI run in the README (CPU-min and wall time).
+   * - B1
+     - BV reaches the level shifter's pull-down without the deglitch, so a short BV low could
+       leave a runt on OK18 or a partial clear of the counter.
+     - high
+     - None needed: a new bench pulls BV low for 5, 20, 100 and 300 ns with the rail up.
+       The 5 to 100 ns lows leave RST_N high at every corner; the 300 ns low holds OKR low past
+       the deglitch, so reset asserts once and releases on the 64th edge.
+     - bvlow (project row bv_lows), every corner
+     - Met at tt, ss_cold and ff_hot (signoff sim, extracted core).
+   * - B2
+     - ss_cold: the rail at 0 V for 4 us, then 1 us up to midway between the trips. NB keeps
+       its charge, so the reference reads alive and the assist does not run, PG comes down
+       over 5 us, and the replica with no current reads valid: OK18 rose for 3.8 us between
+       the trips. A rise past the rising trip then would release before 64 edges.
+     - high
+     - BV's power-on delay waits for the emitter sources too (a PG copy against an NB copy)
+       (failure 61).
+     - func_midway: midway_from_zero_ok18_low and midway_after_brownout_ok18_low (rows
+       midway_plateaus)
+     - Fixed: the check fails at ss_cold with the old bias and passes at tt and ss_cold with the
+       new one (signoff sim, extracted core).
 
 
 Other things seen and left open: the trip drift is 36.2 mV at tt, inside the 60 mV row and
