@@ -48,37 +48,38 @@ Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_co
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
 with Magic's extraction of the drawn core and the other blocks from their schematics (kit
 devices, junction areas, estimated wire loads), from the clean-clone sign-off run of commit
-a33cd35. "Model" figures come from model/navdet_model.py with coefficients from block
+2e61ebe. "Model" figures come from model/navdet_model.py with coefficients from block
 simulations of the extracted core (the model bench of the same sign-off run, and `make
-model-record`, doc/design.md section 11).
+model-record`, doc/design.md sections 11 and 12).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | falling trip | every corner, -40 to 105 C | 2.920 | 2.958 | 2.965 | V | extracted |
-| falling trip, 30 mismatch samples | tt, 27 C | 2.887 | 2.958 | 2.999 | V | extracted |
-| falling trip, σ over mismatch | tt, 27 C | | 21.6 | | mV | extracted (30 samples) |
-| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.882 / 2.834 / 2.878 | σ 25.7 / 28.3 / 24.8 mV | 3.044 / 3.014 / 3.036 | V | model |
-| rising trip | every corner, -40 to 105 C | 2.973 | 3.013 | 3.021 | V | extracted |
-| hysteresis | every corner, -40 to 105 C | 52.9 | 55.4 | 58.5 | mV | extracted |
-| trip drift, -40 to 105 C | tt, seven temperatures | | 36.2 | | mV | extracted |
-| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 37.1 / 31.9 / 42.8 | | mV | model |
+| falling trip, 30 mismatch samples | tt, 27 C | 2.893 | 2.958 | 3.006 | V | extracted |
+| falling trip, σ over mismatch | tt, 27 C | | 28.0 | | mV | extracted (30 samples) |
+| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.836 / 2.785 / 2.834 | σ 26.0 / 27.6 / 27.0 mV | 3.044 / 3.011 / 3.043 | V | model |
+| rising trip | every corner, -40 to 105 C | 2.973 | 3.014 | 3.021 | V | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.9 | 55.6 | 58.6 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 37.8 | | mV | extracted |
+| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 37.4 / 32.0 / 43.5 | | mV | model |
 | trip jitter, rms | estimate from .noise | | 3.0 | 3.2 | mV | extracted (.noise) |
 | reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.27 | 1.43 | 1.97 | us | extracted |
-| reset release after the rising trip | 100 us ramp from 0 V, worst clock phase | 6.72 | 6.75 | 7.02 | us | extracted |
+| reset release after the rising trip | 100 us ramp from 0 V, worst clock phase | 6.73 | 6.75 | 7.02 | us | extracted |
+| release jitter, rms | 100 us ramp, the trip jitter over the ramp's slope | | 90 | 95 | ns | estimate from .noise |
 | RST_N before release | 100 us ramp from 0 V | | | 0.003 | % of VDD18 | extracted |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
-| bias core settled | 1 us step from 0 V | | 4.20 | 4.33 | us | extracted |
+| bias core settled | 1 us step from 0 V | | 4.20 | 4.32 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
 | quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
 | comparator input offset, σ | 30 samples, tt | | 0.87 | | mV | extracted |
-| model against transistors, falling trip | no mismatch, each corner | 0.26 | 0.99 | 2.07 | mV | model and extracted |
+| model against transistors, falling trip | no mismatch, each corner | 0.37 | 0.91 | 1.47 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
-| counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.47 / 0.194 | | | ns | flow (one run) |
+| counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.72 to
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.73 to
 7.02 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (324 to 620 ns), most of it the
-comparator's, while the emitters' own RC takes 42 to 134 ns (doc/failures.md, item 47).
+lag from the rail crossing the static rising trip to OK18 (326 to 620 ns), most of it the
+comparator's, while the emitters' own RC takes 45 to 134 ns (doc/failures.md, items 47 and 59).
 
 ## Curves
 
@@ -169,11 +170,12 @@ figures are not repeated here.
 ## What was not verified
 
 - The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
-  0.22 to 0.52 us. It stays listed as unmet in signoff/pending with its three recorded attempts.
-- The drift stretch target (30 mV) is missed: 36.2 mV at tt.
-- Mismatch on transistors was run at tt only (30 samples). At ss_cold the model's 1,000 draws
-  reach 2.834 V, below the 2.85 V limit, for 1.1 % of draws. This has not been simulated on
-  transistors.
+  0.23 to 0.52 us. It stays listed as unmet in signoff/pending with its four recorded attempts
+  (doc/failures.md, the fourth being item 59).
+- The drift stretch target (30 mV) is missed: 37.8 mV at tt.
+- Mismatch on transistors was run at tt only (30 samples). At ss_cold 0.7 % of the model's
+  1,000 draws fall below the 2.85 V limit (lowest 2.785 V), and 0.1 % at tt and ff_hot. This has
+  not been simulated on transistors.
 - Only the core is drawn. The bias, comparator, deglitch, level shifter and counter are
   simulated from their schematics with estimated wire loads. The counter went through the stock
   OpenROAD flow for timing only, and its GDS is not part of this IP.
@@ -181,6 +183,7 @@ figures are not repeated here.
   from a transient noise run.
 - The counter's gate netlist mishandles a low on OK18 shorter than about 1 ns that ends within
   1 ns before a clock edge. The deglitch keeps the comparator's lows longer than that. Lows
-  driven by BV reach the level shifter without the deglitch, and how narrow they can be was not
-  simulated.
+  driven by BV reach the level shifter without the deglitch; the bvlow bench pulls BV low for
+  5, 20, 100 and 300 ns and finds no runt on OK18 or RST_N at any corner, but shorter or
+  partial lows were not simulated.
 - A part at the lowest legal trip (2.85 V) was not simulated on the ramp.

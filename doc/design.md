@@ -377,8 +377,9 @@ cores).
 | ss_cold | 1000 | 2.9183 | 27.6 | 2.7852 | 3.0110 | 2.10 |
 | ff_hot | 1000 | 2.9529 | 27.0 | 2.8340 | 3.0432 | 2.37 |
 
-The model's drift at tt (37.4 mV over 15 temperatures) agrees with the drift bench's 36.2 mV over
-seven. The draws put 0.1 / 0.7 / 0.1 % of parts below 2.85 V (tt / ss_cold / ff_hot) and none
+The model's drift at tt (37.4 mV over 15 temperatures) agrees with the drift bench's 37.8 mV
+over seven (clean-clone CI of 2e61ebe). The draws put 0.1 / 0.7 / 0.1 % of parts below 2.85 V
+(tt / ss_cold / ff_hot) and none
 above 3.05 V. The lowest draw is the same row of random numbers at every corner, with the input
 pair at -3.6 sigma and the mirror at -2 sigma. The jitter estimate is the rms noise at EP - EN times
 the model's own dVs/dVos. The noise bench refers the same noise to the rail through .noise's own
