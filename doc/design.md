@@ -416,7 +416,10 @@ Left out, because they do not move the static trip or are far below the rest: th
 tails, switches, kick capacitors and the resistor between the mirror drains (common mode, no
 current at balance, or out of the static trip); stage 5 and the gates behind the latch; the BV
 replica's base current (about 5 nA into TA); the reference, whose current the string does not use;
-the PNPs' Early voltage, which the kit draws with the current gain. The extracted core's wiring
+the PNPs' Early voltage, which the kit draws with the current gain. The sources' flag in the bias (XMAG1 and
+XMAG2, section 6) only gates BV's power-on delay and sets no current that the trip uses; it moves
+the transistor mismatch run's samples only by shifting the order of ngspice's mismatch numbers
+(below). The extracted core's wiring
 adds no mismatch of its own in ngspice.
 
 A device added later gets its own line by one more entry in TERMS. A pair of source followers
@@ -449,8 +452,10 @@ and in navdet_cmp it would take rule="threshold" and be referred by its own run.
 The terms add in quadrature to within 1 % of the full draw, so the trip is linear in them over
 these spreads. The comparator is 25.0 mV of the 26.0 at tt, that is 0.90 mV of offset at 27.7 mV
 of trip a millivolt, against the offset bench's 0.87 mV over 30 samples (mirror and later stages
-included). The 30-sample transistor run's 21.6 mV at tt is 17 % under the model's 26.0 mV, at the
-edge of what 30 samples allow (their sigma is uncertain by about 13 %).
+included). The 30-sample transistor run's sigma was 21.6 mV at tt, 17 % under the model's 26.0 mV;
+since the bias gained the sources' flag, which shifts every later device's draw, the same run
+reads 28.0 mV (clean-clone CI of 2e61ebe), 8 % over. A sigma from 30 samples is uncertain by
+about 13 % (one sigma), so the two readings lie 1.3 and 0.6 of that from the model.
 
 ## 12. Error budget of the falling trip
 
