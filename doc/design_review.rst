@@ -10,8 +10,8 @@ reason for none, the test or run that covers it, and the status.
 
 Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
 navdet_core inside the schematic blocks, from the clean-clone ``make test`` run named in the
-README (commit a33cd35), unless a row names another run. "Met" means shown at tt, ss_cold and
-ff_hot, not over mismatch unless said.
+README (commit 2e61ebe; the runs of 5fa9ffd and fbe256f gave the same figures), unless a row
+names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
 row, and medium where a margin or a measurement is at stake.
@@ -290,7 +290,11 @@ row, and medium where a margin or a measurement is at stake.
      - Each bench simulates only what its checks need, each bench's minutes is at least twice
        its longest measured run, and the two configurations share the cores with signoff -j.
      - the clean-clone CI run (README)
-     - Fixed: the clean-clone CI run in the README (CPU-min and wall time).
+     - Fixed for the whole: clean-clone CI of 5fa9ffd on 8 cores 28.7 min and 167.6 CPU-min
+       summed over the runs, of fbe256f on 2 cores 93.5 min and 175.9 CPU-min (README, CI
+       time); every run under half its minutes. Open as budgets by bench: function runs up to
+       6.3 min against 5 a run, ramp 25.8 against 21 CPU-min, and the new bvlow bench 14 to 16
+       CPU-min; the 2-core run leaves 2 % to the 180 CPU-min budget.
    * - B1
      - BV reaches the level shifter's pull-down without the deglitch, so a short BV low could
        leave a runt on OK18 or a partial clear of the counter.

@@ -94,12 +94,35 @@ listed miss because OKR's lows reach OK18 only through the deglitch, which rejec
 200 ns, and BV lows of 5 to 100 ns left OK18 high at every corner (bvlow bench, review rows B1
 and L1).
 
-That clean-clone CI took 24.5 min of wall time on 8 cores with the machine to itself, and
-153.6 CPU-min (the runs' own times add up to 152.5, the longest bench runs being the ramp at
-7.6 min and the function benches at 3 to 5.2 min). Each bench's `minutes` is at least twice its
-longest run there. On a 2-core machine the Makefile runs the two configurations one after the
-other with `-j 2`, which projects to about 80 min. Open items, each with its reason, are in
-signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
+### CI time
+
+Three clean-clone CI runs (`bash .ci/run` with an empty HOME, nothing else running) gave the
+same figures for every row of the table above:
+
+| run | cores | wall time | CPU-min, the runs' times summed |
+|---|---|---|---|
+| 2e61ebe | 8 | 24.5 min | 153.6 CPU-min of user time for the whole of .ci/run (its build folder was not kept, so the sum below was not made for it) |
+| 5fa9ffd | 8 | 28.7 min | 167.6 |
+| fbe256f | 2 (taskset -c 0,1, so `make` picks the two-core order) | 93.5 min | 175.9 |
+
+A run's time is taken from its folder under build/signoff/*/spec/*/*/ (from run.sp written to
+the last file written; where signoff starts a corner's runs together, each from the end of the
+one before). 2e61ebe and 5fa9ffd differ in no deck or circuit, yet the second took 17 % more wall time,
+so the machine's own speed moves these figures by that much; 175.9 CPU-min leaves 2 % to the
+180 CPU-min budget, and 93.5 min on 2 cores leaves 22 % to CI's 120 min. On 8 cores the Makefile runs navdet_core.toml with
+`-j 1` beside navdet.toml with `-j 7`; on fewer than 4 cores it runs them one after the other with
+`-j` the number of cores.
+
+By bench, in CPU-min for 5fa9ffd on 8 cores / fbe256f on 2 cores, against the budget in the
+architecture's table: the five function benches 74.5 / 74.6 (budget 75, at most 5 a run; their
+longest runs took 6.3 and 6.1 min, so that per-run budget is missed), ramp 25.8 / 25.6 (21,
+missed), ripple and ripple_trip 18.6 / 21.8 (24), trip 15.0 / 20.6 (26), fall 5.0 / 6.9 (9), iq,
+drift, offset, noise, startup and model 5.6 / 5.8 (9), logic and flow 1.4 / 1.2 (2), navdet_core
+7.9 / 3.4 (10). The bvlow bench, added in this step and not in that table, costs 14.0 / 16.0. In
+both runs every bench's `minutes` is at least twice its longest run (the closest: bvlow, 5.73 of
+12 min, and the drawn core's trip, 1.35 of 3 min).
+
+Open items, each with its reason, are in signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
 their fixes are in doc/failures.md.
 
 ## Commands
