@@ -115,15 +115,18 @@ so the machine's own speed moves these figures by that much; 175.9 CPU-min leave
 
 By bench, in CPU-min for 5fa9ffd on 8 cores / fbe256f on 2 cores, against the budget in the
 architecture's table: the five function benches 74.5 / 74.6 (budget 75, at most 5 a run; their
-longest runs took 6.3 and 6.1 min, so that per-run budget is missed), ramp 25.8 / 25.6 (21,
-missed), ripple and ripple_trip 18.6 / 21.8 (24), trip 15.0 / 20.6 (26), fall 5.0 / 6.9 (9), iq,
-drift, offset, noise, startup and model 5.6 / 5.8 (9), logic and flow 1.4 / 1.2 (2), navdet_core
-7.9 / 3.4 (10). The bvlow bench, added in this step and not in that table, costs 14.0 / 16.0. In
-both runs every bench's `minutes` is at least twice its longest run (the closest: bvlow, 5.73 of
-12 min, and the drawn core's trip, 1.35 of 3 min).
+longest runs took 6.3 and 6.1 min, so that per-run budget is missed), ramp 25.8 / 25.6 (21, missed),
+ripple and ripple_trip 18.6 / 21.8 (24), trip 15.0 / 20.6 (26), fall 5.0 / 6.9 (9), iq, drift,
+offset, noise, startup and model 5.6 / 5.8 (9), logic and flow 1.4 / 1.2 (2), navdet_core 7.9 / 3.4
+(10). The bvlow bench (review row B1), not in that table, costs 14.0 / 16.0. In the clocked benches
+the cost follows the simulated time: with CLK at 10 MHz and 1 ns edges ngspice takes 68 to 83 time
+points a clock period (5fa9ffd at tt: func_deep 44,294 points over 58 us, ramp 70,635 over 104 us),
+and each sequence is as long as its events and the 64 edges after each recovery need. In both runs
+every bench's `minutes` is at least twice its longest run (the closest: bvlow, 5.73 of 12 min, and
+the drawn core's trip, 1.35 of 3 min).
 
-Open items, each with its reason, are in signoff/pending (printed by CI). The review table is doc/design_review.rst, design failures and
-their fixes are in doc/failures.md.
+Open items, each with its reason, are in signoff/pending (printed by CI). The review table is
+doc/design_review.rst, design failures and their fixes are in doc/failures.md.
 
 ## Commands
 
