@@ -103,6 +103,8 @@ XMAG2 AG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 
 * power-on delay: D = NAND(AL, AG, SUB), low once the reference and the sources run and the
 * assist is off
+* The inverter and the three-input NAND use the smallest 5 V devices (w = 0.42, l = 1): their
+* inputs move over microseconds, so only a small load on AL, AG and SU counts, not their speed.
 XI2P SUB SU VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XI2N SUB SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XD2P D AL VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46

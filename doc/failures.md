@@ -398,19 +398,22 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     shifter and deglitch add 32 ns against a 10 ns budget. The best figures stay those of
     attempt 2 (item 47).
 
-60. **Clocked benches over their CPU budget (bench).** Symptom: the clean-clone CI took about
-    345 CPU-min and three function runs timed out at 12 minutes. Cause: every microsecond with
-    CLK running costs 650 to 900 accepted time points (about 20 at each clock edge under gear
-    with trtol=1), whatever the rail does, and the function benches spaced their events 17 us
-    apart for a BV delay that a brown-out no longer restarts. Looser integration was tried on a
-    34 us power-up and 2.7 V dip at tt and dropped: a 20 ns step limit released the dip 14
-    edges late, bypass=1 moved the power-up release by 8 edges, and clock edges shaped by a
-    tanh source released on the wrong edges and dropped RST_N with no rail event. A 10 ns
-    limit and trtol=2 counted right but saved 1 % and 12 %. Fix: the settings stay (gear,
-    trtol=1, 5 ns). The benches simulate only what their checks need: power-up at 2..3 us, each
-    event 1.5 to 2.5 us after the slowest corner's release, 3 us plateaus, the power-down below
-    2.4 V in 8 us, a 5 us ripple train and trip passes inside 2.8 to 3.1 V. The main sequence also checks OK18 on the plateaus and in the
-    power-down, where a false OK shorter than 64 edges would not reach RST_N.
+60. **Clocked benches over their CPU budget (bench).** Symptom: the clean-clone CI took about 345
+    CPU-min and three function runs timed out at 12 minutes. Cause: every microsecond with CLK
+    running costs 650 to 900 accepted time points (about 20 at each clock edge under gear with
+    trtol=1), whatever the rail does, and the function benches spaced their events 17 us apart for a
+    BV delay that a brown-out no longer restarts. Looser integration was tried on a 34 us power-up
+    and 2.7 V dip at tt and dropped: a 20 ns step limit released the dip 14 edges late, bypass=1
+    moved the power-up release by 8 edges, and clock edges shaped by a tanh source released on the
+    wrong edges and dropped RST_N with no rail event. A 10 ns limit and trtol=2 counted right but
+    saved 1 % and 12 %. Fix: the settings stay (gear, trtol=1, 5 ns). The benches simulate only what
+    their checks need: power-up at 2..3 us, each event 1.5 to 2.5 us after the slowest corner's
+    release, 3 us plateaus, the power-down below 2.4 V in 8 us, a 5 us ripple train and trip passes
+    inside 2.8 to 3.1 V. The main sequence also checks OK18 on the plateaus and in the power-down,
+    where a false OK shorter than 64 edges would not reach RST_N. Left: in the clean-clone runs of
+    5fa9ffd (8 cores, 167.6 CPU-min) and fbe256f (2 cores, 175.9 CPU-min) the function runs take up
+    to 6.3 min against 5 a run and the ramp 25.8 CPU-min against 21 (README, CI time); the total
+    stays under 180.
 
 61. **OK for 3.8 us at a rail between the trips after a fall to 0 V, ss_cold.** Symptom:
     func_midway at ss_cold, rail 4 us at 0 V and then 1 us up to (f + r)/2: OKR and BV rose
