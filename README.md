@@ -96,14 +96,15 @@ and L1).
 
 ### CI time
 
-Three clean-clone CI runs (`bash .ci/run` with an empty HOME, nothing else running) gave the
-same figures for every row of the table above:
+Clean-clone CI runs (`bash .ci/run` with an empty HOME, nothing else running); the first three
+gave the same figures for every row of the table above:
 
 | run | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
 | 2e61ebe | 8 | 24.5 min | 153.6 CPU-min of user time for the whole of .ci/run (its build folder was not kept, so the sum below was not made for it) |
 | 5fa9ffd | 8 | 28.7 min | 167.6 |
 | fbe256f | 2 (taskset -c 0,1, so `make` picks the two-core order) | 93.5 min | 175.9 |
+| 91bf6f2 | 8 | 25.7 min | 149.0 (last run; every row passed but ramp_release, whose figures, like the stretch and estimate rows', were the same; the others were not compared one by one) |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/ (from run.sp written to
 the last file written; where signoff starts a corner's runs together, each from the end of the
