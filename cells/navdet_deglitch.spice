@@ -1,11 +1,5 @@
-* navdet_deglitch: OK-low glitch filter in the VDD33 domain.
-* IN = OKR (comparator, full-swing rail logic), OUT = OKF. OUT follows IN; a low on IN reaches OUT
-* only after it has discharged CF through RF to the Schmitt's falling threshold (rejection edge
-* ~ RF*CF*ln(VDD33/VT-)); IN rising recharges CF at once through MPC, so the release adds only
-* three gate delays. All nodes are CMOS-driven: no static current in either state.
-* Power-up polarity: with IN low (the comparator holds OKR low until the bias is valid) INB is high,
-* CF is held at VSS by MND, SB is high and OUT is low. If IN is high from the start, CF charges with
-* the rail through MPC and OUT follows the rail high (harmless: BV gates the level shifter).
+* navdet_deglitch: OK-low glitch filter, RC and Schmitt in the VDD33 domain
+* With IN high from power-up, OUT follows the rail high; BV gates the level shifter, so OK18 stays low.
 .subckt navdet_deglitch VDD33 VSS IN OUT
 * input inverter: restores OKR's edge and drives the two switches (~20 fF of gate)
 XM1 INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min L; 1 um: drives 20 fF in ~1 ns

@@ -1,19 +1,6 @@
-* navdet_ls: OKF (VDD33 logic) and BV -> OK18 (VDD18 domain), with a VDD18 power-on clear.
-* OUT = IN AND BV AND (gate drive enough to out-sink the pull-up) AND (VDD18 above ~1.4 V).
-* Level shift: a ratioed node X in the VDD18 domain. A long PMOS (MPU1..2, gate at VSS) holds X at
-* VDD18 (= not OK) with <= 0.3 uA; the NMOS stack MN1 (IN), MN2 (BV), MN3 (PG, VDD18 good) pulls X
-* to VSS only when all three gates are high and strong. The stack's W/L is small so that, with
-* its gates at a collapsed rail (~1 V), it sinks less than the pull-up at every corner (F3).
-* X then goes through a 6T Schmitt in the VDD18 domain (regenerative: clean edges whatever X does,
-* F9) and two inverters that drive the flops' RESET_B pins.
-* VDD18 detector (VDD33 domain): a long NMOS with its gate on VDD18 (MD1, MD2, biased near the
-* device's zero-temperature-coefficient current density, so its VGS at the trip moves little with
-* temperature) against a long PMOS from VDD33 (MPD1..6, ~0.3 uA); its drain D goes through a 6T
-* Schmitt (hysteresis against VDD18 noise) to PG.
-* Power-up polarities: VDD18 up first: X = VDD18 (pull-up), S = 0, XB = VDD18, OUT = 0.
-* VDD33 up first: VDD18 = 0 keeps MD1/MD2 off, D = VDD33, PG = 0, stack off; when VDD18 comes,
-* X follows it through the pull-up and OUT stays 0 until VDD18 passes the detector's threshold.
-* PG low also clamps OUT to VSS through MCL (driven from VDD33). Neither rail: every node at VSS, OUT = 0. IN or BV low: stack off, X = VDD18, OUT = 0.
+* navdet_ls: OKF and BV to OK18 in the VDD18 domain, with a VDD18 power-on clear
+* The pull-down stack must sink less than the pull-up while its gates sit at a collapsed rail
+* (~1 V), at every corner, so its W/L is small (F3).
 .subckt navdet_ls VDD33 VDD18 VSS IN BV OUT
 *** VDD18 detector (VDD33 domain), ~0.3 uA from VDD33 while VDD18 is up, 0 while it is down
 XMPD1 VDD33 VSS PD1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up chain, 6 x L=20 (kit's longest bin): ~0.3 uA at VSG = 3.3 V
@@ -22,9 +9,10 @@ XMPD3 PD2 VSS PD3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.14
 XMPD4 PD3 VSS PD4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain
 XMPD5 PD4 VSS PD5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain
 XMPD6 PD5 VSS D VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain
-XMD1 D VDD18 DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=20 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ detector, W/L = 0.75/40 in two: trips at VDD18 ~ 1.45 V with ~0.3 uA
+XMD1 D VDD18 DM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=20 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ detector, W/L = 0.75/40 in two: trips at VDD18 ~ 1.45 V with ~0.3 uA, near the zero-TC current density
 XMD2 DM VDD18 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=20 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ second half of the detector
-* Schmitt on D (VDD33): L = 1 limits the crowbar while D crosses slowly; D high -> PG low
+* Schmitt on D (VDD33), D high -> PG low
+* L = 1 limits the crowbar while D crosses slowly.
 XQN1 QNM D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small: D is a 0.3 uA node
 XQN2 PG D QNM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
 XQN3 VDD33 PG QNM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback: hysteresis
