@@ -244,8 +244,8 @@ def edges_between(t, clk, level, t_from, t_to):
 
 def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks, before=None):
     """RST_N's first rise after `after` (and before `before`, the next event) comes on the 64th
-    CLK edge after OK18's last rise before it (an edge within 1 ns of OK18's rise may or may not
-    count: 64 or 65 pass)."""
+    CLK edge after OK18's last rise before it. An edge within 1 ns of OK18's rise may or may not
+    count: with it just after the rise 64 or 65 edges pass, with it just before 63 or 64."""
     try:
         t_rel = first_crossing(t, rst_n, 0.5 * vdd18, "rise", start=after, stop=before,
                                what=what + " release")
@@ -255,7 +255,11 @@ def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks, before=Non
         n = edges_between(t, clk, 0.5 * vdd18, oks[-1], t_rel + 2e-9)
         first = crossings(t, clk, 0.5 * vdd18, "rise", start=oks[-1])
         close = bool(first) and first[0] - oks[-1] < 1e-9
-        checks[what + "_release_64"] = n == EDGES or (close and n == EDGES + 1)
+        # the flops leave reset below OK18's mid-level, so an edge just before it can count
+        close_before = bool(crossings(t, clk, 0.5 * vdd18, "rise", start=oks[-1] - 1e-9,
+                                      stop=oks[-1]))
+        checks[what + "_release_64"] = (n == EDGES or (close and n == EDGES + 1)
+                                        or (close_before and n == EDGES - 1))
     except MeasureError:
         checks[what + "_release_64"] = False
 

@@ -746,3 +746,39 @@ def test_bvlow_missing_bv_column_fails(tmp_path):
     save(tmp_path, "bvlow.dat", a)
     with pytest.raises(nm.MeasureError):
         nm.bench_bvlow(str(tmp_path))
+
+
+def release_record(ok_at, edges_to_release, period=100e-9, first_edge=50e-9):
+    """CLK edges every period from first_edge, OK18 rising at ok_at, RST_N rising on the given
+    count of edges after OK18's rise (1 ns ramps, piecewise linear)."""
+    v = 1.8
+    clk = []
+    for k in range(120):
+        te = first_edge + k * period
+        clk += [(te - 0.5e-9, 0), (te + 0.5e-9, v), (te + 0.45 * period, v),
+                (te + 0.46 * period, 0)]
+    edges = [first_edge + k * period for k in range(120)]
+    after = [te for te in edges if te > ok_at]
+    t_rel = after[edges_to_release - 1] + 0.3e-9
+    ok18 = [(0, 0), (ok_at - 0.5e-9, 0), (ok_at + 0.5e-9, v)]
+    rst = [(0, 0), (t_rel - 0.5e-9, 0), (t_rel + 0.5e-9, v)]
+    times = sorted({p[0] for sig in (clk, ok18, rst) for p in sig} | {13e-6})
+    import numpy as np
+
+    def wave(points):
+        xs, ys = zip(*points)
+        return list(np.interp(times, xs, ys))
+    return times, wave(clk), wave(ok18), wave(rst), v
+
+
+@pytest.mark.parametrize("offset, counted, expected", [
+    (30e-9, 64, True), (30e-9, 63, False), (30e-9, 65, False),
+    (-0.3e-9, 64, True), (-0.3e-9, 65, True), (-0.3e-9, 63, False),
+    (0.3e-9, 63, True), (0.3e-9, 64, True), (0.3e-9, 62, False),
+    (5e-9, 63, False)])
+def test_release_edges_near_ok18(offset, counted, expected):
+    # offset: OK18's rise minus the nearest clock edge (positive: the edge came first)
+    t, clk, ok18, rst, v = release_record(1.05e-6 + offset, counted)
+    checks = {}
+    nm.release_edges_ok(t, clk, ok18, rst, v, 0.5e-6, "r", checks)
+    assert checks["r_release_64"] is expected
