@@ -13,19 +13,18 @@
 XMT1 NT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 m=8   ; tail units
 
 * mirror, two units a side
-* Each unit has its own 150 kOhm source resistor (60 mV): every mV of headroom at 2.85 V, -40 C
-* goes into degeneration, which cuts the units' gm and so their share of the offset.
-* W = L = 8 is a compromise. With W = L = 20 (0.66 mV of offset sigma) the mirror's gate line
-* lagged a fast rail rise, and when the rise stopped 20 mV short of the rising trip stage 1
-* recovered past zero and set OK; W = L = 10 still did, W = L = 6 gave 1.02 mV.
-XM3A D1 D1 S3A VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6   ; diode unit
-XM3B D1 D1 S3B VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6   ; diode unit
-XM4A N1 D1 S4A VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6   ; mirror output unit
-XM4B N1 D1 S4B VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.4 as=2.4 pd=8.6 ps=8.6   ; mirror output unit
-XR3A VDD33 S3A VSS sky130_fd_pr__res_high_po w=0.35 l=160   ; degeneration
-XR3B VDD33 S3B VSS sky130_fd_pr__res_high_po w=0.35 l=160   ; degeneration
-XR4A VDD33 S4A VSS sky130_fd_pr__res_high_po w=0.35 l=160   ; degeneration
-XR4B VDD33 S4B VSS sky130_fd_pr__res_high_po w=0.35 l=160   ; degeneration
+* Wide, short units sit in weak inversion with a low VSG, and the headroom that frees at 2.85 V,
+* -40 C goes into degeneration, which cuts the units' gm and so their share of the offset. The gate
+* area stays that of W = L = 8: with W = L = 20 the gate line lagged a fast rail rise, and when the
+* rise stopped 20 mV short of the rising trip stage 1 recovered past zero and set OK.
+XM3A D1 D1 S3A VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.6 as=9.6 pd=32.6 ps=32.6   ; diode unit, 64 um2
+XM3B D1 D1 S3B VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.6 as=9.6 pd=32.6 ps=32.6   ; diode unit
+XM4A N1 D1 S4A VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.6 as=9.6 pd=32.6 ps=32.6   ; mirror output unit
+XM4B N1 D1 S4B VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.6 as=9.6 pd=32.6 ps=32.6   ; mirror output unit
+XR3A VDD33 S3A VSS sky130_fd_pr__res_high_po w=0.35 l=490   ; degeneration, 0.45 MOhm (180 mV)
+XR3B VDD33 S3B VSS sky130_fd_pr__res_high_po w=0.35 l=490   ; degeneration
+XR4A VDD33 S4A VSS sky130_fd_pr__res_high_po w=0.35 l=490   ; degeneration
+XR4B VDD33 S4B VSS sky130_fd_pr__res_high_po w=0.35 l=490   ; degeneration
 
 * drain-to-drain load, 1.4 MOhm
 * The difference current flows through RG and D1 stays put, so the slow mirror pole (about 0.5 pF

@@ -49,7 +49,8 @@ XR3_41 S3_40 S3_41 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
 XR3_42 S3_41 S3_42 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
 XR3_43 S3_42 S3_43 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
 XR3_44 S3_43 S3_44 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
-XR3T S3_44 TA VSS sky130_fd_pr__res_high_po w=1.41 l=8
+* trim segment, 19 um: +10 mV, centres the model's mean error plus 3 sigma at every corner
+XR3T S3_44 TA VSS sky130_fd_pr__res_high_po w=1.41 l=19
 * R4: I*R4 = VT*ln 8 at the trip
 XR4A TA S4 VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
 XR4B S4 VM VSS sky130_fd_pr__res_high_po w=1.41 l=28.7
