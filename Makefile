@@ -129,10 +129,10 @@ model-record: setup seq layout
 	@cat build/model/record.md
 
 # The release on 30 and 300 us ramps at each corner, outside CI (benches/design.toml ramp_record,
-# extracted core): CLK starts at 80 % of the ramp, and the table goes to build/release.md.
+# extracted core): CLK starts at the deck's 69 % of the ramp, and the table goes to build/release.md.
 release-record: setup seq layout
 	signoff sim benches/design.toml ramp_record --corner tt,ss_cold,ff_hot --samples 0 \
-	    --at tramp=30e-6,300e-6 --at clkfrac=0.8 -j $(JOBS) --out build/release
+	    --at tramp=30e-6,300e-6 -j $(JOBS) --out build/release
 	$(PYTHON) scripts/release_table.py build/release/spec/ramp_record > build/release.md
 	@cat build/release.md
 

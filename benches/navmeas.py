@@ -341,6 +341,39 @@ def bench_fall(run):
     return {"assert_us": 1e6 * (ta - FALL_START)}
 
 
+RAMP_TOP = 3.6           # V: the ramp's hold
+RAMP_HOLD_TOL = 10e-3    # V: the hold is the part of the record within this of RAMP_TOP
+RAMP_AFTER = 5e-6        # s: the record must run this long after release
+RAMP_SETTLE = 1e-6       # s: left out of the current average after the hold starts and after release
+RST_EDGE = 10e-9         # s: RST_N's own rise, left out of its lowest level after release
+
+
+def integral(t, y, start, stop):
+    """Trapezoidal integral of y over [start, stop], with interpolated ends."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    pts = [(start, value_at(t, y, start))]
+    pts += [(tt, v) for tt, v in zip(t, y) if start < tt < stop]
+    pts.append((stop, value_at(t, y, stop)))
+    return sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(pts, pts[1:]))
+
+
+def mean_over_periods(t, y, start, stop, period, least=10):
+    """Mean of y over the most whole periods that fit in [start, stop], ending at stop."""
+    n = int((stop - start) / period + 1e-6)
+    if n < least:
+        raise MeasureError(f"{n} whole periods in the window, need {least}")
+    return integral(t, y, stop - n * period, stop) / (n * period)
+
+
+def hold_start(t, rail, top, tol):
+    """First time the rail reaches top - tol; it must stay within tol of top from then on."""
+    t_hold = first_crossing(t, rail, top - tol, "rise", what=f"rail at {top:g} V")
+    if any(abs(v - top) > tol for tt, v in zip(t, rail) if tt >= t_hold):
+        raise MeasureError(f"rail leaves {top:g} +- {tol:g} V after reaching it")
+    return t_hold
+
+
 def bench_ramp(run):
     st = load(os.path.join(run, "ramp_static.dat"))
     t_st, vtrip = trip_at(st["time"], column(st, "v(vdd33)"), column(st, "v(xdut.okr)"), "rise",
@@ -349,19 +382,73 @@ def bench_ramp(run):
     # EP - EN just before OKR rises: at the crossing itself the switches already move the taps
     vth = value_at(st["time"], diff_st, t_st - 0.5e-6)
     d = load(os.path.join(run, "ramp.dat"))
-    t, rst = d["time"], column(d, "v(rst_n)")
+    t, rst, rail = d["time"], column(d, "v(rst_n)"), column(d, "v(vdd33)")
+    ok18, clk = column(d, "v(xdut.ok18)"), column(d, "v(clk)")
     vdd18 = value_at(t, column(d, "v(vdd18)"), 5e-6)
-    fig = release(t, column(d, "v(vdd33)"), column(d, "v(xdut.ok18)"), rst,
-                  column(d, "v(clk)"), vtrip, vdd18, PERIOD)
+
+    # a late CLK start must not hide an OK18 that rose before it
+    t_clk = first_crossing(t, clk, 0.5 * vdd18, "rise", what="first CLK edge")
+    t_ok = first_crossing(t, ok18, 0.5 * vdd18, "rise", what="OK18 rising")
+    if t_ok < t_clk:
+        raise MeasureError("OK18 rose before CLK started")
+
+    fig = release(t, rail, ok18, rst, clk, vtrip, vdd18, PERIOD)
     t_rel = first_crossing(t, rst, 0.5 * vdd18, "rise", what="RST_N release")
     fig["rst_n_peak_pct"] = 100.0 * extreme(t, rst, 3e-6, t_rel - 20e-9, "max") / vdd18
     fig["static_rising_v"] = vtrip
     diff = [a - b for a, b in zip(column(d, "v(xdut.ep)"), column(d, "v(xdut.en)"))]
-    fig["emitter_lag_ns"] = 1e9 * lag_after(t, column(d, "v(vdd33)"), vtrip, diff, vth)
-    rail = column(d, "v(vdd33)")
+    fig["emitter_lag_ns"] = 1e9 * lag_after(t, rail, vtrip, diff, vth)
     fig["bv_lead_us"] = 1e6 * lead(t, rail, column(d, "v(xdut.bv)"), vtrip,
                                    0.5 * value_at(t, rail, t[-1]))
+
+    # after release: the rest of the rise, then the hold at 3.6 V
+    if t[-1] < t_rel + RAMP_AFTER:
+        raise MeasureError(f"record ends {1e6 * (t[-1] - t_rel):.3g} us after release")
+    t_hold = hold_start(t, rail, RAMP_TOP, RAMP_HOLD_TOL)
+    fig["release_time_us"] = 1e6 * t_rel
+    fig["rst_n_min_after_pct"] = 100.0 * extreme(t, rst, t_rel + RST_EDGE, t[-1], "min") / vdd18
+    # the rail source delivers current out of its + node, so its branch current is negative
+    supply = [-i for i in column(d, "i(vr2)")]
+    start = max(t_hold, t_rel) + RAMP_SETTLE
+    fig["rail_3v6_ua"] = 1e6 * mean_over_periods(t, supply, start, t[-1], PERIOD)
     return fig
+
+
+VDD18DET_RAILS = ("3.135", "3.3", "3.465", "3.6")   # V: VDD33 of each transient, as in the deck
+VDD18_OFF = 0.05         # V: VDD18 below this counts as absent
+
+
+def detector_thresholds(t, vdd18, pg, v33):
+    """VDD18 where PG rises through half the rail on the way up, and where it falls on the way
+    down, once the sweep has started. From then on PG must switch exactly once each way and end
+    low. Also returns PG's rises before the sweep, with VDD33 coming up and VDD18 absent."""
+    level = 0.5 * v33
+    t_sweep = first_crossing(t, vdd18, VDD18_OFF, "rise", what="VDD18 sweep")
+    early = len(crossings(t, pg, level, "rise", stop=t_sweep))
+    if value_at(t, pg, t_sweep) >= level or pg[-1] >= level:
+        raise MeasureError("PG high with VDD18 at 0 V")
+    edges = crossings(t, pg, level, "either", start=t_sweep)
+    if len(edges) != 2:
+        raise MeasureError(f"PG switches {len(edges)} times in the sweep, expected once each way")
+    t_rise = first_crossing(t, pg, level, "rise", start=t_sweep, what="PG rising")
+    t_fall = first_crossing(t, pg, level, "fall", start=t_rise, what="PG falling")
+    return value_at(t, vdd18, t_rise), value_at(t, vdd18, t_fall), early
+
+
+def bench_vdd18det(run):
+    out = {}
+    for rail in VDD18DET_RAILS:
+        d = load(os.path.join(run, f"vdd18det_{rail}"))
+        t, v33 = d["time"], column(d, "v(vdd33)")
+        if abs(v33[-1] - float(rail)) > 5e-3:
+            raise MeasureError(f"vdd18det_{rail}: VDD33 ends at {v33[-1]:.4g} V")
+        rise, fall, early = detector_thresholds(t, column(d, "v(vdd18)"),
+                                                column(d, "v(xdut.pg)"), v33[-1])
+        tag = rail.replace(".", "v")
+        out[f"rising_{tag}_v"] = rise
+        out[f"falling_{tag}_v"] = fall
+        out[f"pg_pulses_{tag}"] = float(early)
+    return out
 
 
 def last_outside(t, y, centre, band):
@@ -634,7 +721,7 @@ BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
            "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18,
-           "bvlow": bench_bvlow}
+           "bvlow": bench_bvlow, "vdd18det": bench_vdd18det}
 
 
 def emit(figures, out=None):

@@ -1,24 +1,30 @@
-* NAVDET ramp bench: release on the 100 us ramp from 0 V
-* tramp sets the ramp's length and clkfrac the fraction of it before CLK starts (make
-* release-record runs 30 and 300 us ramps); the sign-off row uses 100 us with CLK from 0.
+* NAVDET ramp bench: release on the 0 to 3.6 V ramp, RST_N held there, rail current at 3.6 V
+* The static rising trip is read at VDD33 from OKR on two slow passes. The clocked pass then
+* ramps VDD33 from 0 to 3.6 V in tramp (100 us) and holds it; RST_N, OK18, CLK and the rail
+* source's current are recorded. make release-record runs the same deck at 30 and 300 us.
 .include cells/navdet.spice
 .include build/navdet_seq.spice
-.param t18on = 0 rw = 3.01 mode = 0 tramp = 100u clkfrac = 0
+.param t18on = 0 rw = 3.01 mode = 0 tramp = 100u clkfrac = 0.69
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {mode > 0.5 && mode < 1.5 ? 1 : 0} m2 = {mode > 1.5 ? 1 : 0}
+.param vtop = {3.6 + 0}
+
+* CLK from 69 % of the ramp (2.48 V). Every clocked microsecond costs about 700 time points, and
+* the counter is held cleared while OK18 is low anyway. The lowest legal part (falling trip
+* 2.85 V) rises near 2.9 V, with BV up 4 us ahead of that (2.76 V), so CLK runs well before both.
 .param tck2 = {clkfrac*tramp}
 .param tclk = {mode > 1.5 ? tck2 : 1}
-.param vtop = {min(vdd, 3.2)}
-.param tup = {30u + (vtop - 2.8)*1m}
-.param tend = {max(1.04*tramp, tramp*3.05/vdd + 8u)}
-.csparam tstop = {m0*(tup + 10u) + m1*445u + m2*tend}
+
+* hold at 3.6 V for at least 3 us, and until 12 us after the slowest rising trip (3.05 V)
+.param tend = {max(tramp + 3u, tramp*3.05/vtop + 12u)}
+.csparam tstop = {m0*330u + m1*245u + m2*tend}
+
 * rail: three PWLs in series, only the mode's own is on
-* mode 0, coarse rising pass at 1 mV/us from 2.8 V (CLK low); mode 1, the static rising trip at
-* 0.1 mV/us through the coarse trip; mode 2, the specification's ramp with CLK at 10 MHz, kept
-* until about 2 us after the slow corner's release
-Vr0 vrail_src r1 PWL(0 0 20u {m0*2.8} 30u {m0*2.8} {tup} {m0*vtop} {tup + 5u} {m0*vdd}
-+ {tup + 10u} {m0*vdd})
-Vr1 r1 r2 PWL(0 0 20u {m1*(rw - 0.02)} 40u {m1*(rw - 0.02)} 440u {m1*(rw + 0.02)} 445u {m1*(rw + 0.02)})
-Vr2 r2 0 PWL(0 0 {tramp} {m2*vdd} {tend} {m2*vdd})
+* mode 0, coarse rising pass at 1 mV/us over 2.85 to 3.15 V, which holds every legal rising trip
+* mode 1, the static rising trip at 0.1 mV/us, +-10 mV around the coarse one
+* mode 2, the ramp to 3.6 V with CLK, then the hold
+Vr0 vrail_src r1 PWL(0 0 20u {m0*2.85} 30u {m0*2.85} 330u {m0*3.15})
+Vr1 r1 r2 PWL(0 0 20u {m1*(rw - 0.01)} 40u {m1*(rw - 0.01)} 240u {m1*(rw + 0.01)} 245u {m1*(rw + 0.01)})
+Vr2 r2 0 PWL(0 0 {tramp} {m2*vtop} {tend} {m2*vtop})
 .include benches/fixture.spi
 .options method=gear klu trtol=1
 .control
@@ -35,8 +41,8 @@ tran 0.1u $&tstop 0 1u
 wrdata ramp_static.dat v(vdd33) v(xdut.okr) v(xdut.ep) v(xdut.en)
 alterparam mode = 2
 reset
-save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en)
+save v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en) vr2#branch
 tran 1n $&tstop 0 5n
-wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en)
+wrdata ramp.dat v(vdd33) v(xdut.ok18) v(rst_n) v(clk) v(vdd18) v(xdut.bv) v(xdut.ep) v(xdut.en) i(vr2)
 .endc
 .end

@@ -165,7 +165,7 @@ def plot_release(signoff, out):
                 xytext=(6, -10), textcoords="offset points", fontsize=8)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("100 us ramp from 0 V at tt", fontsize=10)
+    ax.set_title("0 to 3.6 V in 100 us, held, at tt", fontsize=10)
     ax.legend(fontsize=8, loc="upper left")
     ax.grid(alpha=0.3)
     save(fig, os.path.join(out, "datasheet_release_ramp.png"), "ramp bench, tt, sign-off run")

@@ -746,3 +746,235 @@ def test_bvlow_missing_bv_column_fails(tmp_path):
     save(tmp_path, "bvlow.dat", a)
     with pytest.raises(nm.MeasureError):
         nm.bench_bvlow(str(tmp_path))
+
+
+# ------------------------------------------------------------------ ramp to 3.6 V and hold
+NS = 1e-9
+
+
+def ramp_bench_files(tmp_path, trip=3.0, lag_ns=300, clk_start_ns=69_000, end_ns=103_000,
+                     top=3.6, bump=(10_000, 0.05), dips=((95_000, 1.0),), currents=True):
+    """A static pass at 0.1 mV/us through `trip`, then the clocked record: the rail 0 -> top in
+    100 us, held; OK18 lag_ns after the rail crosses trip, RST_N on the 64th CLK edge after it
+    (2 ns later, 1 ns edges); RST_N dips of 10 ns at (ns, V); a rail current of 40 uA on the
+    ramp and 15 uA plus 20 uA while CLK is high on the hold."""
+    static = []
+    centre = trip + 0.3e-3
+    for k in range(246):
+        tk = k * 1e-6
+        if tk <= 20e-6:
+            v = (centre - 0.01) * tk / 20e-6
+        elif tk <= 40e-6:
+            v = centre - 0.01
+        elif tk <= 240e-6:
+            v = centre - 0.01 + 0.1e3 * (tk - 40e-6)
+        else:
+            v = centre + 0.01
+        static.append((tk, v, 3.3 if v >= trip else 0.0, 1.0 + 10 * (v - trip), 1.0))
+    write(tmp_path, "ramp_static.dat", ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.ep)",
+                                         "v(xdut.en)"], static)
+
+    t0 = trip / top * 100_000
+    t_ok = int(round(t0 + lag_ns))
+    first_edge = clk_start_ns + -(-(t_ok - clk_start_ns) // 100) * 100
+    t_rel = first_edge + 63 * 100 + 2
+
+    def rail(t):
+        return top * min(t, 100_000) / 100_000
+
+    def clk(t):
+        if t < clk_start_ns:
+            return 0.0
+        ph = (t - clk_start_ns) % 100
+        if ph < 1:
+            return 1.8 * ph
+        if ph < 50:
+            return 1.8
+        if ph < 51:
+            return 1.8 * (51 - ph)
+        return 0.0
+
+    def step(t, at, high):
+        return 0.0 if t <= at else (high if t >= at + 1 else high * (t - at))
+
+    def rst(t):
+        v = step(t, t_rel, 1.8)
+        for at, level in ((bump[0], bump[1]),) + tuple(dips):
+            if at <= t <= at + 10:
+                v = level
+        return v
+
+    grid = set(range(0, end_ns + 1, 100))
+    for start in range(clk_start_ns, end_ns, 100):
+        grid.update(start + o for o in (1, 50, 51))
+    for at in (t_ok, t_rel, 60_000):
+        grid.update((at, at + 1))
+    for at, _ in ((bump[0], 0),) + tuple(dips):
+        grid.update((at - 1, at, at + 10, at + 11))
+    grid.update((2_000, 100_050))
+    rows = []
+    for t in sorted(g for g in grid if g <= end_ns):
+        v = rail(t)
+        i = -40e-6 if t < 100_000 else -(15e-6 + 20e-6 * clk(t) / 1.8)
+        row = [t * NS, v, step(t, t_ok, 1.8), rst(t), clk(t), 1.8 * min(t / 2_000, 1),
+               v if t >= 60_001 else 0.0, 1.0 + 10 * (rail(max(t - 50, 0)) - trip), 1.0]
+        if currents:
+            row.append(i)
+        rows.append(tuple(row))
+    cols = ["time", "v(vdd33)", "v(xdut.ok18)", "v(rst_n)", "v(clk)", "v(vdd18)", "v(xdut.bv)",
+            "v(xdut.ep)", "v(xdut.en)"] + (["i(vr2)"] if currents else [])
+    write(tmp_path, "ramp.dat", cols, rows)
+    return t0 * NS
+
+
+def test_bench_ramp_known_answer(tmp_path):
+    t0 = ramp_bench_files(tmp_path)
+    fig = nm.bench_ramp(str(tmp_path))
+    assert fig["static_rising_v"] == pytest.approx(3.0, abs=0.1e-3)
+    assert fig["lag_ns"] == pytest.approx(300, abs=2)
+    # 63 edges after the first, 2.5 ns to RST_N's middle, the lag and one full period
+    assert fig["release_us"] == pytest.approx(6.3 + 0.3 + 0.0025 + 0.1, abs=3e-3)
+    assert fig["emitter_lag_ns"] == pytest.approx(48.6, abs=3)
+    assert fig["bv_lead_us"] == pytest.approx(t0 * 1e6 - 60.0, abs=0.01)
+    assert fig["rst_n_peak_pct"] == pytest.approx(100 * 0.05 / 1.8, abs=0.01)
+    assert fig["rst_n_min_after_pct"] == pytest.approx(100 * 1.0 / 1.8, abs=0.01)
+    # 15 uA plus 20 uA for half of each period
+    assert fig["rail_3v6_ua"] == pytest.approx(25.0, abs=0.02)
+    # OK18 at 83.633 us, first edge at 83.7 us, the 64th at 90.0 us
+    assert fig["release_time_us"] == pytest.approx(90.0025, abs=3e-3)
+
+
+def test_bench_ramp_lowest_after_release_both_orders(tmp_path):
+    for dips in (((93_000, 1.2), (97_000, 0.6)), ((93_000, 0.6), (97_000, 1.2))):
+        ramp_bench_files(tmp_path, dips=dips)
+        fig = nm.bench_ramp(str(tmp_path))
+        assert fig["rst_n_min_after_pct"] == pytest.approx(100 * 0.6 / 1.8, abs=0.01)
+
+
+def test_bench_ramp_current_over_whole_periods(tmp_path):
+    # the hold ends half a period later: still 25 uA, over whole periods
+    ramp_bench_files(tmp_path, end_ns=103_050)
+    assert nm.bench_ramp(str(tmp_path))["rail_3v6_ua"] == pytest.approx(25.0, abs=0.02)
+
+
+def test_bench_ramp_short_hold_fails(tmp_path):
+    ramp_bench_files(tmp_path, end_ns=101_500)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_bench_ramp_record_ends_soon_after_release_fails(tmp_path):
+    ramp_bench_files(tmp_path, trip=3.3, end_ns=101_000, dips=())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_bench_ramp_rail_not_at_3v6_fails(tmp_path):
+    ramp_bench_files(tmp_path, top=3.3, trip=2.9)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_bench_ramp_ok18_before_clock_fails(tmp_path):
+    ramp_bench_files(tmp_path, clk_start_ns=84_000)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_bench_ramp_missing_current_or_file_fails(tmp_path):
+    ramp_bench_files(tmp_path, currents=False)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+    os.remove(tmp_path / "ramp_static.dat")
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_bench_ramp_garbled_file_fails(tmp_path):
+    ramp_bench_files(tmp_path)
+    (tmp_path / "ramp.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_ramp(str(tmp_path))
+
+
+def test_mean_over_periods_known_answer():
+    t = [k * 1e-9 for k in range(1001)]
+    y = [1.0 if (k % 100) < 25 else 0.0 for k in range(1001)]
+    # ten periods at 25 % duty (the step between samples adds half a sample each edge)
+    assert nm.mean_over_periods(t, y, 0.0, 1e-6, 100e-9, least=10) == pytest.approx(0.25, abs=0.002)
+    with pytest.raises(nm.MeasureError):
+        nm.mean_over_periods(t, y, 0.05e-6, 1e-6, 100e-9, least=10)
+
+
+# ------------------------------------------------------------------ VDD18 detector
+def detector_files(tmp_path, thresholds, chatter=None, rails=nm.VDD18DET_RAILS, early=None):
+    """VDD18 0 -> 2 -> 0 V over 400 us (from 20 us); PG follows (rise, fall) of each rail, with
+    0.2 us highs at `early` and lows at `chatter`."""
+    for rail, (rise, fall) in zip(rails, thresholds):
+        v33 = float(rail)
+        rows, pg = [], 0.0
+        for k in range(0, 4401):
+            tk = k * 0.1e-6
+            if tk < 20e-6:
+                v18 = 0.0
+            elif tk < 220e-6:
+                v18 = 2.0 * (tk - 20e-6) / 200e-6
+            elif tk < 420e-6:
+                v18 = 2.0 * (420e-6 - tk) / 200e-6
+            else:
+                v18 = 0.0
+            if tk < 220e-6 and v18 >= rise:
+                pg = v33
+            if tk >= 220e-6 and v18 < fall:
+                pg = 0.0
+            if chatter is not None and chatter <= tk < chatter + 0.2e-6:
+                pg = 0.0
+            if early is not None and early <= tk < early + 0.2e-6:
+                pg = v33
+            elif early is not None and tk < 20e-6:
+                pg = 0.0
+            rows.append((tk, v33 * min(tk / 10e-6, 1.0), v18, pg))
+        write(tmp_path, f"vdd18det_{rail}", ["time", "v(vdd33)", "v(vdd18)", "v(xdut.pg)"], rows)
+
+
+def test_vdd18det_known_answer(tmp_path):
+    marks = [(1.429, 1.384), (1.45, 1.40), (1.47, 1.41), (1.532, 1.475)]
+    detector_files(tmp_path, marks)
+    fig = nm.bench_vdd18det(str(tmp_path))
+    # the sweep's 1 mV steps around each threshold
+    assert fig["rising_3v135_v"] == pytest.approx(1.429, abs=1.5e-3)
+    assert fig["falling_3v135_v"] == pytest.approx(1.384, abs=1.5e-3)
+    assert fig["rising_3v6_v"] == pytest.approx(1.532, abs=1.5e-3)
+    assert fig["falling_3v6_v"] == pytest.approx(1.475, abs=1.5e-3)
+    assert fig["rising_3v3_v"] > fig["falling_3v3_v"]
+    assert fig["pg_pulses_3v6"] == 0
+
+
+def test_vdd18det_pulse_before_sweep_counted(tmp_path):
+    detector_files(tmp_path, [(1.5, 1.45)] * 4, early=5e-6)
+    fig = nm.bench_vdd18det(str(tmp_path))
+    assert fig["pg_pulses_3v135"] == 1 and fig["pg_pulses_3v6"] == 1
+    assert fig["rising_3v135_v"] == pytest.approx(1.5, abs=1.5e-3)
+
+
+def test_vdd18det_chatter_fails(tmp_path):
+    detector_files(tmp_path, [(1.5, 1.45)] * 4, chatter=200e-6)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_vdd18det(str(tmp_path))
+
+
+def test_vdd18det_pg_high_at_zero_fails(tmp_path):
+    detector_files(tmp_path, [(1.5, -1.0)] * 4)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_vdd18det(str(tmp_path))
+
+
+def test_vdd18det_missing_or_wrong_rail_fails(tmp_path):
+    detector_files(tmp_path, [(1.5, 1.45)] * 3, rails=nm.VDD18DET_RAILS[:3])
+    with pytest.raises(nm.MeasureError):
+        nm.bench_vdd18det(str(tmp_path))
+    detector_files(tmp_path, [(1.5, 1.45)], rails=["3.6"])
+    os.rename(tmp_path / "vdd18det_3.6", tmp_path / "vdd18det_3.465")
+    detector_files(tmp_path, [(1.5, 1.45)], rails=["3.6"])
+    with pytest.raises(nm.MeasureError):
+        nm.bench_vdd18det(str(tmp_path))

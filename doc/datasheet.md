@@ -64,9 +64,11 @@ model-record`, doc/design.md sections 11 and 12).
 | trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 37.4 / 32.0 / 43.5 | | mV | model |
 | trip jitter, rms | estimate from .noise | | 3.0 | 3.2 | mV | extracted (.noise) |
 | reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.27 | 1.43 | 1.97 | us | extracted |
-| reset release after the rising trip | 100 us ramp from 0 V, worst clock phase | 6.73 | 6.75 | 7.02 | us | extracted |
+| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.72 | 6.75 | 7.02 | us | extracted (ramp bench) |
 | release jitter, rms | 100 us ramp, the trip jitter over the ramp's slope | | 90 | 95 | ns | estimate from .noise |
-| RST_N before release | 100 us ramp from 0 V | | | 0.003 | % of VDD18 | extracted |
+| RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
+| lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
+| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.6 | 20.5 | uA | extracted (ramp bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
 | bias core settled | 1 us step from 0 V | | 4.20 | 4.32 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
@@ -76,10 +78,38 @@ model-record`, doc/design.md sections 11 and 12).
 | core area | navdet_core | | 20,273 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.73 to
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.72 to
 7.02 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (326 to 620 ns), most of it the
-comparator's, while the emitters' own RC takes 45 to 134 ns (doc/failures.md, items 47 and 59).
+lag from the rail crossing the static rising trip to OK18 (324 to 616 ns), most of it the
+comparator's, while the emitters' own RC takes 42 to 134 ns (doc/failures.md, items 47 and 59).
+
+The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
+--samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
+100 us and holds at 3.6 V until 103 us, and reset releases at 89.5 to 90.4 us. The current is
+the rail source's average over the last 2 us (20 clock periods). For comparison, the quiescent
+row at 3.3 V and 27 C reads 14.4 uA.
+
+### VDD18 detector
+
+The level shifter (navdet_ls) keeps OK18 low until VDD18 is high enough for its 1.8 V stages.
+A long NMOS with its gate on VDD18 works against a 0.3 uA PMOS chain from VDD33, and a Schmitt
+trigger turns the result into PG. Because the pull-up runs from VDD33, the threshold moves with
+the rail, by 0.22 to 0.25 V per volt of VDD33. The thresholds below are VDD18 where PG rises
+(VDD18 rising) and where it falls again (VDD18 falling), with the level shifter alone, VDD33
+held, and VDD18 swept 0 to 2 V and back at 10 mV/us through 1 ohm. They come from `signoff sim
+benches/design.toml vdd18det --corner C --samples 0 --schematic` (schematic).
+
+| VDD33 | tt, 27 C: rising / falling (V) | ss, -40 C | ff, 105 C |
+|---|---|---|---|
+| 3.135 V | 1.383 / 1.330 | 1.429 / 1.385 | 1.334 / 1.267 |
+| 3.3 V | 1.423 / 1.365 | 1.463 / 1.419 | 1.377 / 1.306 |
+| 3.465 V | 1.461 / 1.396 | 1.498 / 1.450 | 1.418 / 1.341 |
+| 3.6 V | 1.493 / 1.425 | 1.532 / 1.475 | 1.448 / 1.371 |
+
+The highest rising threshold, 1.532 V, leaves 88 mV to the lowest VDD18 of 1.62 V. At tt with
+VDD33 at 3.135 V, PG also pulsed high for 0.33 us while VDD33 came up through about 1.6 V (the
+bench's 10 us rise) with VDD18 still at 0 V, when the 1.8 V stages that PG enables have no
+supply. The bench counts such pulses (pg_pulses_*) and measures the thresholds from the sweep.
 
 ## Curves
 
@@ -94,8 +124,10 @@ model from the kit's device mismatch coefficients.
 
 ![trip spread](datasheet_trip_spread.png)
 
-Release on the 100 us ramp from 0 V at tt. OK18 follows the comparator when the rail crosses the
-rising trip, and RST_N rises on the 64th clock after it.
+Release on the ramp from 0 to 3.6 V in 100 us at tt, held at 3.6 V. OK18 follows the comparator
+when the rail crosses the rising trip, and RST_N rises on the 64th clock after it. CLK runs from
+69 us. The picture was made by scripts/datasheet_plots.py (plot_release) from the tt run of
+`signoff sim signoff/navdet.toml ramp --corner tt --samples 0` (extracted core).
 
 ![release on the ramp](datasheet_release_ramp.png)
 

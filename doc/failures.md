@@ -428,3 +428,14 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     the emitter sources run. func_midway now also requires OK18 low on both plateaus: at
     ss_cold it fails with the old bias (midway_from_zero_ok18_low = 0) and passes with the new
     one, which leaves start-up at 4.20 / 4.32 / 4.28 us (tt / ss_cold / ff_hot).
+
+## Fifth step: the ramp to 3.6 V
+
+62. **VDD18 detector bench refused at tt, 3.135 V (bench).** Symptom: the first tt run of
+    benches/vdd18det.sp stopped in its post with "PG switches 4 times" at VDD33 = 3.135 V, while
+    3.3 to 3.6 V and the other corners read one rise and one fall. Cause: PG pulsed high for
+    0.33 us at 5.0 us, with VDD33 at about 1.6 V on its 10 us rise and VDD18 still at 0 V, so the
+    pulse came before the sweep and was not a threshold. Fix: the post measures the thresholds
+    from the moment VDD18 passes 50 mV and prints the earlier PG rises as pg_pulses_*
+    (1 at tt, 3.135 V, else 0). The 1.8 V stages that PG enables have no supply at that moment.
+    The pulse itself was left as it is.
