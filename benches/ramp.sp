@@ -1,7 +1,7 @@
-* NAVDET ramp bench: release on the 0 to 3.6 V ramp, RST_N held there, rail current at 3.6 V
+* NAVDET ramp bench: release on a 0 to 3.6 V ramp, RST_N after it, rail current at 3.6 V
 * The static rising trip is read at VDD33 from OKR on two slow passes. The clocked pass then
-* ramps VDD33 from 0 to 3.6 V in tramp (100 us) and holds it; RST_N, OK18, CLK and the rail
-* source's current are recorded. make release-record runs the same deck at 30 and 300 us.
+* ramps VDD33 from 0 to 3.6 V in tramp (100 us) and holds it, recording RST_N, OK18, CLK and the
+* rail source's current. make release-record runs the same deck at 30 and 300 us.
 .include cells/navdet.spice
 .include build/navdet_seq.spice
 .param t18on = 0 rw = 3.01 mode = 0 tramp = 100u clkfrac = 0.69
@@ -11,15 +11,16 @@
 * CLK from 69 % of the ramp (2.48 V). Every clocked microsecond costs about 700 time points, and
 * the counter is held cleared while OK18 is low anyway. The lowest legal part (falling trip
 * 2.85 V) rises near 2.9 V, with BV up 4 us ahead of that (2.76 V), so CLK runs well before both.
+* The post refuses a run in which OK18 rises before CLK starts.
 .param tck2 = {clkfrac*tramp}
 .param tclk = {mode > 1.5 ? tck2 : 1}
 
-* hold at 3.6 V for at least 3 us, and until 12 us after the slowest rising trip (3.05 V)
-.param tend = {max(tramp + 3u, tramp*3.05/vtop + 12u)}
+* hold at 3.6 V for at least 3 us, and until 14 us after the slowest rising trip (3.05 V)
+.param tend = {max(tramp + 3u, tramp*3.05/vtop + 14u)}
 .csparam tstop = {m0*330u + m1*245u + m2*tend}
 
 * rail: three PWLs in series, only the mode's own is on
-* mode 0, coarse rising pass at 1 mV/us over 2.85 to 3.15 V, which holds every legal rising trip
+* mode 0, coarse rising pass at 1 mV/us over 2.85 to 3.15 V, round every legal rising trip (2.89 to 3.13 V)
 * mode 1, the static rising trip at 0.1 mV/us, +-10 mV around the coarse one
 * mode 2, the ramp to 3.6 V with CLK, then the hold
 Vr0 vrail_src r1 PWL(0 0 20u {m0*2.85} 30u {m0*2.85} 330u {m0*3.15})
