@@ -100,8 +100,10 @@ XMSN2 EN PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51
 XMSR EB PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6.25 l=20 ad=3.75 as=3.75 pd=13.7 ps=13.7
 
 * comparator input pair, two halves a side (common-centroid quad)
-XM1A DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
-XM1B DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
-XM2A DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
-XM2B DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=6 as=6 pd=21.2 ps=21.2
+* 480 um2 a side, 0.53 mV of offset sigma: the largest term of the trip's spread. Its ~1 pF a side
+* behind VT/I_E adds to the emitters' lag on a ramp.
+XM1A DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+XM1B DP EP NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+XM2A DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
+XM2B DN EN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=9 as=9 pd=31.2 ps=31.2
 .ends navdet_core
