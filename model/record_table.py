@@ -208,6 +208,53 @@ def cancellation_table(records, draws=1000):
                                "at the worst edge.")
 
 
+COMPARATOR_TERMS = ("input pair", "comparator mirror", "mirror degeneration", "comparator stage 2",
+                    "comparator stage 3", "comparator latch")
+EDGE_TEMPS = (-40.0, 27.0, 105.0)
+
+
+def offset_sigma(record):
+    """The comparator's input offset sigma (V): its terms' offsets in quadrature."""
+    try:
+        return math.sqrt(sum(record["mismatch_terms"][t]["vos"] ** 2 for t in COMPARATOR_TERMS))
+    except (KeyError, TypeError) as err:
+        raise RecordError(f"{record['corner']} has no comparator offset term {err}") from err
+
+
+def offset_table(records):
+    return ("| comparator input offset, sigma (mV) | "
+            + " | ".join(f"{offset_sigma(r) * 1e3:.3f}" for r in records) + " |")
+
+
+def edge_rows(record, temps=EDGE_TEMPS, draws=1000):
+    """(temperature, nominal trip, mean, 3 sigma, margin low, margin high) at each temperature,
+    with the corner's own mismatch table drawn on that temperature's coefficients (V)."""
+    rows = []
+    for temp in temps:
+        c = coefficients_at(record, temp)
+        trips = model.spread_by_term(c, record["mismatch_terms"], draws, seed=1)["all"]
+        mean, three = float(np.mean(trips)), 3 * float(np.std(trips))
+        rows.append((temp, float(model.trip(c)), mean, three) + margins(mean, three))
+    return rows
+
+
+def edge_table(records, temps=EDGE_TEMPS, draws=1000):
+    lines = ["| corner | temperature (C) | falling trip, no mismatch (V) | mean (V) / 3 sigma (mV) "
+             "of the draws | margin to 2.85 V / to 3.05 V (mV) |", "|---|---|---|---|---|"]
+    worst = None
+    for r in records:
+        for temp, nominal, mean, three, low, high in edge_rows(r, temps, draws):
+            lines.append(f"| {r['corner']} | {temp:g} | {nominal:.4f} | {mean:.4f} / "
+                         f"{three * 1e3:.1f} | {low * 1e3:+.1f} / {high * 1e3:+.1f} |")
+            edge = min(low, high)
+            if worst is None or edge < worst[0]:
+                worst = (edge, r["corner"], temp)
+    if worst is None:
+        raise RecordError("no records for the edge table")
+    return "\n".join(lines) + (f"\n\nWorst edge: {worst[0] * 1e3:+.1f} mV ({worst[1]}, "
+                               f"{worst[2]:g} C).")
+
+
 def main(paths):
     if not paths:
         print("usage: record_table.py build/model/CORNER.json ...", file=sys.stderr)
@@ -221,6 +268,10 @@ def main(paths):
         print(sigma_table(records))
         print()
         print(budget_table(records))
+        print()
+        print(offset_table(records))
+        print()
+        print(edge_table(records))
         print()
         print(cancellation_table(records))
     except (RecordError, model.ModelError) as err:

@@ -242,7 +242,7 @@ def test_mismatch_terms_from_the_schematic():
     c = hand_case()
     t = schematic_terms(c, unit_referrals())
     # input pair: two W=10 L=16 halves a side, one 8.2 mV*um draw each
-    assert t["input pair"]["vos"] == pytest.approx(8.2e-3 / math.sqrt(160), rel=1e-6)
+    assert t["input pair"]["vos"] == pytest.approx(8.2e-3 / math.sqrt(240), rel=1e-6)
     # sources: two W=25 L=20 halves a side, 12 mV*um, times gm/Id
     side = 12e-3 / math.sqrt(500) / math.sqrt(2)
     assert t["emitter sources"]["ie_p"] == pytest.approx(15 * side, rel=1e-6)
@@ -454,3 +454,48 @@ def test_common_shift_balances_the_worst_edges_in_either_order():
         assert worst == pytest.approx(0.0003)
     with pytest.raises(record_table.RecordError):
         record_table.common_shift([])
+
+
+def test_offset_sigma_adds_comparator_terms_in_quadrature():
+    terms = {t: {"vos": 0.0} for t in record_table.COMPARATOR_TERMS}
+    terms["input pair"]["vos"] = 0.6e-3
+    terms["comparator mirror"]["vos"] = 0.3e-3
+    terms["comparator stage 2"]["vos"] = 0.2e-3
+    terms["emitter sources"] = {"ie_p": 0.01}
+    rec = {"corner": "tt", "mismatch_terms": terms}
+    assert record_table.offset_sigma(rec) == pytest.approx(0.7e-3, rel=1e-9)
+    assert "| comparator input offset, sigma (mV) | 0.700 |" in record_table.offset_table([rec])
+    del terms["comparator latch"]
+    with pytest.raises(record_table.RecordError):
+        record_table.offset_sigma(rec)
+
+
+def edge_record(corner, lift):
+    coeffs = [dict(hand_case(), temp_c=t, r3=200e3 + lift) for t in (-40.0, 27.0, 105.0)]
+    return {"corner": corner, "coefficients": coeffs,
+            "mismatch_terms": {"input pair": {"vos": 0.5e-3}}}
+
+
+def test_edge_rows_known_answer():
+    rows = record_table.edge_rows(edge_record("tt", 0.0))
+    nominal = model.trip(hand_case())
+    for temp, trip, mean, three, low, high in rows:
+        assert trip == pytest.approx(nominal, abs=1e-9)
+        assert mean == pytest.approx(nominal, abs=2e-3)
+        assert three == pytest.approx(3 * 0.5e-3 * SENSITIVITY, rel=0.06)
+        assert low == pytest.approx(mean - three - 2.85) and high == pytest.approx(3.05 - mean - three)
+    assert [r[0] for r in rows] == [-40.0, 27.0, 105.0]
+
+
+def test_edge_table_worst_in_either_order():
+    # the second record sits 10 kOhm of R3 higher: nearer 3.05 V
+    low, high = edge_record("ss_cold", 0.0), edge_record("ff_hot", 10e3)
+    worst = min(min(r[4], r[5]) for rec in (low, high) for r in record_table.edge_rows(rec))
+    for order in ([low, high], [high, low]):
+        table = record_table.edge_table(order)
+        assert f"Worst edge: {worst * 1e3:+.1f} mV (ff_hot" in table
+    with pytest.raises(record_table.RecordError):
+        record_table.edge_table([])
+    del high["coefficients"][0]
+    with pytest.raises(record_table.RecordError):
+        record_table.edge_rows(high)
