@@ -181,6 +181,8 @@ def lead(t, rail, flag, vtrip, level):
 OKR_LEVEL = 1.5          # V: rail-domain logic threshold of OKR (rail 2.7 to 3.6 V)
 SLOW_RATE = 105.0        # V/s: 0.1 mV/us plus 5 %, the fine passes' slope limit
 COARSE_RATE = 1050.0     # V/s: 1 mV/us plus 5 %
+TRIP_COARSE_RATE = 3150.0  # V/s: the trip bench's coarse fall, 3 mV/us plus 5 %
+TRIP_COARSE_BEFORE = 3e-6  # s: its slope window ahead of the crossing (9 mV at 3 mV/us)
 PERIOD = 100e-9          # s: CLK period (10 MHz)
 EDGES = 64               # CLK edges from OK18 rising to release
 BOUNCE_WINDOW = 20e-6    # s: crossings this close after a trip are the same decision bouncing
@@ -193,6 +195,9 @@ def trip_at(t, rail, okr, edge, start, max_rate, what, before=None):
     dragged late out of a fast segment into the slow one, is never reported."""
     tc = first_crossing(t, okr, OKR_LEVEL, edge, start=start, what=what)
     before = before if before is not None else 4e-3 / max_rate
+    if before <= 1.5e-6:
+        raise MeasureError(f"{what}: slope window of {before * 1e6:.3g} us leaves nothing "
+                           "outside the 1 us next to the event")
     # the windows leave out 1 us either side of the event: the circuit's own current step there
     # moves the pin voltage through the 1 ohm source resistance
     t_a, t_b = tc - before, min(tc + 10e-6, t[-1])
@@ -262,18 +267,22 @@ def release_edges_ok(t, clk, ok18, rst_n, vdd18, after, what, checks, before=Non
 
 # ------------------------------------------------------------------ bench recipes
 def bench_trip(run):
+    # trip.dat is the whole transient; the fine pass starts where trip_coarse.dat ends
     fine, coarse = load(os.path.join(run, "trip.dat")), load(os.path.join(run, "trip_coarse.dat"))
     t, rail, okr = fine["time"], column(fine, "v(vdd33)"), column(fine, "v(xdut.okr)")
-    tf, vf = trip_at(t, rail, okr, "fall", 30e-6, SLOW_RATE, "falling trip")
+    tc = coarse["time"]
+    start = tc[-1]
+    if t[-1] <= start:
+        raise MeasureError("trip.dat ends before the fine pass")
+    tf, vf = trip_at(t, rail, okr, "fall", start, SLOW_RATE, "falling trip")
     # the rising trip lies ~50 mV (hundreds of us) later; a bounce of OKR right after the
     # falling trip (counted in chatter) is not a rising trip
     tr, vr = trip_at(t, rail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "rising trip")
     ep = column(fine, "v(xdut.ep)")
-    tc = coarse["time"]
     _, vfc = trip_at(tc, column(coarse, "v(vdd33)"), column(coarse, "v(xdut.okr)"), "fall",
-                     30e-6, COARSE_RATE, "coarse falling trip")
+                     30e-6, TRIP_COARSE_RATE, "coarse falling trip", before=TRIP_COARSE_BEFORE)
     # chatter: OKR crossings beyond the two decisions (bounces within BOUNCE_WINDOW of a trip)
-    extra = len(crossings(t, okr, OKR_LEVEL, "either", start=30e-6)) - 2
+    extra = len(crossings(t, okr, OKR_LEVEL, "either", start=start)) - 2
     return {"falling_v": vf, "rising_v": vr, "hysteresis_mv": 1e3 * (vr - vf),
             "headroom_v": vf - value_at(t, ep, tf), "rate_shift_mv": 1e3 * (vfc - vf),
             "chatter": float(extra)}

@@ -185,42 +185,48 @@ def test_lag_after_never_crossing_fails():
         nm.lag_after(t, rail, 0.33, [1.0] * len(t), 0.0)
 
 
-def trip_files(tmp_path, vf, vr, rate_fine=0.1e3):
-    """A fine pass: rail down at rate_fine through vf (OKR falls there) and up through vr."""
-    rows, coarse = [], []
-    t = 0.0
+def trip_files(tmp_path, vf, vr, rate_fine=0.1e3, rate_coarse=3e3):
+    """The trip bench's transient: a coarse pass down at rate_coarse (its falling trip 4 mV
+    low) and up to 3.2 V, then a fine pass through vf and vr at rate_fine. trip_coarse.dat holds
+    the coarse pass, trip.dat all of it. Returns the time at which the fine pass starts."""
     vdd = 3.3
-    # 0..30 us at vdd, then down from vf + 20 mV to vf - 20 mV, then up to vr + 20 mV
-    for i in range(31):
-        rows.append((i * 1e-6, vdd, vdd, vdd - 0.8))
-    t = 30e-6
-    v = vf + 0.02
-    state = vdd
-    while v > vf - 0.02:
-        t += 10e-6
-        v -= rate_fine * 10e-6
-        if v <= vf:
-            state = 0.0
-        rows.append((t, v, state, v - 0.8))
-    while v < vr + 0.02:
-        t += 10e-6
-        v += rate_fine * 10e-6
-        if v >= vr:
-            state = v
-        rows.append((t, v, state, v - 0.8))
-    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.ep)"]
-    write(tmp_path, "trip.dat", cols, rows)
-    # coarse pass: the same at 1 mV/us, its trip 0.4 mV lower
+    rows = [(i * 1e-6, vdd, vdd, vdd - 0.8) for i in range(31)]
     t, v, state = 30e-6, vdd, vdd
-    for i in range(31):
-        coarse.append((i * 1e-6, vdd, vdd, vdd - 0.8))
-    while v > 2.7:
-        t += 1e-6
-        v -= 1e-3
-        if v <= vf - 0.0004:
+
+    def step(dt, dv, fall_at=None, rise_at=None):
+        nonlocal t, v, state
+        t += dt
+        v += dv
+        if fall_at is not None and v <= fall_at:
             state = 0.0
-        coarse.append((t, v, state, v - 0.8))
-    write(tmp_path, "trip_coarse.dat", cols, coarse)
+        if rise_at is not None and v >= rise_at:
+            state = vdd
+        rows.append((t, v, state, v - 0.8))
+
+    # coarse pass
+    while v > 2.8:
+        step(0.1e-6, -rate_coarse * 0.1e-6, fall_at=vf - 0.004)
+    while v < 3.2:
+        step(1e-6, 5e-3, rise_at=vr + 0.003)
+    for _ in range(5):
+        step(1e-6, 0.0)
+    cols = ["time", "v(vdd33)", "v(xdut.okr)", "v(xdut.ep)"]
+    write(tmp_path, "trip_coarse.dat", cols, rows)
+    start = t
+
+    # fine pass, 1 mV a step on the fast segments so that none overshoots
+    while v > vf + 0.01 + 1e-6:
+        step(0.1e-6, -1e-3)
+    while v > vf - 0.01 + 1e-6:
+        step(10e-6, -rate_fine * 10e-6, fall_at=vf)
+    while v < vr - 0.01 - 1e-6:
+        step(0.1e-6, 1e-3)
+    while v < vr + 0.01 - 1e-6:
+        step(10e-6, rate_fine * 10e-6, rise_at=vr)
+    for _ in range(5):
+        step(1e-6, 0.0)
+    write(tmp_path, "trip.dat", cols, rows)
+    return start
 
 
 def test_bench_trip_known_answer(tmp_path):
@@ -230,20 +236,20 @@ def test_bench_trip_known_answer(tmp_path):
     assert fig["rising_v"] == pytest.approx(3.01, abs=1.5e-3)
     assert fig["hysteresis_mv"] == pytest.approx(60, abs=2)
     assert fig["headroom_v"] == pytest.approx(0.8, abs=1e-3)
-    assert fig["rate_shift_mv"] == pytest.approx(-0.4, abs=1.1)
+    assert fig["rate_shift_mv"] == pytest.approx(-4, abs=1.1)
 
 
 def test_bench_trip_bounce_is_not_the_rising_trip(tmp_path):
     # OKR bounces high for 0.3 us right after the falling trip: the rising trip is still the
     # one 60 mV higher, and the bounce is counted as chatter
-    trip_files(tmp_path, 2.95, 3.01)
+    start = trip_files(tmp_path, 2.95, 3.01)
     p = tmp_path / "trip.dat"
     lines = p.read_text().splitlines()
     out, done = [lines[0]], False
     for ln in lines[1:]:
         tt, v, o, e = (float(x) for x in ln.split())
         out.append(ln)
-        if not done and o == 0.0:
+        if not done and tt > start and o == 0.0:
             out.append(f"{tt + 0.1e-6:.12e} {v:.12e} {3.3:.12e} {e:.12e}")
             out.append(f"{tt + 0.4e-6:.12e} {v:.12e} {0.0:.12e} {e:.12e}")
             done = True
@@ -259,6 +265,22 @@ def test_bench_trip_fast_window_fails(tmp_path):
     trip_files(tmp_path, 2.95, 3.01, rate_fine=1e3)
     with pytest.raises(nm.MeasureError):
         nm.bench_trip(str(tmp_path))
+
+
+def test_bench_trip_fast_coarse_pass_fails(tmp_path):
+    # the coarse pass may fall at 3 mV/us, not 4
+    trip_files(tmp_path, 2.95, 3.01, rate_coarse=4e3)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_trip(str(tmp_path))
+
+
+def test_trip_at_window_inside_the_event_fails(tmp_path):
+    # 1 us ahead of the crossing is all left out, so there is no slope to check
+    trip_files(tmp_path, 2.95, 3.01)
+    d = nm.load(str(tmp_path / "trip_coarse.dat"))
+    with pytest.raises(nm.MeasureError):
+        nm.trip_at(d["time"], d["v(vdd33)"], d["v(xdut.okr)"], "fall", 30e-6,
+                   nm.TRIP_COARSE_RATE, "coarse falling trip", before=1e-6)
 
 
 def test_bench_trip_dragged_out_of_fast_segment_fails(tmp_path):
@@ -281,6 +303,14 @@ def test_bench_trip_dragged_out_of_fast_segment_fails(tmp_path):
     with pytest.raises(nm.MeasureError):
         nm.trip_at(d["time"], d["v(vdd33)"], d["v(xdut.okr)"], "fall", 30e-6, nm.SLOW_RATE,
                    "falling trip")
+
+
+def test_bench_trip_without_fine_pass_fails(tmp_path):
+    # trip.dat holds only the coarse pass
+    trip_files(tmp_path, 2.95, 3.01)
+    (tmp_path / "trip.dat").write_text((tmp_path / "trip_coarse.dat").read_text())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_trip(str(tmp_path))
 
 
 def test_bench_trip_missing_file_fails(tmp_path):
