@@ -428,3 +428,19 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     the emitter sources run. func_midway now also requires OK18 low on both plateaus: at
     ss_cold it fails with the old bias (midway_from_zero_ok18_low = 0) and passes with the new
     one, which leaves start-up at 4.20 / 4.32 / 4.28 us (tt / ss_cold / ff_hot).
+
+62. **Trip bench hardly cheaper with shorter passes (bench).** Symptom: with fine windows of ±10 mV
+    and the coarse pass at 5 mV/us the simulated time fell from about 1,415 to 640 us, yet a run at
+    ss_cold still took about 22 s against 21 s with the old deck. Cause: the time goes to the
+    events, not the ramps. Stopped at nine points of a run at ss_cold, -40 C, ngspice had spent
+    about 6 s on the 0 → vdd power-up (1,140 time points, rejected ones included, in the first 20
+    us), about 2 s on each OKR decision and almost nothing on the ramps between them. The old deck
+    powered up twice. A second hazard was found when trip_at was read for the faster pass: at 5
+    mV/us trip_at's default window ahead of the crossing (4 mV's worth) was shorter than the 1 us it
+    leaves out, so the coarse slope check compared a reversed interval and always passed. Fix: one
+    transient. The coarse pass stops at 3.2 V, the rail's PWL is altered from the coarse trips and
+    the run resumes into the fine pass, so the power-up is paid once. Run beside the old deck under
+    the same load, a run takes 0.57 to 0.70 of the old CPU time. The coarse check has its own 3 us
+    window, and trip_at refuses a window of 1.5 us or less. Note that ngspice-45 does not take the
+    corners of an altered PWL as breakpoints, so the fine pass starts on a corner that the first PWL
+    already holds.
