@@ -17,13 +17,14 @@
 
 * hold at 3.6 V for at least 3 us, and until 14 us after the slowest rising trip (3.05 V)
 .param tend = {max(tramp + 3u, tramp*3.05/vtop + 14u)}
-.csparam tstop = {m0*330u + m1*245u + m2*tend}
+.csparam tstop = {m0*400u + m1*245u + m2*tend}
 
 * rail: three PWLs in series, only the mode's own is on
-* mode 0, coarse rising pass at 1 mV/us over 2.85 to 3.15 V, round every legal rising trip (2.89 to 3.13 V)
+* mode 0, power-up to the corner's supply as on the trip bench, down to 2.8 V (below every legal
+* falling trip), then a coarse rising pass at 1 mV/us to 3.15 V, round every legal rising trip
 * mode 1, the static rising trip at 0.1 mV/us, +-10 mV around the coarse one
 * mode 2, the ramp to 3.6 V with CLK, then the hold
-Vr0 vrail_src r1 PWL(0 0 20u {m0*2.85} 30u {m0*2.85} 330u {m0*3.15})
+Vr0 vrail_src r1 PWL(0 0 20u {m0*vdd} 30u {m0*vdd} 40u {m0*2.8} 50u {m0*2.8} 400u {m0*3.15})
 Vr1 r1 r2 PWL(0 0 20u {m1*(rw - 0.01)} 40u {m1*(rw - 0.01)} 240u {m1*(rw + 0.01)} 245u {m1*(rw + 0.01)})
 Vr2 r2 0 PWL(0 0 {tramp} {m2*vtop} {tend} {m2*vtop})
 .include benches/fixture.spi
@@ -33,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd33) v(xdut.okr)
 tran 0.1u $&tstop 0 1u
-meas tran vrc find v(vdd33) when v(xdut.okr)=1.5 rise=1 td=30u
+meas tran vrc find v(vdd33) when v(xdut.okr)=1.5 rise=1 td=45u
 alterparam rw = $&vrc
 alterparam mode = 1
 reset
