@@ -4,14 +4,14 @@ NAVDET design review
 This is the project's review table. It holds every serious finding of the first plan review
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
 revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
-benches showed (M1, M2, L1 to L3), and the bias-valid lows and the false OK after a short loss
-of the rail (B1, B2). Each row gives the failing case, its severity, the fix or the
+benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OK after a short loss
+of the rail (B1, B2), and the fourth review (R4-1 to R4-6). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
-Statuses are those of the second step: the whole monitor with Magic's extraction of the drawn
-navdet_core inside the schematic blocks, from the clean-clone ``make test`` run named in the
-README (commit 2e61ebe; the runs of 5fa9ffd and fbe256f gave the same figures), unless a row
-names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
+Statuses are from the whole monitor with Magic's extraction of the drawn navdet_core inside the
+schematic blocks: the clean-clone ``make test`` run named in the README (commit 65ac0da) for
+the R4 rows and the rows whose figures this step moved, and earlier clean-clone runs (2e61ebe,
+5fa9ffd, fbe256f) where a row gives their figures or names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
 row, and medium where a margin or a measurement is at stake.
@@ -30,13 +30,15 @@ row, and medium where a margin or a measurement is at stake.
      - 100 us ramp at every corner: the comparator lags its static threshold, so reset releases
        about 1 us late.
      - high
-     - BV's settling delay taken off the release path, the emitters at 0.6 uA, and two comparator
+     - BV's settling delay taken off the release path, the emitters at 0.6 uA, two comparator
        redesigns (a 5T with a drain resistor, resistor gain stages and a latch; a folded-cascode
-       front end, not adopted). Failures 31 to 39, 42 and 47.
+       front end, not adopted), and a fourth attempt with current switched up in reset and
+       source followers ahead of the pair (not adopted). Failures 31 to 39, 42, 47 and 59.
      - ramp: lag_ns, emitter_lag_ns, release_us (row ramp_release); cmplag: lag_cmp_ns
-     - **Missed** after three recorded attempts: lag 351 / 620 / 324 ns and release 6.75 / 7.02 /
-       6.72 us (tt / ss_cold / ff_hot), against 6.3 to 6.5 us. The emitters take 47 / 134 /
-       42 ns, the comparator the rest. Pending.
+     - **Missed** after four recorded attempts; the locked row carries out_of_reach records. Best
+       figures (attempt 2): lag 349 / 620 / 326 ns and release 6.75 / 7.02 / 6.73 us (tt /
+       ss_cold / ff_hot). With the larger input pair of R4-1 the release is 6.82 / 7.20 / 6.78 us
+       on the 0 to 3.6 V ramp (failure 64). Pending.
    * - F2
      - Rail held between 1.0 and 2.6 V: the starved pair reads EP = EN, its offset decides and
        reset can release.
@@ -210,13 +212,11 @@ row, and medium where a margin or a measurement is at stake.
        comparator offset is worth about 28 mV of trip (R_A/R4 plus the multiplier's response),
        not 23, and the comparator's PMOS mirror (16 mV of trip sigma at tt) had no budget line.
      - high
-     - None in the cells in this step. The budget is split by term and by corner (design notes,
-       section 12): the aim holds at tt and ff_hot with 15 mV to spare and misses at ss_cold by
-       14.5 mV. Base-current cancellation at TA with re-centring gains 4.4 mV there (model only).
-       A smaller comparator offset, the mirror first, is the larger lever. The transistor
-       mismatch row runs at tt only, as the limits file asks, and meets it (2.887 to 2.999 V).
-     - make model-record (doc/design.md, sections 11 and 12)
-     - Open: model only, not shown on transistors at ss_cold.
+     - Fixed with R4-1: the mirror degenerated in weak inversion, the input pair at 480 um² a
+       side and the trip centred with the model (failure 64).
+     - make model-record (doc/design.md, sections 11 and 12); trip_falling_mismatch at every corner
+     - Fixed: model sigma 19.1 / 20.5 / 19.7 mV, mean error plus 3 sigma inside the window at
+       -40, 27 and 105 C at every corner with 13.5 mV to spare.
    * - M2
      - ff_hot: the model's hysteresis was 64.1 mV against 58.5 mV from the trip bench.
      - medium
@@ -224,8 +224,8 @@ row, and medium where a margin or a measurement is at stake.
        105 C, and with it the comparator's internal hysteresis is 0.15 mV, not 0.35 mV. The block
        now copies the reference's NB unit current (doc/failures.md 57).
      - model (row model_agreement), trip
-     - Fixed: 58.7 mV from the model against 58.7 mV from the trip bench at ff_hot, 105 C
-       (both run after the fix); within 1.1 mV at tt and ss_cold.
+     - Fixed: 58.6 mV from the model against 58.2 mV from the trip bench at ff_hot, 105 C;
+       within 0.5 mV at tt and 1.7 mV at ss_cold (sign-off run of 65ac0da).
    * - L1
      - A low on OK18 shorter than the cells' clear time (about 1 ns) that ends within it
        before a clock edge: the gate netlist releases RST_N at once instead of after 64 edges.
@@ -282,14 +282,14 @@ row, and medium where a margin or a measurement is at stake.
        it. The aim (mean error plus 3 sigma inside 2.85 to 3.05 V) holds at tt and ff_hot and
        misses at ss_cold by 14.5 mV. No cell was changed for it in this step.
      - make model-record (sigma_<term>_mv, the split); trip rows
-     - Open at ss_cold (model only); see M1.
+     - Fixed with R4-1 and R4-4 (see there).
    * - R3-4
      - CI on 8 cores took 44.5 min and ~345 CPU-min, the function benches timed out at their
        12 minutes, and 345 CPU-min need ~173 min on 2 cores, over CI's 120.
      - high
      - Each bench simulates only what its checks need, each bench's minutes is at least twice
        its longest measured run, and the two configurations share the cores with signoff -j.
-     - the clean-clone CI run (README)
+     - the clean-clone CI run (README); R4-3
      - Fixed for the whole: clean-clone CI of 5fa9ffd on 8 cores 28.7 min and 167.6 CPU-min
        summed over the runs, of fbe256f on 2 cores 93.5 min and 175.9 CPU-min (README, CI
        time); every run under half its minutes. Open as budgets by bench: function runs up to
@@ -318,9 +318,65 @@ row, and medium where a margin or a measurement is at stake.
        new one (signoff sim, extracted core).
 
 
-Other things seen and left open: the trip drift is 36.2 mV at tt, inside the 60 mV row and
-outside the 30 mV stretch row (a tilt kept for cold headroom, and curvature). The trip jitter
-estimate from .noise is 3.0 / 2.5 / 3.2 mV rms (tt / ss_cold / ff_hot), without the comparator's
-own noise. Over the 30-sample mismatch run at tt the falling trip spans 2.887 to 2.999 V with a
-sigma of 21.6 mV (33 mV in the first cut), still above the 16 mV budget: the comparator's
-0.87 mV of offset, at about 28 mV of trip a millivolt (design notes, section 11), is most of it.
+   * - R4-1
+     - The locked mismatch row ran its 30 seeds at tt alone, while the specification asks for the
+       falling trip including the mismatch run at every corner. At ss_cold sample 23 read
+       2.8458 V, 4.2 mV under 2.85 V.
+     - high
+     - Lock copied with the row at tt, ss_cold and ff_hot. The trip's sigma cut where it was
+       largest: mirror units W = 32 L = 2 with 0.45 MOhm of degeneration, input pair halves
+       W = 15, then the trim segment from 8 to 19 um (+10 mV), centred with the model
+       (failure 64).
+     - trip_falling_mismatch at tt, ss_cold and ff_hot (90 runs)
+     - Met: 2.884 to 3.001 V over the 90 seeds (signoff sim, extracted core; the clean-clone
+       sign-off run in the README).
+   * - R4-2
+     - Rail ramps stopped at the corner's supply, so nothing above 3.465 V was simulated.
+     - high
+     - The ramp bench rises from 0 to 3.6 V in 100 us and holds there at least 5 us past the
+       release; it prints RST_N's lowest level after release and the rail current at 3.6 V. The
+       VDD18 detector's threshold against VDD33 has its own design bench (vdd18det).
+     - ramp (project row ramp_stays_released); benches/design.toml vdd18det
+     - Met: RST_N stays above 99.98 % of VDD18 after release at every corner; 12.0 to 20.5 uA at
+       3.6 V. The detector rises at 1.532 V of VDD18 at worst (ss, -40 C, VDD33 = 3.6 V), 88 mV
+       under 1.62 V (datasheet).
+   * - R4-3
+     - Sixty more trip runs at 0.47 CPU-min each would take CI to about 200 CPU-min.
+     - high
+     - Cheaper passes, each checked against the figures it replaced: one trip transient resumed
+       into a +-10 mV fine pass (falling trips within 0.21 mV over 9 corner-temperatures and 30
+       seeds, failure 63), and CLK on the ramp from 69 % of it (release, lag and phase within
+       0.1 ns of CLK from 0 at every corner, doc/design.md section 13).
+     - the clean-clone CI run's CPU-min summed by run folder (README)
+     - Fixed: see the README's CI time.
+   * - R4-4
+     - The lowest seed sits on 2.85 V at ss_cold, and drawing the comparator redraws the seeds,
+       so centring on one draw would not survive the layout.
+     - high
+     - The trip was centred with the model's 1,000 draws, not on the 30 seeds: mean error plus
+       3 sigma inside 2.85 to 3.05 V at -40, 27 and 105 C at every corner (aim).
+     - make model-record (edge table, doc/design.md section 12); the locked row
+     - Aim met with 13.5 mV at the worst edge (ff_hot process, -40 C). The check on an extracted
+       comparator belongs to the step that draws it.
+   * - R4-5
+     - Offset sigma 0.87 mV over 30 samples against 1.0 mV: a fresh draw would exceed the row
+       about one time in five.
+     - high
+     - The mirror first, then the input pair (R4-1). The model record's comparator devices are
+       still referred by their schematic names, which is right while navdet_cmp is schematic.
+     - offset_sigma; make model-record (comparator input offset)
+     - Fixed: model 0.64 / 0.63 / 0.67 mV (aim 0.8 mV or less); the offset bench reads 0.59 mV
+       over 30 samples at tt.
+   * - R4-6
+     - A drawn comparator needs its own locked limits file for its analog configuration.
+     - medium
+     - None in this step: the comparator is not drawn yet. The locked file comes with the step
+       that draws it.
+     - the lock check
+     - Open: the next step's.
+
+Other things seen and left open: the trip drift is 40.6 mV at tt, inside the 60 mV row and
+outside the 30 mV stretch row (a tilt kept for cold headroom, and curvature; it was 37.8 mV
+before this step's comparator and trim changes). The trip jitter estimate from .noise is about 2.4 to 3.3 mV rms, without
+the comparator's own noise. The start-up settling at ss_cold moved from 4.32 to 4.75 us with the
+larger input pair, inside its 5 us row.

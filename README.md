@@ -25,67 +25,66 @@ doc/datasheet.md and the design notes are doc/design.md.
 
 ## Results
 
-All figures below come from one `make test` run on a clean clone of commit 2e61ebe (`bash
+All figures below come from one `make test` run on a clean clone of commit 65ac0da (`bash
 .ci/run` with an empty HOME: `signoff run signoff/navdet.toml` with `signoff run
 signoff/navdet_core.toml` beside it). Every bench simulates Magic's extraction of the drawn
-navdet_core (build/gds/navdet_core.gds from layout/navdet_core.py) inside the other blocks on the
-schematic (kit devices, junction areas, estimated wire loads). signoff's table calls such figures
-"on the schematic" because the other blocks are. Corners: tt 3.3 V 27 C; ss_cold ss 3.135 V
--40 C res/cap high; ff_hot ff 3.465 V 105 C res/cap low, with the trip rows also at -40, 27 and
-105 C at each. Limits are the specification's (signoff/navdet.limits.toml and
+navdet_core (the 1:8 pair, the multiplier units, the string, the emitter sources and the
+comparator's input pair) inside the other blocks, which are schematic (navdet_bias, navdet_cmp,
+navdet_deglitch, navdet_ls with kit devices, junction areas and estimated wire loads) and the
+counter's synthesised netlist on kit cells. signoff's table calls such figures "on the
+schematic" because the other blocks are. Corners: tt 3.3 V 27 C; ss_cold ss 3.135 V -40 C
+res/cap high; ff_hot ff 3.465 V 105 C res/cap low, with the trip rows also at -40, 27 and 105 C
+at each. Limits are the specification's (signoff/navdet.limits.toml and
 signoff/navdet_core.limits.toml, byte copies of the locked files).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.921 / 2.958 / 2.944 | 2.920 / 2.952 / 2.935 | 2.923 / 2.965 / 2.954 | met |
-| falling trip, 30 fixed-seed mismatch samples (tt, 27 C) | 2.85 to 3.05 V | 2.893 to 3.006 (σ 28.0 mV) | | | met |
-| falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean), -40 / 27 / 105 C | 2.85 to 3.05 V | 2.921 / 2.958 / 2.944 | 2.920 / 2.952 / 2.935 | 2.923 / 2.965 / 2.954 | met (extracted) |
-| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.9 / 55.6 / 58.0 | 52.9 / 55.4 / 57.9 | 53.0 / 55.8 / 58.6 | met |
-| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 37.8 | | | met; stretch missed |
-| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.87 | | | met |
+| falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.962 / 2.948 | 2.931 / 2.975 / 2.967 | met |
+| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.929 to 3.000 (σ 17.4 mV) | 2.884 to 2.959 (σ 17.8 mV) | 2.926 to 3.001 (σ 19.2 mV) | met |
+| falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean), -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.961 / 2.948 | 2.931 / 2.975 / 2.967 | met (extracted) |
+| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 55.4 / 57.7 | 52.9 / 55.0 / 57.4 | 52.9 / 55.7 / 58.2 | met |
+| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.6 | | | met; stretch missed |
+| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.59 | | | met |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.43 | 1.97 | 1.27 | met |
-| 100 us ramp: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.75 | 7.02 | 6.73 | **missed** (pending, four attempts) |
-| 100 us ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 349 ns | 620 ns | 326 ns | over budget |
-| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 48 ns | 134 ns | 45 ns | |
-| BV high before the rising trip on the ramp | ≥ 1 us budget | 20.1 us | 4.1 us | 36.5 us | |
-| 100 us ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.002 | 0.003 | met |
+| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.46 | 2.05 | 1.30 | met |
+| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.82 | 7.20 | 6.78 | **missed** (pending, four attempts) |
+| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 418 ns | 796 ns | 383 ns | over budget |
+| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 213 ns | 59 ns | |
+| BV high before the rising trip on the ramp | ≥ 1 us budget | 18.7 us | 3.7 us | 34.0 us | |
+| the same ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
+| the same ramp: lowest RST_N after release, up to and held at 3.6 V (own row) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
+| rail current at 3.6 V after release (design data) | — | 15.5 uA | 12.0 uA | 20.4 uA | |
 | quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.4 (VDD18: 0.97) | | | met |
-| bias core settled after a 1 us step | ≤ 5 us | 4.20 | 4.32 | 4.28 | met |
+| bias core settled after a 1 us step | ≤ 5 us | 4.25 | 4.75 | 4.33 | met |
 | whole circuit with the counter (func.sequence_ok) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
-| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.172 | 0.173 | 0.171 | met |
+| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.178 | 0.181 | 0.178 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
-| trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.5 | 3.2 | estimate |
-| release jitter on the 100 us ramp, the trip jitter over the ramp's slope (no limit) | — | ~90 ns rms | ~80 | ~95 | estimate |
-| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.91 | 0.37 | 1.47 | met |
-| model's falling trip / transistors' on the same bench | — | 2.9571 / 2.9580 V | 2.9188 / 2.9192 | 2.9532 / 2.9546 | model |
+| trip jitter, an estimate from .noise (no limit) | — | 3.1 mV rms | 2.4 | 3.3 | estimate |
+| release jitter on the ramp, the trip jitter over its 36 mV/us (no limit) | — | ~86 ns rms | ~67 | ~90 | estimate |
+| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 1.10 | 0.34 | 0.19 | met |
+| model's falling trip / transistors' on the same bench | — | 2.9670 / 2.9681 V | 2.9263 / 2.9266 | 2.9658 / 2.9660 | model |
 | logic bench: RTL and gate netlist against the reference model | 0 failures | 0 | | | met (one run, no analog corner) |
 | reset test from unknown flops in Icarus | 0 unknown | 0 | | | met (one run) |
 | routed counter, worst setup / hold slack at ss and ff, 5 % derate | ≥ 0 ns | 77.57 / 0.189 | | | met (one run, four Liberty corners) |
 | detailed router violations | 0 | 0 | | | met (one run) |
 | routed counter proved equal to the simulated netlist; logic benches on it (own rows) | 1; 0 failures; 0 unknown | 1; 0; 0 | | | met (one run) |
 
-The mismatch run's σ moved from 21.6 to 28.0 mV since the last release of this table because
-the bias gained two devices (the sources' flag in BV's power-on delay, failure 61), which
-shifts every later device's draw. The model's σ is 26.0 mV at tt.
-
 The model bench (model/bench.py) takes its coefficients from block simulations of the extracted
-core at each corner and runs its own transistor trip (doc/design.md, section 11). The records
-too long for CI come from `make model-record` (doc/design.md, sections 11 and 12): over 15
-temperatures the model's drift is 37.4 / 32.0 / 43.5 mV, and over 1,000 mismatch draws from the
-kit's device sigmas its falling trip has a sigma of 26.0 / 27.6 / 27.0 mV (tt / ss_cold /
-ff_hot). Drawn term by term, the input pair (17.5 mV at tt) and the comparator's PMOS mirror
-(16.2 mV) dominate. Mean error plus 3σ stays inside 2.85 to 3.05 V at tt and ff_hot and misses
-the low edge at ss_cold by 14.5 mV, which the transistor mismatch run, at tt only, does not
-cover (review rows M1 and R3-3).
+core at each corner and runs its own transistor trip (doc/design.md, section 11). `make
+model-record` gives the longer records: over 1,000 mismatch draws the falling trip's sigma is
+19.1 / 20.5 / 19.7 mV (tt / ss_cold / ff_hot), the comparator's input offset sigma 0.64 / 0.63 /
+0.67 mV, and the mean error plus 3 sigma stays inside 2.85 to 3.05 V at -40, 27 and 105 C at
+every corner, 13.5 mV from the edge at worst (doc/design.md, section 12). Before this release's
+comparator changes the same record gave 26.0 / 27.6 / 27.0 mV, and the lowest of the 30 seeds
+at ss_cold read 2.846 V (doc/failures.md 64).
 
-The release misses its window because the lag from the rising trip to OK18 is 300 to 700 ns
-against the 100 ns that 64 edges leave. `make release-record` gives the same lag on 30 and
-300 us ramps (doc/design.md, section 13). A fourth attempt, with more comparator current while
-reset is asserted and with source followers ahead of the input pair, was simulated and not
-adopted (doc/failures.md 59).
+The release misses its window because the lag from the rising trip to OK18 is 380 to 800 ns
+against the 100 ns that 64 edges leave. Four recorded attempts (doc/failures.md 47 and 59) did
+not bring it under 100 ns, and the larger input pair that the trip over mismatch needed added
+60 to 180 ns. The row stays pending with its figures; signoff also reports that it cannot read
+the locked row's out_of_reach records as files (signoff/pending).
 
 Apart from logic.failures, the logic bench also runs 204 lows on ok, each shorter than the
 cells' 1 ns clear delay and ending less than 1 ns before a clock edge. The gate netlist missed
@@ -96,35 +95,23 @@ and L1).
 
 ### CI time
 
-Clean-clone CI runs (`bash .ci/run` with an empty HOME, nothing else running); the first three
-gave the same figures for every row of the table above:
-
-| run | cores | wall time | CPU-min, the runs' times summed |
+| commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
-| 2e61ebe | 8 | 24.5 min | 153.6 CPU-min of user time for the whole of .ci/run (its build folder was not kept, so the sum below was not made for it) |
-| 5fa9ffd | 8 | 28.7 min | 167.6 |
-| fbe256f | 2 (taskset -c 0,1, so `make` picks the two-core order) | 93.5 min | 175.9 |
-| 91bf6f2 | 8 | 25.7 min | 149.0 (last run; every row passed but ramp_release, whose figures, like the stretch and estimate rows', were the same; the others were not compared one by one) |
+| 65ac0da | 8 | 22.5 min | 143.9 (navdet.toml 138.6, navdet_core.toml 5.3; the fault runs 3.7 more); user time of the whole .ci/run 144.4 |
+@CI2@
 
-A run's time is taken from its folder under build/signoff/*/spec/*/*/ (from run.sp written to
-the last file written; where signoff starts a corner's runs together, each from the end of the
-one before). 2e61ebe and 5fa9ffd differ in no deck or circuit, yet the second took 17 % more wall time,
-so the machine's own speed moves these figures by that much; 175.9 CPU-min leaves 2 % to the
-180 CPU-min budget, and 93.5 min on 2 cores leaves 22 % to CI's 120 min. On 8 cores the Makefile runs navdet_core.toml with
-`-j 1` beside navdet.toml with `-j 7`; on fewer than 4 cores it runs them one after the other with
-`-j` the number of cores.
-
-By bench, in CPU-min for 5fa9ffd on 8 cores / fbe256f on 2 cores, against the budget in the
-architecture's table: the five function benches 74.5 / 74.6 (budget 75, at most 5 a run; their
-longest runs took 6.3 and 6.1 min, so that per-run budget is missed), ramp 25.8 / 25.6 (21, missed),
-ripple and ripple_trip 18.6 / 21.8 (24), trip 15.0 / 20.6 (26), fall 5.0 / 6.9 (9), iq, drift,
-offset, noise, startup and model 5.6 / 5.8 (9), logic and flow 1.4 / 1.2 (2), navdet_core 7.9 / 3.4
-(10). The bvlow bench (review row B1), not in that table, costs 14.0 / 16.0. In the clocked benches
-the cost follows the simulated time: with CLK at 10 MHz and 1 ns edges ngspice takes 68 to 83 time
-points a clock period (5fa9ffd at tt: func_deep 44,294 points over 58 us, ramp 70,635 over 104 us),
-and each sequence is as long as its events and the 64 edges after each recovery need. In both runs
-every bench's `minutes` is at least twice its longest run (the closest: bvlow, 5.73 of 12 min, and
-the drawn core's trip, 1.35 of 3 min).
+A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
+file written. On 8 cores the Makefile runs navdet_core.toml with `-j 1` beside navdet.toml with
+`-j 7`; on fewer than 4 cores it runs them one after the other with `-j` the number of cores.
+By bench, in CPU-min for 65ac0da on 8 cores, against the plan's budget: the five function
+benches 61.7 (70; their longest runs took 5.2 and 5.1 min, a little over the plan's 5 a run),
+ramp 8.8 (18), ripple and ripple_trip 17.8 (21), trip 27.2 for 99 runs (28), bvlow 11.6 (8,
+missed), fall 5.4 (8), iq, drift, offset, noise, startup and model 5.2 (7), logic and flow 1.0
+(2), navdet_core.toml 5.3 (9). Every bench's `minutes` is at least twice its longest run there
+(the closest: the drawn core's trip, 0.80 of 3 min, and bvlow, 3.97 of 12). The trip passes and
+the ramp were made cheaper before the 60 added trip runs (doc/failures.md 63, doc/design.md
+section 13); with CLK at 10 MHz and 1 ns edges the clocked benches still cost about 700 time
+points a simulated microsecond.
 
 Open items, each with its reason, are in signoff/pending (printed by CI). The review table is
 doc/design_review.rst, design failures and their fixes are in doc/failures.md.
@@ -159,6 +146,8 @@ While designing, one bench at one corner, and the design data outside CI:
     make release-record   # the release on 30 and 300 us ramps at each corner (build/release.md;
                           # doc/design.md, section 13)
     make datasheet-plots  # the datasheet's curves from the last sign-off run and the model record
+    signoff sim benches/design.toml vdd18det --corner tt --samples 0 --schematic
+                          # the VDD18 detector's thresholds against VDD33 (datasheet)
 
 The counter's own benches run once, without analog corners (both are signoff benches as well):
 

@@ -48,44 +48,46 @@ Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_co
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
 with Magic's extraction of the drawn core and the other blocks from their schematics (kit
 devices, junction areas, estimated wire loads), from the clean-clone sign-off run of commit
-2e61ebe. "Model" figures come from model/navdet_model.py with coefficients from block
+65ac0da. "Model" figures come from model/navdet_model.py with coefficients from block
 simulations of the extracted core (the model bench of the same sign-off run, and `make
 model-record`, doc/design.md sections 11 and 12).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| falling trip | every corner, -40 to 105 C | 2.920 | 2.958 | 2.965 | V | extracted |
-| falling trip, 30 mismatch samples | tt, 27 C | 2.893 | 2.958 | 3.006 | V | extracted |
-| falling trip, σ over mismatch | tt, 27 C | | 28.0 | | mV | extracted (30 samples) |
-| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.836 / 2.785 / 2.834 | σ 26.0 / 27.6 / 27.0 mV | 3.044 / 3.011 / 3.043 | V | model |
-| rising trip | every corner, -40 to 105 C | 2.973 | 3.014 | 3.021 | V | extracted |
-| hysteresis | every corner, -40 to 105 C | 52.9 | 55.6 | 58.6 | mV | extracted |
-| trip drift, -40 to 105 C | tt, seven temperatures | | 37.8 | | mV | extracted |
-| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 37.4 / 32.0 / 43.5 | | mV | model |
-| trip jitter, rms | estimate from .noise | | 3.0 | 3.2 | mV | extracted (.noise) |
-| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.27 | 1.43 | 1.97 | us | extracted |
-| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.72 | 6.75 | 7.02 | us | extracted (ramp bench) |
-| release jitter, rms | 100 us ramp, the trip jitter over the ramp's slope | | 90 | 95 | ns | estimate from .noise |
+| falling trip | every corner, -40 to 105 C | 2.928 | 2.968 | 2.975 | V | extracted |
+| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.929 / 2.884 / 2.926 | | 3.000 / 2.959 / 3.001 | V | extracted |
+| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 17.4 / 17.8 / 19.2 | | mV | extracted (30 samples each) |
+| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.875 / 2.825 / 2.877 | σ 19.1 / 20.5 / 19.7 mV | 3.027 / 2.991 / 3.027 | V | model |
+| rising trip | every corner, -40 to 105 C | 2.981 | 3.023 | 3.031 | V | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.7 | 55.4 | 58.2 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 40.6 | | mV | extracted |
+| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.7 / 46.6 | | mV | model |
+| trip jitter, rms | estimate from .noise | 2.4 | 3.1 | 3.3 | mV | extracted (.noise) |
+| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.30 | 1.46 | 2.05 | us | extracted |
+| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.78 | 6.82 | 7.20 | us | extracted (ramp bench) |
+| release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 67 | 86 | 90 | ns | estimate from .noise |
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
-| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.6 | 20.5 | uA | extracted (ramp bench) |
+| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.5 | 20.4 | uA | extracted (ramp bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
-| bias core settled | 1 us step from 0 V | | 4.20 | 4.32 | us | extracted |
+| bias core settled | 1 us step from 0 V | | 4.25 | 4.75 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
 | quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
-| comparator input offset, σ | 30 samples, tt | | 0.87 | | mV | extracted |
-| model against transistors, falling trip | no mismatch, each corner | 0.37 | 0.91 | 1.47 | mV | model and extracted |
+| comparator input offset, σ | 30 samples, tt | | 0.59 | | mV | extracted |
+| comparator input offset, σ | 1,000 draws, tt / ss_cold / ff_hot | | 0.64 / 0.63 / 0.67 | | mV | model |
+| model against transistors, falling trip | no mismatch, each corner | 0.19 | 1.10 | 1.10 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.72 to
-7.02 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (324 to 616 ns), most of it the
-comparator's, while the emitters' own RC takes 42 to 134 ns (doc/failures.md, items 47 and 59).
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.78 to
+7.20 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
+lag from the rail crossing the static rising trip to OK18 (383 to 796 ns), most of it the
+comparator's, while the emitters' own RC takes 59 to 213 ns (doc/failures.md, items 47, 59 and
+64).
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
-100 us and holds at 3.6 V until 103 us, and reset releases at 89.5 to 90.4 us. The current is
+100 us and holds at 3.6 V until 103 us, and reset releases at 89.9 to 90.8 us. The current is
 the rail source's average over the last 2 us (20 clock periods). For comparison, the quiescent
 row at 3.3 V and 27 C reads 14.4 uA.
 
@@ -120,14 +122,15 @@ limit of the falling trip.
 ![trip against temperature](datasheet_trip_temperature.png)
 
 Spread of the falling trip at tt, 27 C: the 30-sample transistor run against 1,000 draws of the
-model from the kit's device mismatch coefficients.
+model from the kit's device mismatch coefficients. The locked row runs the same 30 seeds at
+ss_cold and ff_hot too (table above).
 
 ![trip spread](datasheet_trip_spread.png)
 
 Release on the ramp from 0 to 3.6 V in 100 us at tt, held at 3.6 V. OK18 follows the comparator
 when the rail crosses the rising trip, and RST_N rises on the 64th clock after it. CLK runs from
-69 us. The picture was made by scripts/datasheet_plots.py (plot_release) from the tt run of
-`signoff sim signoff/navdet.toml ramp --corner tt --samples 0` (extracted core).
+69 us. The small OK18 step near 1 us (about 0.28 V) comes while VDD18 rises with VDD33 still
+near 0 V, and RST_N stays at 0 V through it.
 
 ![release on the ramp](datasheet_release_ramp.png)
 
@@ -141,9 +144,9 @@ centre, the resistor string, and below it the emitter sources and the comparator
 
 ![core layout](navdet_core_layout.png)
 
-The curves are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off
-run's own output (spec/values.csv, the ramp and ripple benches' waveforms at tt) and from the
-model record. The layout picture is made by `make layout-picture`.
+The curves are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the clean-clone
+sign-off run of commit 65ac0da (its spec/values.csv and the ramp and ripple benches' waveforms
+at tt, extracted core) and from the model record of `make model-record` on the same cells. The layout picture is made by `make layout-picture`.
 
 ## Timing
 

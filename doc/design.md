@@ -77,8 +77,8 @@ gone, and R3 was then trimmed with a fine segment to put the 27 C trip near 2.95
 figures (README).
 
 Chosen: R2 = 48 units, R1 = 72 + 2 units (the 2-unit slice is dR1), R4 = 2 units, R3 = 44 units +
-an 8 um trim segment (32 um in the first cut, shortened when the emitter current rose to
-0.6 uA and moved the trip up), R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and
+a 19 um trim segment (32 um in the first cut, 8 um once the emitter current rose to 0.6 uA and
+moved the trip up, 19 um when the model's mean error plus 3 sigma was centred, section 12), R_hys = 1 unit, so n + 2 = 1 + 74/48 = 2.54 and
 R_A/R4 ≈ 23.3. The
 multiplier's base-current term at the falling trip (coeffs bench, tt): I_B1·R1 = 37.6 / 60.3 /
 71.4 mV at -40 / 27 / 105 C. Across the β corners it moves by the β factor (×0.78 at ss/res-high,
@@ -153,8 +153,8 @@ core).
 
 ## 7. Comparator
 
-The input pair (XM1A/B, XM2A/B in navdet_core, W=10 L=16, two halves a side) is loaded by a PMOS
-mirror of four W=8 L=8 units, each with its own 150 kOhm source resistor, and its tail is eight
+The input pair (XM1A/B, XM2A/B in navdet_core, W=15 L=16, two halves a side) is loaded by a PMOS
+mirror of four W=32 L=2 units, each with its own 0.45 MOhm source resistor, and its tail is eight
 NB units (1.6 uA at tt). A 1.4 MOhm resistor between the mirror drains sets the first stage's
 gain (about 9 at tt). The difference current flows through it and the diode side D1 carries only
 the common mode, so the mirror's gate capacitance is out of the signal path. Two resistor-loaded
@@ -165,13 +165,23 @@ Each OKR edge couples a few fC into N1 and the opposite charge into D1 through t
 capacitors. The kick outlasts the wrong-way transient that the switched slices put on EP - EN,
 so OKR crosses once at each trip (trip bench, chatter 0).
 
-The mirror sets most of the design. Its offset share is the units' threshold spread times
-g_m,p/g_m,n, and only degeneration lowers that ratio without making the units slower, but every
-volt of it comes out of the pair's drain headroom at 2.85 V, -40 C. Its size is a compromise
-between offset and recovery: with W = L = 20 the offset sigma was 0.66 mV, but the mirror's gate
-line lagged a fast rail rise, and when the rise stopped 20 mV short of the rising trip stage 1
-recovered past zero and set OK between the trips. W = L = 10 still did; W = L = 8 does not, at a
-sigma of 0.87 mV (30 seeds at tt); W = L = 6 gave 1.02 mV.
+The mirror's offset share is the units' threshold spread times g_m,p/g_m,n. Its gate area is
+held at 64 um² a unit, because with W = L = 20 the gate line lagged a fast rail rise, and when
+the rise stopped 20 mV short of the rising trip stage 1 recovered past zero and set OK between
+the trips (W = L = 10 still did). At a fixed area the kit draws the same threshold spread for
+any W/L, so the lever is the units' gm. A wide, short unit sits in weak inversion with a VSG
+about 0.1 V lower than the W = L = 8 unit it replaced, and that headroom goes into source
+degeneration: 180 mV across 0.45 MOhm instead of 60 mV across 150 kOhm. The pair's drains still
+sit higher than before at a 2.85 V rail and -40 C (saturation margin 59 / 39 / 83 mV at tt /
+ss_cold / ff_hot with the larger pair, against 54 / 35 / 72 mV, `make op`). Without the extra degeneration the wide
+unit is worse, because weak inversion raises gm/Id (failure 64). The mirror's share of the trip
+sigma fell from 16.2 to 7.8 mV at tt, and the pair, at 480 um² a side, from 17.5 to 14.4 mV. In
+the model the comparator's input offset sigma is 0.64 / 0.63 / 0.67 mV (tt / ss_cold / ff_hot);
+the offset bench reads 0.59 mV over 30 samples at tt (clean-clone sign-off run, README).
+
+The comparator lag figures below were taken before this change (W=10 pair, W=L=8 mirror). The
+larger pair adds about 0.3 pF a side at EP and EN, and on the 0 to 3.6 V ramp the emitters' lag
+went from 47 / 134 / 42 ns to 63 / 213 / 59 ns (failure 64).
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -195,7 +205,7 @@ cascode on the pair's drains cut the input RC at ss_cold to 53 ns and the compar
 ## 8. Layout of navdet_core (layout/navdet_core.py)
 
 The core is drawn by a klayout.db script (`make layout` writes build/gds/navdet_core.gds) and
-signed off by signoff/navdet_core.toml. Its area is about 22,000 um². The picture is
+signed off by signoff/navdet_core.toml. Its area is 20,273 um². The picture is
 doc/navdet_core_layout.png, plotted from the GDS by layout/plot_core.py.
 
 The top row holds the PNP array and the string, the bottom row the emitter sources and the input
@@ -210,7 +220,7 @@ past the right end of the buses. Each port is labelled once, on its met3 bus.
 | PNP array | 25 instances of the kit's sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 | 5 × 5 at 6.44 um, neighbours share the collector ring |
 | string | 52 res_high_po w = 1.41 segments at a 2.0 um pitch | XRD1, XRD2, R_hys, R3 with XR4A and XR4B inserted after its 16th and 30th chain positions, XR3T, XRD3, XRD4 |
 | emitter sources | XMSP1, XMSN1, XMSN2, XMSP2 (ABBA, W = 25 L = 20 each), then XMSR (W = 6.25) | one row in one NWELL with an n-tap ring on VDD33 |
-| input pair | XM1A, XM2A, XM2B, XM1B (ABBA) | one row in a p-tap ring on VSS |
+| input pair | XM1A, XM2A, XM2B, XM1B (ABBA, W = 15 L = 16 each) | one row in a p-tap ring on VSS |
 
 The array places the 1x device (XQN1) in the centre and the eight 8x units around it, so both
 sides share one centroid. The outer ring holds the multiplier units at the corners, the VM
@@ -252,10 +262,13 @@ devices by name, so it runs on the schematic: `make op` (`signoff sim benches/de
 
 | at -40 C | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sources, at the own trip (mV) | 81 | 85 | 77 |
-| sources, rail 2.85 V (mV) | 14 | 17 | 9 |
-| input pair, at the own trip (mV) | 146 | 124 | 165 |
-| input pair, rail 2.85 V (mV) | 54 | 35 | 72 |
+| sources, at the own trip (mV) | 89 | 92 | 84 |
+| sources, rail 2.85 V (mV) | 16 | 19 | 11 |
+| input pair, at the own trip (mV) | 162 | 136 | 188 |
+| input pair, rail 2.85 V (mV) | 59 | 39 | 83 |
+
+(`make op` on commit 65ac0da, schematic; before the fifth step's mirror, pair and trim changes
+the pair read 146 / 124 / 165 and 54 / 35 / 72 mV.)
 
 ## 10. Crossings
 
@@ -319,23 +332,24 @@ window around the model's trip at 1 mV/us (trip.sp), and prints model.trip_error
 | at the corner's temperature | tt, 27 C | ss_cold, -40 C | ff_hot, 105 C |
 |---|---|---|---|
 | (n + 2)·VEB1 (V) | 1.6510 | 1.9254 | 1.2943 |
-| I_BM·R1 (mV) | 61.3 | 30.0 | 84.8 |
-| (R_A/R4)·ΔVBE (V) | 1.2621 | 0.9813 | 1.5914 |
-| (R_A/R4)·Vos (mV) | -1.5 | -1.2 | -2.4 |
-| ε_B (mV) | -16.0 | -16.8 | -14.9 |
-| model falling trip (V) | 2.9571 | 2.9188 | 2.9531 |
-| transistor falling trip, same bench (V) | 2.9580 | 2.9192 | 2.9546 |
-| model.trip_error_mv | 0.91 | 0.37 | 1.47 |
-| model rising trip (V), hysteresis (mV) | 3.0128, 55.7 | 2.9727, 53.9 | 3.0119, 58.7 |
-| ΔVBE (mV), I_E (uA), β of a multiplier unit | 54.44, 0.643, 14.1 | 42.34, 0.460, 10.3 | 68.62, 0.880, 18.3 |
+| I_BM·R1 (mV) | 61.4 | 30.0 | 84.9 |
+| (R_A/R4)·ΔVBE (V) | 1.2722 | 0.9891 | 1.6040 |
+| (R_A/R4)·Vos (mV) | -1.4 | -1.3 | -2.3 |
+| ε_B (mV) | -16.1 | -17.0 | -15.1 |
+| model falling trip (V) | 2.9670 | 2.9263 | 2.9658 |
+| transistor falling trip, same bench (V) | 2.9681 | 2.9266 | 2.9660 |
+| model.trip_error_mv | 1.10 | 0.34 | 0.19 |
+| model rising trip (V), hysteresis (mV) | 3.0229, 55.9 | 2.9808, 54.6 | 3.0244, 58.6 |
+| ΔVBE (mV), I_E (uA), β of a multiplier unit | 54.44, 0.644, 14.1 | 42.34, 0.461, 10.3 | 68.62, 0.881, 18.3 |
 
-(model bench, `signoff sim signoff/navdet.toml model --corner C --samples 0`, extracted core.)
+(model bench of the clean-clone sign-off run of commit 65ac0da, the same as `signoff sim
+signoff/navdet.toml model --corner C --samples 0`, extracted core.)
 The transistor trip on this bench is read at 1 mV/us with steps of up to 1 us, and it moved by up
 to 1.3 mV between runs whose window moved with the model's trip.
 
-The model's hysteresis is within 1.1 mV of the trip bench's at every corner: 55.7 / 53.9 /
-58.7 mV against 55.1 / 52.9 / 58.7 mV (`signoff sim signoff/navdet.toml trip --corner C
---samples 0 --at temp=T` at tt 27 C, ss_cold -40 C and ff_hot 105 C). It used to read 64.1 mV at
+The model's hysteresis is within 1.7 mV of the trip bench's at every corner: 55.9 / 54.6 /
+58.6 mV against 55.4 / 52.9 / 58.2 mV (the same sign-off run's trip bench at tt 27 C, ss_cold
+-40 C and ff_hot 105 C). It used to read 64.1 mV at
 ff_hot. The comparator block fed its NB line from a fixed 200 nA, while the reference gives 290 nA
 at ff and 105 C (242 nA at 27 C, 195 nA at -40 C). The stage currents, and with them the gains
 ahead of the latch, follow NB, so the block read 0.35 mV of internal hysteresis at its input, and
@@ -354,34 +368,34 @@ cores).
 
 | temperature (C) | tt falling / rising (V) | ss_cold falling / rising (V) | ff_hot falling / rising (V) |
 |---|---|---|---|
-| -40.0 | 2.9203 / 2.9740 | 2.9188 / 2.9727 | 2.9221 / 2.9756 |
-| -29.6 | 2.9312 / 2.9852 | 2.9287 / 2.9829 | 2.9341 / 2.9880 |
-| -19.3 | 2.9397 / 2.9939 | 2.9362 / 2.9906 | 2.9436 / 2.9977 |
-| -8.9 | 2.9461 / 3.0006 | 2.9418 / 2.9964 | 2.9509 / 3.0054 |
-| 1.4 | 2.9509 / 3.0057 | 2.9458 / 3.0007 | 2.9564 / 3.0113 |
-| 11.8 | 2.9542 / 3.0094 | 2.9486 / 3.0038 | 2.9605 / 3.0158 |
-| 22.1 | 2.9564 / 3.0119 | 2.9502 / 3.0057 | 2.9633 / 3.0189 |
-| 32.5 | 2.9575 / 3.0134 | 2.9508 / 3.0066 | 2.9650 / 3.0210 |
-| 42.9 | 2.9577 / 3.0139 | 2.9505 / 3.0067 | 2.9656 / 3.0220 |
-| 53.2 | 2.9571 / 3.0136 | 2.9495 / 3.0060 | 2.9654 / 3.0222 |
-| 63.6 | 2.9556 / 3.0125 | 2.9477 / 3.0045 | 2.9643 / 3.0215 |
-| 73.9 | 2.9535 / 3.0107 | 2.9453 / 3.0025 | 2.9625 / 3.0201 |
-| 84.3 | 2.9507 / 3.0083 | 2.9423 / 2.9998 | 2.9600 / 3.0180 |
-| 94.6 | 2.9473 / 3.0053 | 2.9387 / 2.9965 | 2.9569 / 3.0152 |
-| 105.0 | 2.9434 / 3.0017 | 2.9346 / 2.9927 | 2.9531 / 3.0119 |
-| drift, falling (mV) | 37.4 | 32.0 | 43.5 |
+| -40.0 | 2.9278 / 2.9821 | 2.9263 / 2.9808 | 2.9296 / 2.9837 |
+| -29.6 | 2.9391 / 2.9936 | 2.9365 / 2.9913 | 2.9420 / 2.9963 |
+| -19.3 | 2.9479 / 3.0026 | 2.9444 / 2.9993 | 2.9518 / 3.0063 |
+| -8.9 | 2.9547 / 3.0096 | 2.9504 / 3.0054 | 2.9595 / 3.0143 |
+| 1.4 | 2.9599 / 3.0150 | 2.9548 / 3.0100 | 2.9654 / 3.0205 |
+| 11.8 | 2.9636 / 3.0190 | 2.9579 / 3.0134 | 2.9699 / 3.0253 |
+| 22.1 | 2.9661 / 3.0219 | 2.9599 / 3.0156 | 2.9730 / 3.0289 |
+| 32.5 | 2.9676 / 3.0237 | 2.9609 / 3.0169 | 2.9751 / 3.0313 |
+| 42.9 | 2.9682 / 3.0246 | 2.9610 / 3.0173 | 2.9761 / 3.0326 |
+| 53.2 | 2.9679 / 3.0246 | 2.9603 / 3.0170 | 2.9762 / 3.0331 |
+| 63.6 | 2.9668 / 3.0238 | 2.9589 / 3.0159 | 2.9755 / 3.0328 |
+| 73.9 | 2.9650 / 3.0224 | 2.9569 / 3.0141 | 2.9741 / 3.0317 |
+| 84.3 | 2.9626 / 3.0203 | 2.9542 / 3.0118 | 2.9720 / 3.0299 |
+| 94.6 | 2.9596 / 3.0176 | 2.9510 / 3.0089 | 2.9692 / 3.0275 |
+| 105.0 | 2.9560 / 3.0143 | 2.9472 / 3.0054 | 2.9658 / 3.0244 |
+| drift, falling (mV) | 40.4 | 34.7 | 46.6 |
 
 | corner | draws | mean (V) | sigma (mV) | lowest (V) | highest (V) | jitter, estimate from .noise (mV rms) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 2.9568 | 26.0 | 2.8364 | 3.0439 | 2.21 |
-| ss_cold | 1000 | 2.9183 | 27.6 | 2.7852 | 3.0110 | 2.10 |
-| ff_hot | 1000 | 2.9529 | 27.0 | 2.8340 | 3.0432 | 2.37 |
+| tt | 1000 | 2.9669 | 19.1 | 2.8754 | 3.0270 | 2.00 |
+| ss_cold | 1000 | 2.9260 | 20.5 | 2.8248 | 2.9911 | 1.90 |
+| ff_hot | 1000 | 2.9658 | 19.7 | 2.8766 | 3.0272 | 2.16 |
 
-The model's drift at tt (37.4 mV over 15 temperatures) agrees with the drift bench's 37.8 mV
-over seven (clean-clone CI of 2e61ebe). The draws put 0.1 / 0.7 / 0.1 % of parts below 2.85 V
-(tt / ss_cold / ff_hot) and none
-above 3.05 V. The lowest draw is the same row of random numbers at every corner, with the input
-pair at -3.6 sigma and the mirror at -2 sigma. The jitter estimate is the rms noise at EP - EN times
+The tables are those of the record run on commit 49f43fc (extracted core), whose cells are
+the released ones. The model's drift at tt (40.4 mV over 15 temperatures) agrees with the drift
+bench's 40.6 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
+at ss_cold (2.825 V, the same row of random numbers that is lowest at every corner), none at tt
+and ff_hot, and none above 3.05 V. The jitter estimate is the rms noise at EP - EN times
 the model's own dVs/dVos. The noise bench refers the same noise to the rail through .noise's own
 transfer, which falls at high frequency, and reads higher (3.0 / 2.5 / 3.2 mV). Both are estimates
 from .noise and neither is a transient noise run.
@@ -431,51 +445,49 @@ and in navdet_cmp it would take rule="threshold" and be referred by its own run.
 
 | term, drawn alone (mV) | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
 |---|---|---|---|
-| input pair | 17.52 | 19.38 | 16.85 |
-| comparator mirror | 16.23 | 16.32 | 17.46 |
-| mirror degeneration | 2.67 | 2.16 | 3.49 |
-| comparator stage 2 | 5.80 | 6.64 | 6.23 |
-| comparator stage 3 | 2.27 | 2.46 | 2.59 |
-| comparator latch | 1.99 | 1.90 | 2.49 |
-| emitter sources | 5.47 | 5.91 | 5.27 |
-| string resistor bodies | 3.24 | 2.80 | 3.91 |
-| string resistor heads | 1.75 | 1.37 | 2.37 |
+| input pair | 14.40 | 15.92 | 13.86 |
+| comparator mirror | 7.78 | 7.83 | 8.33 |
+| mirror degeneration | 2.21 | 1.78 | 2.90 |
+| comparator stage 2 | 5.20 | 5.98 | 5.53 |
+| comparator stage 3 | 2.02 | 2.22 | 2.30 |
+| comparator latch | 1.73 | 1.70 | 2.21 |
+| emitter sources | 5.50 | 5.95 | 5.30 |
+| string resistor bodies | 3.26 | 2.81 | 3.94 |
+| string resistor heads | 1.77 | 1.38 | 2.38 |
 | multiplier resistor bodies | 0.56 | 0.61 | 0.45 |
 | multiplier resistor heads | 0.04 | 0.04 | 0.04 |
-| pair saturation currents | 1.54 | 0.44 | 4.15 |
+| pair saturation currents | 1.55 | 0.44 | 4.18 |
 | multiplier saturation currents | 0.06 | 0.02 | 0.18 |
-| pair current gain | 1.23 | 1.35 | 1.17 |
+| pair current gain | 1.24 | 1.36 | 1.18 |
 | multiplier current gain | 0.76 | 0.37 | 1.05 |
-| root-sum-square of the terms | 25.86 | 27.34 | 26.86 |
-| every term drawn together | 26.04 | 27.60 | 27.03 |
+| root-sum-square of the terms | 18.86 | 20.23 | 19.49 |
+| every term drawn together | 19.08 | 20.51 | 19.70 |
 
-The terms add in quadrature to within 1 % of the full draw, so the trip is linear in them over
-these spreads. The comparator is 25.0 mV of the 26.0 at tt, that is 0.90 mV of offset at 27.7 mV
-of trip a millivolt, against the offset bench's 0.87 mV over 30 samples (mirror and later stages
-included). The 30-sample transistor run's sigma was 21.6 mV at tt, 17 % under the model's 26.0 mV;
-since the bias gained the sources' flag, which shifts every later device's draw, the same run
-reads 28.0 mV (clean-clone CI of 2e61ebe), 8 % over. A sigma from 30 samples is uncertain by
-about 13 % (one sigma), so the two readings lie 1.3 and 0.6 of that from the model.
+The terms add in quadrature to within 1.2 % of the full draw, so the trip is linear in them over
+these spreads. The comparator is 17.5 mV of the 19.1 at tt, that is 0.64 mV of offset at about
+27.3 mV of trip a millivolt, against the offset bench's 0.59 mV over 30 samples (mirror and later
+stages included). Before this step's changes the same record read 26.0 / 27.6 / 27.0 mV, with
+the input pair at 17.5 mV and the mirror at 16.2 mV at tt (failure 64). A sigma from 30 samples
+is uncertain by about 13 % (one sigma), and the 30 fixed seeds follow the netlist's devices, so
+margins are taken from the model and not from one draw.
 
 ## 12. Error budget of the falling trip
 
-The first trip budget held four sigma lines: comparator offset 13 mV, emitter currents 5.7 mV, resistor
-ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms above at tt:
+The first trip budget held four sigma lines: comparator offset 13 mV, emitter currents 5.7 mV,
+resistor ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms above at tt:
 
 | budget line | budgeted (mV) | model's terms at tt (mV) |
 |---|---|---|
-| comparator offset | 13 | input pair 17.5, comparator mirror 16.2, stages 2, 3, latch and degeneration 7.2 in quadrature: 25.0 |
+| comparator offset | 13 | input pair 14.4, comparator mirror 7.8, stages 2, 3, latch and degeneration 6.2 in quadrature: 17.5 |
 | emitter currents | 5.7 | 5.5 |
-| resistor ratios | 4 | string bodies 3.2, heads 1.8, multiplier 0.6: 3.7 |
-| pair | 4 | saturation currents 1.5, current gain 1.2: 2.0 |
-| total | 15.3 | 25.9 |
+| resistor ratios | 4 | string bodies 3.3, heads 1.8, multiplier 0.6: 3.8 |
+| pair | 4 | saturation currents 1.6, current gain 1.2: 2.0 |
+| total | 15.3 | 18.9 |
 
-The difference is the comparator line: 25.0 mV against 13 mV, about 21 mV more in quadrature.
-Its biggest part is the term that no budget line held, the comparator's PMOS mirror, 16.2 mV of
-trip at tt (0.60 mV at the comparator's input), with another 7.2 mV from the stages behind it.
-The input pair alone is 17.5 mV: its offset is 0.65 mV, and each millivolt is worth 27.7 mV of
-trip, not R_A/R4 = 23.2, because the multiplier's current follows I4 (section 11). The other
-three lines hold.
+The comparator line is still over its 13 mV, by the input pair. Its offset of 0.53 mV at 480 um²
+a side is worth 14.4 mV of trip, because each millivolt at the comparator's input moves the trip
+by about 27.3 mV, not R_A/R4 = 23.3, as the multiplier's current follows I4 (section 11). The
+mirror, which no line held before, is now 7.8 mV. The other three lines hold.
 
 The specification's ±100 mV then splits at each corner's own temperature as follows. Centring is
 tt at 27 C against 2.95 V; process and β compare the corner with tt at 27 C, β being the change of
@@ -483,23 +495,42 @@ the two base-current terms (I_BM·R1 and ε_B); temperature goes from 27 C to th
 
 | mV | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
 |---|---|---|---|
-| centring, tt at 27 C less 2.95 V | +7.1 | +7.1 | +7.1 |
-| process, at 27 C, less β | +0.0 | +2.6 | -2.4 |
-| β, the base-current terms at 27 C | +0.0 | -9.0 | +9.6 |
-| temperature, 27 C to the corner's own | +0.0 | -31.8 | -11.1 |
-| mean shift of the draws | -0.3 | -0.5 | -0.2 |
-| mean's error, total | +6.8 | -31.7 | +2.9 |
-| 3 sigma of the draws | 78.1 | 82.8 | 81.1 |
-| mean - 3 sigma / mean + 3 sigma (V) | 2.8787 / 3.0349 | 2.8355 / 3.0011 | 2.8718 / 3.0341 |
-| margin to 2.85 V / to 3.05 V (mV) | +28.7 / +15.1 | -14.5 / +48.9 | +21.8 / +15.9 |
+| centring, tt at 27 C less 2.95 V | +17.0 | +17.0 | +17.0 |
+| process, at 27 C, less beta | +0.0 | +2.6 | -2.4 |
+| beta, the base-current terms at 27 C | +0.0 | -9.0 | +9.6 |
+| temperature, 27 C to the corner's own | +0.0 | -34.2 | -8.3 |
+| mean shift of the draws | -0.1 | -0.2 | -0.0 |
+| mean's error, total | +16.9 | -24.0 | +15.8 |
+| 3 sigma of the draws | 57.2 | 61.5 | 59.1 |
+| mean - 3 sigma / mean + 3 sigma (V) | 2.9096 / 3.0241 | 2.8645 / 2.9876 | 2.9067 / 3.0249 |
+| margin to 2.85 V / to 3.05 V | +59.6 / +25.9 | +14.5 / +62.4 | +56.7 / +25.1 |
 
-The aim of mean error plus 3 sigma inside 2.85 to 3.05 V holds at tt (15.1 mV to spare, at the
-top) and at ff_hot (15.9 mV, at the top), and misses at ss_cold by 14.5 mV at the bottom. The cold
-end is the temperature line, the curvature and tilt of section 4 (-31.8 mV from 27 to -40 C),
-plus the β corner's -9.0 mV. Note that tt and ff at -40 C sit as low as ss_cold (2.920 and 2.922
-V without mismatch), so the cold end, not the ss process, is what misses. One shift of every trip
-by +14.8 mV (R3) would balance the worst bottom and top edges at +0.3 mV, with the tt centring at
-+22 mV.
+The aim of mean error plus 3 sigma inside 2.85 to 3.05 V holds at each corner's own temperature,
+with 14.5 mV to spare at the bottom at ss_cold and 25 mV at the top at tt and ff_hot. The cold end
+is still the temperature line (-34.2 mV from 27 to -40 C at ss), so the trip was centred with the
+19 um trim 17 mV above 2.95 V at tt, 27 C. The aim is also read at -40, 27 and 105 C at every
+corner. There the record draws the same mismatch table, with its comparator referrals from the
+corner's own temperature, on the coefficients of each temperature:
+
+| comparator input offset, sigma (mV) | 0.642 | 0.631 | 0.671 |
+
+| corner | temperature (C) | falling trip, no mismatch (V) | mean (V) / 3 sigma (mV) of the draws | margin to 2.85 V / to 3.05 V (mV) |
+|---|---|---|---|---|
+| tt | -40 | 2.9278 | 2.9276 / 62.6 | +14.9 / +59.8 |
+| tt | 27 | 2.9670 | 2.9669 / 57.2 | +59.6 / +25.9 |
+| tt | 105 | 2.9560 | 2.9560 / 57.5 | +48.4 / +36.5 |
+| ss_cold | -40 | 2.9263 | 2.9260 / 61.5 | +14.5 / +62.4 |
+| ss_cold | 27 | 2.9605 | 2.9604 / 56.9 | +53.5 / +32.7 |
+| ss_cold | 105 | 2.9472 | 2.9472 / 58.0 | +39.1 / +44.8 |
+| ff_hot | -40 | 2.9296 | 2.9294 / 65.8 | +13.5 / +54.8 |
+| ff_hot | 27 | 2.9741 | 2.9740 / 59.6 | +64.4 / +16.4 |
+| ff_hot | 105 | 2.9658 | 2.9658 / 59.1 | +56.7 / +25.1 |
+
+Worst edge: +13.5 mV (ff_hot, -40 C).
+
+The worst edges are 13.5 mV at the bottom (ff_hot process at -40 C) and 16.4 mV at the top (ff
+at 27 C). The transistor run's 90 seeds (30 at each corner, at its own temperature) span 2.884 to
+3.001 V in the clean-clone sign-off run (README).
 
 Base-current cancellation at TA (the pair's and the replica's base currents returned into the tap)
 was tried in the model only; the cells are as built. It removes ε_B, which lifts the trip by 16.0 /
@@ -508,17 +539,15 @@ at 27 C where it is:
 
 | | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
 |---|---|---|---|
-| falling trip, no mismatch (V) | 2.9571 | 2.9232 | 2.9479 |
-| change against as built, re-centred (mV) | +0.0 | +4.4 | -5.2 |
-| mean (V) / 3 sigma (mV) of the draws | 2.9568 / 77.3 | 2.9227 / 82.0 | 2.9477 / 80.2 |
-| margin to 2.85 V / to 3.05 V (mV) | +29.5 / +15.9 | -9.3 / +45.3 | +17.5 / +22.1 |
+| falling trip, no mismatch (V) | 2.9670 | 2.9307 | 2.9605 |
+| lift by the cancellation alone (mV) | +16.1 | +17.0 | +15.1 |
+| change against as built, re-centred (mV) | +0.0 | +4.4 | -5.3 |
+| mean (V) / 3 sigma (mV) of the draws | 2.9669 / 56.6 | 2.9305 / 60.9 | 2.9605 / 58.4 |
+| margin to 2.85 V / to 3.05 V (mV) | +60.3 / +26.5 | +19.6 / +58.6 | +52.1 / +31.1 |
 
 At these corners the pair's base current hardly changes with temperature (I_E falls with β at
--40 C and rises with it at 105 C), so the cancellation mostly offsets the trip, and the cold end
-gains 4.4 mV after re-centring: ss_cold still misses, by 9.3 mV. With the cancellation, one further
-shift of +12.6 mV would leave 3.3 mV at the worst edge. The larger lever is the comparator's offset:
-every 0.1 mV taken off its 0.90 mV gives about 8 mV of 3 sigma, and the mirror is the half of it
-that no line budgeted.
+-40 C and rises with it at 105 C), so the cancellation mostly offsets the trip and gains 4.4 mV at
+the cold end after re-centring. It is not needed for the aim and was not built.
 
 ## 13. Release latency
 
@@ -551,6 +580,15 @@ and still oscillated at -40 C. The followers' gain of 0.79 multiplies every offs
 by 1.27, which the 1 mV offset row does not allow at today's device areas. The row
 ramp_release stays pending with four recorded attempts.
 
+The sign-off ramp now rises from 0 to 3.6 V in 100 us at every corner (36 mV/us) and holds at
+3.6 V until at least 5 us after the release. Every clocked microsecond costs about 700 time
+points, so CLK starts at 69 % of the ramp (2.48 V), below the rising trip of any legal part
+with BV still low, and the post refuses a run in which OK18 rises before CLK. Against CLK from
+0 on the same deck (before this step's comparator changes) the release moved by at most 0.1 ns,
+the lag by 0.06 ns and the phase by 0.07 ns at tt, ss_cold and ff_hot, and a run's cost fell from
+6.2 to 7.2 CPU-min to 3.0 to 3.3. The larger input pair of section 7 then moved the release to
+6.82 / 7.20 / 6.78 us (failure 64); the table above predates it.
+
 Transient runs are noiseless. On a real part the trip's noise (the noise bench's estimate,
-3.0 / 2.5 / 3.2 mV rms at tt / ss_cold / ff_hot) over the 100 us ramp's slope (33 / 31 /
-35 mV/us) puts about 90 / 80 / 95 ns rms of jitter on the release, an estimate from .noise.
+3.1 / 2.4 / 3.3 mV rms at tt / ss_cold / ff_hot, clean-clone sign-off run) over the ramp's
+36 mV/us puts about 86 / 67 / 90 ns rms of jitter on the release, an estimate from .noise.

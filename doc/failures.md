@@ -455,3 +455,38 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     window, and trip_at refuses a window of 1.5 us or less. Note that ngspice-45 does not take the
     corners of an altered PWL as breakpoints, so the fine pass starts on a corner that the first PWL
     already holds.
+
+## Fifth step: the trip over mismatch at every corner
+
+64. **Lowest of the 30 seeds under 2.85 V at ss_cold.** Symptom: with the locked mismatch row
+    at every corner, sample 23 read 2.8458 V at ss_cold (30 seeds, σ 28.5 mV), and the model's
+    mean error plus 3σ missed the low edge there by 14.5 mV. Cause: the comparator's offset,
+    0.90 mV in the model at about 28 mV of trip a millivolt, of which the input pair gave 0.65 mV
+    and the PMOS mirror 0.59 mV. A first try with the mirror units at W = 16, L = 4 (the same
+    gate area, so the same threshold spread and gate-line capacitance) and the old 150 kOhm
+    raised the mirror's term from 16.2 to 19.0 mV of trip at tt: the units moved towards weak
+    inversion, where gm/Id is higher. The headroom that the lower VSG frees has to go into
+    degeneration. Fix: mirror units W = 32, L = 2 with 0.45 MOhm each (180 mV instead of 60 mV);
+    at a 2.85 V rail, -40 C the input pair's saturation margin still rose from 54 / 35 / 72 mV to
+    59 / 39 / 83 mV (tt / ss_cold / ff_hot, make op, with the larger pair below). Input pair halves W = 10 to W = 15 (480 um²
+    a side), DRC and LVS clean at the same core area. The trim segment from 8 to 19 um, +10 mV.
+    Model (make model-record): offset σ 0.90 to 0.64 mV at tt, trip σ 26.0 / 27.6 / 27.0 to
+    19.1 / 20.5 / 19.7 mV, and mean error plus 3σ inside 2.85 to 3.05 V at -40, 27 and 105 C at
+    every corner with 13.5 mV to spare (ff_hot, -40 C). Transistors: the 90 seeds span 2.884 to
+    3.001 V (signoff sim ... trip --corner tt,ss_cold,ff_hot --samples 30), the offset bench reads
+    0.59 mV over 30 samples. What it cost, on the ramp bench (`signoff sim signoff/navdet.toml
+    ramp --corner C --samples 0`, the new 0 to 3.6 V ramp before and after): the pair's extra
+    0.3 pF a side behind VT/I_E raised the emitters' lag from 47 / 134 / 42 ns to 63 / 213 /
+    59 ns and the lag to OK18 from 350 / 616 / 324 ns to 418 / 796 / 383 ns, so the release
+    moved from 6.75 / 7.02 / 6.72 us to 6.82 / 7.20 / 6.78 us (tt / ss_cold / ff_hot). The
+    start-up bench's EP - EN settling at ss_cold went from 4.32 to 4.75 us, inside the 5 us row.
+    The trim raised the trip by 10 mV at 27 C and 7.7 mV at -40 C, and the drift at tt went from
+    37.8 to 40.6 mV.
+
+65. **Release counted from an edge just before OK18's mid-level (bench).** Symptom: func_midway
+    at ss_cold with the new mirror, recovery1_release_64 = 0: RST_N rose on the 63rd edge after
+    OK18 crossed half of VDD18. Cause: a clock edge fell 0.16 ns before that crossing. The flops
+    leave reset lower on OK18's edge and counted it. The check allowed such a coincidence only
+    with the edge just after OK18 (64 or 65 edges). Fix: an edge within 1 ns before OK18's
+    crossing allows 63 or 64 edges, as one within 1 ns after allows 64 or 65 (tests in
+    tests/test_navmeas.py). The circuit is unchanged.
