@@ -273,20 +273,21 @@ the pair read 146 / 124 / 165 and 54 / 35 / 72 mV.)
 ## 10. Crossings
 
 Each block's shortest bench was run once at the crossings the specification's ranges allow
-(`make crossings`, benches/crossings.toml, extracted core, each corner at its own temperature;
-commit 1ddf214 with the noise and ripple benches of the next commits, which it does not run).
-Every locked limit these benches carry was met there, and none needed a new project row.
+(`make crossings`, benches/crossings.toml, extracted core, each corner at its own temperature,
+commit 65ac0da). Every locked limit these benches carry was met there, and none needed a new
+project row. The offset column is one run without mismatch.
 
 | corner | falling trip (V) | hysteresis (mV) | headroom (V) | chatter | start-up (us) | offset, no mismatch (mV) | fall to reset (us) |
 |---|---|---|---|---|---|---|---|
-| ss_cold: ss, -40 C, 3.135 V, res/cap high | 2.920 | 52.9 | 0.173 | 0 | 4.33 | -0.03 | 1.97 |
-| ff_hot_low: ff, 105 C, 3.135 V, res/cap low | 2.954 | 58.6 | 1.060 | 0 | 4.83 | -0.05 | 1.35 |
-| ss_res_low: ss, -40 C, 3.135 V, res/cap low | 2.916 | 52.7 | 0.173 | 0 | 4.17 | -0.05 | 1.77 |
-| ff_res_high: ff, 105 C, 3.465 V, res/cap high | 2.958 | 58.4 | 1.059 | 0 | 4.53 | -0.04 | 1.45 |
+| ss_cold: ss, -40 C, 3.135 V, res/cap high | 2.928 | 52.9 | 0.181 | 0 | 4.75 | -0.02 | 2.05 |
+| ff_hot_low: ff, 105 C, 3.135 V, res/cap low | 2.967 | 58.1 | 1.073 | 0 | 4.93 | -0.04 | 1.38 |
+| ss_res_low: ss, -40 C, 3.135 V, res/cap low | 2.924 | 52.5 | 0.178 | 0 | 4.13 | -0.04 | 1.82 |
+| ff_res_high: ff, 105 C, 3.465 V, res/cap high | 2.970 | 58.1 | 1.071 | 0 | 4.69 | -0.03 | 1.50 |
 
-The start-up at ff_hot_low (4.83 us) has the least margin to its 5 us limit. BV rises there at
-4.49 us against 3.8 to 4.2 us elsewhere; the bias-free delay current is lowest at the low supply,
-but the split between that and the other causes was not analysed.
+The start-up at ff_hot_low (4.93 us) has the least margin to its 5 us limit, 70 ns. It was
+4.83 us before the fifth step's larger input pair. The last quantity to settle there is EP - EN
+(to 0.5 mV), after BV has risen at 4.49 us: the pair's larger gates sit behind the emitters'
+VT/I_E. The start-up row itself is judged at tt, ss_cold and ff_hot (4.25 / 4.75 / 4.33 us).
 
 ## 11. The trip model (model/navdet_model.py)
 

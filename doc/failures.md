@@ -479,7 +479,8 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     0.3 pF a side behind VT/I_E raised the emitters' lag from 47 / 134 / 42 ns to 63 / 213 /
     59 ns and the lag to OK18 from 350 / 616 / 324 ns to 418 / 796 / 383 ns, so the release
     moved from 6.75 / 7.02 / 6.72 us to 6.82 / 7.20 / 6.78 us (tt / ss_cold / ff_hot). The
-    start-up bench's EP - EN settling at ss_cold went from 4.32 to 4.75 us, inside the 5 us row.
+    start-up bench's EP - EN settling at ss_cold went from 4.32 to 4.75 us, inside the 5 us row,
+    and at the ff_hot_low crossing from 4.83 to 4.93 us (make crossings), 70 ns from the limit.
     The trim raised the trip by 10 mV at 27 C and 7.7 mV at -40 C, and the drift at tt went from
     37.8 to 40.6 mV.
 
