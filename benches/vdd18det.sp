@@ -5,7 +5,8 @@
 .param v33 = {3.3 + 0}
 .csparam tstop = 440u
 
-Vrail VDD33 0 PWL(0 0 10u {v33})
+Vrail vrail_src 0 PWL(0 0 10u {v33})
+Rrail vrail_src VDD33 1
 Vdd18 vdd18_src 0 PWL(0 0 20u 0 220u {2.0 + 0} 420u 0 440u 0)
 Rdd18 vdd18_src VDD18 1
 Xdut VDD33 VDD18 0 VDD33 VDD33 OUT navdet_ls
@@ -19,7 +20,7 @@ foreach v 3.135 3.3 3.465 3.6
   alterparam v33 = $v
   reset
   save v(vdd33) v(vdd18) v(xdut.pg)
-  tran 0.1u $&tstop 0 0.5u
+  tran 0.1u $&tstop 0 0.1u
   set fn = vdd18det_$v
   wrdata $fn v(vdd33) v(vdd18) v(xdut.pg)
   destroy all

@@ -98,15 +98,16 @@ A long NMOS with its gate on VDD18 works against a 0.3 uA PMOS chain from VDD33,
 trigger turns the result into PG. Because the pull-up runs from VDD33, the threshold moves with
 the rail, by 0.22 to 0.25 V per volt of VDD33. The thresholds below are VDD18 where PG rises
 (VDD18 rising) and where it falls again (VDD18 falling), with the level shifter alone, VDD33
-held, and VDD18 swept 0 to 2 V and back at 10 mV/us through 1 ohm. They come from `signoff sim
-benches/design.toml vdd18det --corner C --samples 0 --schematic` (schematic).
+held, and VDD18 swept 0 to 2 V and back at 10 mV/us, each supply through 1 ohm. They come from
+`signoff sim benches/design.toml vdd18det --corner C --samples 0 --schematic` (schematic, time
+steps of at most 0.1 us).
 
 | VDD33 | tt, 27 C: rising / falling (V) | ss, -40 C | ff, 105 C |
 |---|---|---|---|
-| 3.135 V | 1.383 / 1.330 | 1.429 / 1.385 | 1.334 / 1.267 |
-| 3.3 V | 1.423 / 1.365 | 1.463 / 1.419 | 1.377 / 1.306 |
-| 3.465 V | 1.461 / 1.396 | 1.498 / 1.450 | 1.418 / 1.341 |
-| 3.6 V | 1.493 / 1.425 | 1.532 / 1.475 | 1.448 / 1.371 |
+| 3.135 V | 1.384 / 1.327 | 1.429 / 1.384 | 1.335 / 1.264 |
+| 3.3 V | 1.424 / 1.362 | 1.466 / 1.417 | 1.376 / 1.302 |
+| 3.465 V | 1.462 / 1.396 | 1.503 / 1.449 | 1.418 / 1.339 |
+| 3.6 V | 1.493 / 1.425 | 1.532 / 1.475 | 1.452 / 1.369 |
 
 The highest rising threshold, 1.532 V, leaves 88 mV to the lowest VDD18 of 1.62 V. At tt with
 VDD33 at 3.135 V, PG also pulsed high for 0.33 us while VDD33 came up through about 1.6 V (the
