@@ -290,11 +290,10 @@ row, and medium where a margin or a measurement is at stake.
      - Each bench simulates only what its checks need, each bench's minutes is at least twice
        its longest measured run, and the two configurations share the cores with signoff -j.
      - the clean-clone CI run (README); R4-3
-     - Fixed for the whole: clean-clone CI of 5fa9ffd on 8 cores 28.7 min and 167.6 CPU-min
-       summed over the runs, of fbe256f on 2 cores 93.5 min and 175.9 CPU-min (README, CI
-       time); every run under half its minutes. Open as budgets by bench: function runs up to
-       6.3 min against 5 a run, ramp 25.8 against 21 CPU-min, and the new bvlow bench 14 to 16
-       CPU-min; the 2-core run leaves 2 % to the 180 CPU-min budget.
+     - Fixed for the whole: clean-clone CI of 65ac0da on 8 cores 22.5 min and 143.9 CPU-min
+       summed over the runs, on 2 cores 86.2 min and 163.5 CPU-min (README, CI time); every run
+       under half its minutes. Open as budgets by bench: function runs up to 5.2 min (8 cores)
+       and 6.4 min (2 cores) against 5 a run, and bvlow 11.6 and 14.1 CPU-min against 8.
    * - B1
      - BV reaches the level shifter's pull-down without the deglitch, so a short BV low could
        leave a runt on OK18 or a partial clear of the counter.
@@ -348,7 +347,8 @@ row, and medium where a margin or a measurement is at stake.
        seeds, failure 63), and CLK on the ramp from 69 % of it (release, lag and phase within
        0.1 ns of CLK from 0 at every corner, doc/design.md section 13).
      - the clean-clone CI run's CPU-min summed by run folder (README)
-     - Fixed: see the README's CI time.
+     - Fixed: 143.9 CPU-min summed over the runs on 8 cores (22.5 min) and 163.5 on 2 cores
+       (86.2 min), clean clones of 65ac0da, with the 99 trip runs at 27.2 CPU-min.
    * - R4-4
      - The lowest seed sits on 2.85 V at ss_cold, and drawing the comparator redraws the seeds,
        so centring on one draw would not survive the layout.

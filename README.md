@@ -98,7 +98,7 @@ and L1).
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
 | 65ac0da | 8 | 22.5 min | 143.9 (navdet.toml 138.6, navdet_core.toml 5.3; the fault runs 3.7 more); user time of the whole .ci/run 144.4 |
-@CI2@
+| 65ac0da | 2 (`taskset -c 0,1`, so `make` picks the two-core order) | 86.2 min | 163.5 (navdet.toml 160.6, navdet_core.toml 2.9; the fault runs 6.3 more); user time of the whole .ci/run 166.4 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
 file written. On 8 cores the Makefile runs navdet_core.toml with `-j 1` beside navdet.toml with
@@ -108,7 +108,8 @@ benches 61.7 (70; their longest runs took 5.2 and 5.1 min, a little over the pla
 ramp 8.8 (18), ripple and ripple_trip 17.8 (21), trip 27.2 for 99 runs (28), bvlow 11.6 (8,
 missed), fall 5.4 (8), iq, drift, offset, noise, startup and model 5.2 (7), logic and flow 1.0
 (2), navdet_core.toml 5.3 (9). Every bench's `minutes` is at least twice its longest run there
-(the closest: the drawn core's trip, 0.80 of 3 min, and bvlow, 3.97 of 12). The trip passes and
+(the closest on 2 cores: the ramp, 3.81 of 11 min, and func_deep, 6.37 of 18). On 2 cores the
+run leaves 28 % of CI's 120 min. The trip passes and
 the ramp were made cheaper before the 60 added trip runs (doc/failures.md 63, doc/design.md
 section 13); with CLK at 10 MHz and 1 ns edges the clocked benches still cost about 700 time
 points a simulated microsecond.
