@@ -156,21 +156,21 @@ trip.
 
 ```
  VDD33   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-               ^ rising trip (2.97 to 3.02 V)
+               ^ rising trip (2.98 to 3.03 V)
  OK18    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
  CLK     _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
  RST_N   __________________________ ... ____/‾‾‾‾‾‾
                        |<- 64 clocks (6.4 us) ->|
 ```
 
-Brown-out. RST_N falls asynchronously once the rail drops below the falling trip (within 2 us
+Brown-out. RST_N falls asynchronously once the rail drops below the falling trip (within 2.1 us
 for a 1 us fall), and the count restarts when the rail is back above the rising trip.
 
 ```
  VDD33   ‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
                    ^ falling trip   ^ rising trip
  RST_N   ‾‾‾‾‾‾‾‾‾‾‾\______________________ ... __/‾‾
-                   |<- < 2 us                |<- 64 clocks ->|
+                   |<- < 2.1 us              |<- 64 clocks ->|
 ```
 
 Release. The count starts again from zero on every low of OK18. A low that the deglitch passes
@@ -206,12 +206,13 @@ figures are not repeated here.
 ## What was not verified
 
 - The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
-  0.23 to 0.52 us. It stays listed as unmet in signoff/pending with its four recorded attempts
-  (doc/failures.md, the fourth being item 59).
-- The drift stretch target (30 mV) is missed: 37.8 mV at tt.
-- Mismatch on transistors was run at tt only (30 samples). At ss_cold 0.7 % of the model's
-  1,000 draws fall below the 2.85 V limit (lowest 2.785 V), and 0.1 % at tt and ff_hot. This has
-  not been simulated on transistors.
+  0.28 to 0.70 us. It stays listed as unmet in signoff/pending with its four recorded attempts
+  (doc/failures.md, the fourth being item 59; item 64 for the larger input pair's share).
+- The drift stretch target (30 mV) is missed: 40.6 mV at tt.
+- Mismatch on transistors was run as 30 fixed seeds at each corner, at its own temperature
+  only. At ss_cold one of the model's 1,000 draws falls below the 2.85 V limit (2.825 V), none
+  at tt and ff_hot. Drawing the comparator will give its devices other seeds, so the margins
+  are the model's and not this draw's.
 - Only the core is drawn. The bias, comparator, deglitch, level shifter and counter are
   simulated from their schematics with estimated wire loads. The counter went through the stock
   OpenROAD flow for timing only, and its GDS is not part of this IP.

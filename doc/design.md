@@ -147,9 +147,10 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   Without the lift, EP - EN was +20 mV during the assist and a 1 us rise from 0 V to a rail
   between the trips set OK (failure 46).
 
-The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.2 us
-at every corner (`signoff sim signoff/navdet.toml startup --corner C --samples 0`, extracted
-core).
+The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.25 /
+4.75 / 4.33 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 65ac0da, the same as
+`signoff sim signoff/navdet.toml startup --corner C --samples 0`, extracted core). EP - EN is
+the last to settle; it took 4.2 to 4.3 us before the input pair was enlarged (section 7).
 
 ## 7. Comparator
 
@@ -575,7 +576,7 @@ first stage's gain, loads EN.
 A fourth attempt used two levers the first three had not: more comparator current while reset
 is asserted, and source followers between the emitters and the pair (failure 59). Neither was
 adopted. Boosting the input stages made OKR oscillate at the trips, because switching stage 1's
-current steps the pair's source, and its 0.64 pF of gates carries the step onto the unequal
+current steps the pair's source, and its 0.64 pF of gates (W = 10 halves then) carries the step onto the unequal
 emitter nodes. Boosting only stages 3 to 5 left L at 247 / 387 / 251 ns on the schematic core
 and still oscillated at -40 C. The followers' gain of 0.79 multiplies every offset behind them
 by 1.27, which the 1 mV offset row does not allow at today's device areas. The row
