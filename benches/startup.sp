@@ -12,6 +12,10 @@ Rrail vrail_src VDD33 1
 Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
 Xbias VDD33 0 pg vm mb mtap eb en nb bv navdet_bias
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
+Cw_dp dp 0 2f      $ wire loads between the blocks, estimated as in cells/navdet.spice
+Cw_dn dn 0 2f
+Cw_htap htap 0 5f
+Cw_mtap mtap 0 5f
 Cl okr 0 5f   $ deglitch input and wire, estimated
 .options method=gear klu trtol=1
 .control
