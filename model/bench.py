@@ -334,9 +334,10 @@ class Term:
 TERMS = (
     Term("input pair", "navdet_core", (("vos", r"XM1[AB]$", r"XM2[AB]$"),)),
     Term("comparator mirror", "navdet_cmp", (("vos", r"XM[34][AB]$"),), rule="threshold"),
-    Term("mirror degeneration", "navdet_cmp", (("vos", r"XR[34][AB]$"),), rule="threshold"),
-    Term("comparator stage 2", "navdet_cmp", (("vos", r"XM[78]$|XRL2[XY]$"),), rule="threshold"),
-    Term("comparator stage 3", "navdet_cmp", (("vos", r"XM(9|10)$|XRL3[XY]$"),),
+    Term("mirror degeneration", "navdet_cmp", (("vos", r"XR[34][AB]_\d+$"),), rule="threshold"),
+    Term("comparator stage 2", "navdet_cmp", (("vos", r"XM[78][AB]$|XRL2[XY]_\d+$"),),
+         rule="threshold"),
+    Term("comparator stage 3", "navdet_cmp", (("vos", r"XM(9|10)$|XRL3[XY]_\d+$"),),
          rule="threshold"),
     Term("comparator latch", "navdet_cmp", (("vos", r"XM1[1-6]$"),), rule="threshold"),
     Term("emitter sources", "navdet_core", (("ie_p", r"XMSP\d$"), ("ie_n", r"XMSN\d$")),
@@ -369,6 +370,7 @@ class Device:
     w: float
     l: float
     mult: float
+    units: tuple = ()  # a resistor's unit segments in series, when it stands for all of them
 
 
 def device_lines(path):
@@ -464,13 +466,31 @@ def series_sigma(devices, group_ohm, part):
 
 def threshold_sigma(device, referral):
     """Sigma at the comparator's input of one device, from its own shift and its referral (per
-    volt of threshold, or per relative change of a resistor's body)."""
+    volt of threshold, or per relative change of a resistor's bodies, all its units at once)."""
     if device.kind == "res":
-        head_share = head_ohm(device) / body_ohm(device)
-        relative = math.hypot(device_sigma(device, "", "body"),
-                              device_sigma(device, "", "head") * head_share)
+        units = device.units or (device,)
+        deviations = [x for u in units for x in (body_ohm(u) * device_sigma(u, "", "body"),
+                                                 head_ohm(u) * device_sigma(u, "", "head"))]
+        relative = math.sqrt(sum(x * x for x in deviations)) / sum(body_ohm(u) for u in units)
         return abs(referral) * relative
     return abs(referral) * device_sigma(device, "vos")
+
+
+def resistor_groups(devices):
+    """MOS as they are; resistor segments NAME_1, NAME_2, ... as one Device NAME holding them,
+    since a segment alone moves the threshold too little to read."""
+    out, groups = [], {}
+    for d in devices:
+        match = re.fullmatch(r"(.+)_\d+", d.name)
+        if d.kind != "res" or not match:
+            out.append(d)
+            continue
+        if match.group(1) not in groups:
+            groups[match.group(1)] = []
+            out.append(match.group(1))
+        groups[match.group(1)].append(d)
+    return [Device(d, "res", groups[d][0].w, sum(u.l for u in groups[d]), 1.0, tuple(groups[d]))
+            if isinstance(d, str) else d for d in out]
 
 
 def term_sigmas(term, devices, c, referrals=None):
@@ -492,7 +512,7 @@ def term_sigmas(term, devices, c, referrals=None):
         elif term.rule == "threshold":
             if term.cell != "navdet_cmp":
                 raise BenchError(f"term {term.name}: referral runs exist for navdet_cmp only")
-            found = matching(devices, patterns[0], term)
+            found = resistor_groups(matching(devices, patterns[0], term))
             missing = [d.name for d in found if referrals is None or d.name.lower() not in referrals]
             if missing:
                 raise BenchError(f"term {term.name}: no referral run for {', '.join(missing)}")
@@ -512,7 +532,7 @@ def referral_devices(terms, devices):
     for term in terms:
         if term.rule == "threshold":
             for target in term.targets:
-                for d in matching(devices, target[1], term):
+                for d in resistor_groups(matching(devices, target[1], term)):
                     found[d.name.lower()] = d
     return list(found.values())
 
@@ -525,15 +545,15 @@ def referral_control(temp, devices):
     for d in devices:
         if d.kind in ("nfet", "pfet"):
             handle = f"@m.xdut.{d.name.lower()}.msky130_fd_pr__{d.kind}_g5v0d10v5[delvto]"
-            runs.append((d.name.lower(), handle, f"base + {THRESHOLD_STEP_V:g}", "volt"))
+            runs.append((d.name.lower(), [handle], f"base + {THRESHOLD_STEP_V:g}", "volt"))
         elif d.kind == "res":
-            handle = f"@r.xdut.{d.name.lower()}.rbody[resistance]"
-            runs.append((d.name.lower(), handle, f"base * {1 + THRESHOLD_STEP_R:g}", "relative"))
+            handles = [f"@r.xdut.{u.name.lower()}.rbody[resistance]" for u in d.units or (d,)]
+            runs.append((d.name.lower(), handles, f"base * {1 + THRESHOLD_STEP_R:g}", "relative"))
         else:
             raise BenchError(f"no referral run for a {d.kind} ({d.name})")
-    for k, (name, handle, moved, _) in enumerate(runs):
-        if handle:
-            lines += [f"let base = {handle}", "set base_value = $&base",
+    for k, (name, handles, moved, _) in enumerate(runs):
+        for j, handle in enumerate(handles or ()):
+            lines += [f"let base = {handle}", f"set base_value_{j} = $&base",
                       f"let moved = {moved}", f"alter {handle} = $&moved"]
         lines += ["tran 5n 100u 0 20n",
                   "meas tran vrail_at find v(VR) at=18u",
@@ -542,8 +562,8 @@ def referral_control(temp, devices):
                   "meas tran vdn find v(VDIFF) at=t_dn",
                   f"let thr_{k} = vdn",
                   f"print thr_{k} {'>' if k == 0 else '>>'} referral.txt"]
-        if handle:
-            lines.append(f"alter {handle} = $base_value")
+        for j, handle in enumerate(handles or ()):
+            lines.append(f"alter {handle} = $base_value_{j}")
     lines.append('echo "referral done"')
     return lines, runs
 

@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -301,6 +302,48 @@ def test_referral_control_moves_and_restores_each_device():
     assert text.count("tran 5n 100u") == 3
     with pytest.raises(bench.BenchError):
         bench.referral_control(27, [bench.Device("XQ", "pnp", 3.4, 3.4, 1)])
+
+
+def test_resistor_segments_are_referred_as_one_resistor():
+    a1, a2 = bench.Device("XRG_1", "res", 0.35, 50, 1), bench.Device("XRG_2", "res", 0.35, 30, 1)
+    mos = bench.Device("XM9", "nfet", 4, 4, 1)
+    for order in ([a1, mos, a2], [a2, mos, a1]):
+        groups = bench.resistor_groups(order)
+        assert [g.name for g in groups] == ["XRG", "XM9"]
+        assert groups[0].l == 80 and len(groups[0].units) == 2 and groups[1] is mos
+    # two unequal segments: bodies and heads add in quadrature, over the bodies' sum
+    group = bench.resistor_groups([a1, a2])[0]
+    deviations = [bench.body_ohm(u) * 0.0206 / math.sqrt(0.35 * u.l) for u in (a1, a2)]
+    deviations += [bench.head_ohm(u) * 0.063 / math.sqrt(0.35) for u in (a1, a2)]
+    relative = math.sqrt(sum(x * x for x in deviations)) / (bench.body_ohm(a1) + bench.body_ohm(a2))
+    assert bench.threshold_sigma(group, -0.5) == pytest.approx(0.5 * relative, rel=1e-9)
+    # a lone resistor keeps its own figure, and a longer group is relatively quieter
+    alone = bench.Device("XR", "res", 0.35, 50, 1)
+    assert bench.threshold_sigma(alone, 1.0) == pytest.approx(
+        math.hypot(0.0206 / math.sqrt(0.35 * 50),
+                   0.063 / math.sqrt(0.35) * bench.head_ohm(alone) / bench.body_ohm(alone)))
+    assert bench.threshold_sigma(group, 1.0) < bench.threshold_sigma(alone, 1.0)
+
+
+def test_referral_control_moves_every_segment_of_a_resistor():
+    units = [bench.Device(f"XRL2X_{k}", "res", 0.35, 48, 1) for k in (1, 2, 3)]
+    group = bench.resistor_groups(units)[0]
+    lines, runs = bench.referral_control(27, [group])
+    text = "\n".join(lines)
+    for k in (1, 2, 3):
+        handle = f"@r.xdut.xrl2x_{k}.rbody[resistance]"
+        assert f"alter {handle} = $&moved" in text
+        assert f"alter {handle} = $base_value_{k - 1}" in text
+    assert [r[0] for r in runs] == ["nominal", "xrl2x"]
+    assert text.count("tran 5n 100u") == 2
+
+
+def test_schematic_comparator_resistors_refer_by_group():
+    devices = bench.cell_devices(os.path.join(ROOT, "cells", "navdet_cmp.spice"))
+    names = {d.name.lower(): d for d in bench.referral_devices(bench.TERMS, devices)}
+    assert {"xr3a", "xr3b", "xr4a", "xr4b", "xrl2x", "xrl2y", "xrl3x", "xrl3y"} <= set(names)
+    assert names["xr3a"].l == pytest.approx(490) and len(names["xr3a"].units) == 10
+    assert not any(re.fullmatch(r"xr.*_\d+", name) for name in names)
 
 
 def test_saturation_current_shift_follows_xti():
