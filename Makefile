@@ -8,32 +8,40 @@ VVP      ?= vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 
-.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coeffs model-record release-record datasheet-plots clean
+.PHONY: setup run test pytest seq test-seq-rtl logic flow signoff layout layout-picture crossings op coupling coeffs model-record release-record datasheet-plots clean
 .DELETE_ON_ERROR:
 
 # The two commands of the README. Both do their own set-up.
 #   make run   the main job: the whole circuit on transistors at the typical corner (power-up,
 #              plateaus, brown-outs, deep falls, dips, VDD18 order, release, power-down)
-#   make test  every test: measurement code, the counter's RTL, then signoff run of both
-#              configurations (the whole monitor, and the drawn core from its GDS)
+#   make test  every test: measurement code, the counter's RTL, then signoff run of the three
+#              configurations (the whole monitor, and the drawn core and comparator from their GDS)
 FUNC_BENCHES := func func_deep func_dips func_midway func_vdd18
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The five runs take about 4 to 6 minutes each on one core of the machine in the README, so the
+# estimate printed is the larger of the longest run and their sum shared over the cores.
+RUN_JOBS = $(shell n=$(JOBS); [ $$n -gt 5 ] && n=5; echo $$n)
+
 run: setup seq layout
-	signoff sim signoff/navdet.toml $(FUNC_BENCHES) --corner tt --samples 0 -j 2
+	@echo "make run: $(FUNC_BENCHES) at tt on transistors (the drawn core and comparator extracted),"
+	@echo "  5 runs on $(RUN_JOBS) cores, about $$(( (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) > 6 ? (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) : 6 )) min; the figures print as each run ends"
+	signoff sim signoff/navdet.toml $(FUNC_BENCHES) --corner tt --samples 0 -j $(RUN_JOBS)
 
 test: setup seq pytest test-seq-rtl signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations share the cores (JOBS, default all of them), so that no more simulations
-# run than there are cores. With four or more, the drawn core's (nine short trip runs, DRC, LVS)
-# takes one beside the whole monitor's; with fewer, each runs in turn on all of them, because a
-# whole-monitor run on one core would take longer than both in turn.
+# The three configurations share the cores (JOBS, default all of them), so that no more simulations
+# run than there are cores. With four or more, the drawn blocks' own configurations (the core's nine
+# short trip runs, the comparator's 31 offset runs, DRC, LVS) take one core, one after the other,
+# beside the whole monitor's; with fewer, each runs in turn on all of them, because a whole-monitor
+# run on one core would take longer than all in turn.
 JOBS ?= $(shell nproc)
+DRAWN := navdet_core navdet_cmp
 
 signoff: seq layout
 	@echo "--- signoff/pending (open items, printed by CI)"
@@ -41,16 +49,20 @@ signoff: seq layout
 	@mkdir -p build
 	@jobs=$(JOBS); \
 	if [ "$$jobs" -ge 4 ]; then \
-	    echo "signoff run -j 1 signoff/navdet_core.toml (beside) and -j $$((jobs - 1)) signoff/navdet.toml"; \
-	    signoff run -j 1 signoff/navdet_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	    echo "signoff run -j 1 of $(DRAWN:%=signoff/%.toml) in turn, beside -j $$((jobs - 1)) signoff/navdet.toml"; \
+	    ( status=0; for cell in $(DRAWN); do \
+	        signoff run -j 1 signoff/$$cell.toml > build/signoff_$$cell.log 2>&1 || status=1; \
+	      done; exit $$status ) & drawn_pid=$$!; \
 	    signoff run -j $$((jobs - 1)) signoff/navdet.toml; whole=$$?; \
-	    wait $$core; drawn=$$?; \
+	    wait $$drawn_pid; drawn=$$?; \
 	else \
-	    echo "signoff run -j $$jobs signoff/navdet.toml, then signoff/navdet_core.toml"; \
+	    echo "signoff run -j $$jobs signoff/navdet.toml, then $(DRAWN:%=signoff/%.toml)"; \
 	    signoff run -j $$jobs signoff/navdet.toml; whole=$$?; \
-	    signoff run -j $$jobs signoff/navdet_core.toml > build/signoff_core.log 2>&1; drawn=$$?; \
+	    drawn=0; for cell in $(DRAWN); do \
+	        signoff run -j $$jobs signoff/$$cell.toml > build/signoff_$$cell.log 2>&1 || drawn=1; \
+	    done; \
 	fi; \
-	echo "--- signoff run signoff/navdet_core.toml"; cat build/signoff_core.log; \
+	for cell in $(DRAWN); do echo "--- signoff run signoff/$$cell.toml"; cat build/signoff_$$cell.log; done; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
 # navdet_seq: RTL -> Yosys (sky130_fd_sc_hd, tt Liberty) -> SPICE subcircuit on the kit's cells.
@@ -82,12 +94,14 @@ logic: build/navdet_seq.json
 flow: build/navdet_seq.json
 	@$(PYTHON) flow/navflow.py
 
-# navdet_core's GDS from its script (klayout.db), rewritten every time.
+# The drawn cells' GDS from their scripts (klayout.db), rewritten every time.
 layout:
 	$(KLAYOUT_PYTHON) layout/navdet_core.py build/gds/navdet_core.gds
+	$(KLAYOUT_PYTHON) layout/navdet_cmp.py build/gds/navdet_cmp.gds
 
 layout-picture: layout
-	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/navdet_core.gds doc/navdet_core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/navdet_core.gds doc/navdet_core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/navdet_cmp.gds doc/navdet_cmp_layout.png
 
 # Each block's shortest bench at the corners the ranges allow, outside CI (benches/crossings.toml).
 # Each corner is run at its own temperature, which replaces the trip rows' three.
@@ -112,18 +126,23 @@ op: setup seq
 	    signoff sim benches/design.toml op --corner $$c --samples 0 --schematic --at temp=-40 || exit 1; \
 	done
 
+# Coupling of the comparator's switching nets onto N1 and D1 in its extraction (design data).
+coupling: layout
+	signoff extract signoff/navdet_cmp.toml navdet_cmp
+	$(PYTHON) scripts/coupling.py build/extracted/navdet_cmp.spice
+
 coeffs: setup
 	signoff sim benches/design.toml coeffs --corner tt --samples 0 --schematic
 
 # The model's records, outside CI: the trip at 15 temperatures, 1,000 mismatch draws from the
 # kit's device sigmas with the sigma of each mismatch term drawn alone, and the jitter estimate,
-# at each corner (benches/design.toml model_record); then the tables, with the mean's error split
+# at each corner (benches/model.toml model_record); then the tables, with the mean's error split
 # from 3 sigma. MODEL_JOBS=N caps the ngspice runs side by side (default: every core).
 MODEL_CORNERS := tt ss_cold ff_hot
 
 model-record: setup seq layout
 	for c in $(MODEL_CORNERS); do \
-	    signoff sim benches/design.toml model_record --corner $$c --samples 0 || exit 1; \
+	    signoff sim benches/model.toml model_record --corner $$c --samples 0 || exit 1; \
 	done
 	$(PYTHON) model/record_table.py $(foreach c,$(MODEL_CORNERS),build/model/$(c).json) > build/model/record.md
 	@cat build/model/record.md

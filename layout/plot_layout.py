@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of navdet_core's GDS for the docs (doc/navdet_core_layout.png)."""
+"""Picture of a drawn cell's GDS for the docs (doc/CELL_layout.png)."""
 
 import sys
 
@@ -42,18 +42,21 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
 
     # generator note in the corner of the picture
-    box = view.cellview(0).layout().top_cell().dbbox()
+    cell = view.cellview(0).layout().top_cell()
+    box = cell.dbbox()
     note = lay.Annotation()
     note.p1 = db.DPoint(box.left, box.bottom - 4)
     note.p2 = db.DPoint(box.left + 140, box.bottom - 4)
-    note.fmt = "navdet_core, drawn by layout/navdet_core.py, plotted by layout/plot_core.py"
+    note.fmt = f"{cell.name}, drawn by layout/{cell.name}.py, plotted by layout/plot_layout.py"
     note.style = lay.Annotation.StyleLine
     note.outline = lay.Annotation.OutlineDiag
     view.insert_annotation(note)
     view.zoom_box(db.DBox(box.left - 4, box.bottom - 8, box.right + 4, box.top + 4))
-    view.save_image(png, 1800, 820)
+    height = round(1800 * (box.height() + 12) / (box.width() + 8))
+    view.save_image(png, 1800, height)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/navdet_core.gds",
-         sys.argv[2] if len(sys.argv) > 2 else "doc/navdet_core_layout.png")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_layout.py CELL.gds PICTURE.png")
+    main(sys.argv[1], sys.argv[2])

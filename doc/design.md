@@ -207,7 +207,7 @@ cascode on the pair's drains cut the input RC at ss_cold to 53 ns and the compar
 
 The core is drawn by a klayout.db script (`make layout` writes build/gds/navdet_core.gds) and
 signed off by signoff/navdet_core.toml. Its area is 20,273 um². The picture is
-doc/navdet_core_layout.png, plotted from the GDS by layout/plot_core.py.
+doc/navdet_core_layout.png, plotted from the GDS by layout/plot_layout.py.
 
 The top row holds the PNP array and the string, the bottom row the emitter sources and the input
 pair, and a channel of horizontal met3 buses runs between them. Every terminal reaches its bus
