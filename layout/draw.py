@@ -1,5 +1,6 @@
 """Drawing primitives shared by the layout scripts (klayout.db boxes, stubs and met3 channels)."""
 
+import itertools
 import sys
 
 import klayout.db as db
@@ -14,13 +15,15 @@ RING_WIDTH = 0.6
 BUS_PITCH = 1.2
 BUS_WIDTH = 0.6
 STUB_WIDTH = 0.3
+NECK_WIDTH = 0.6
+NECK_ENDCAP = 0.2
 MET2_SPACE = 0.14
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "met3_text": (70, 5), "hvi": (75, 20),
+    "met1_text": (68, 5), "via2": (69, 44), "met3": (70, 20), "met3_text": (70, 5), "hvi": (75, 20),
     "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 
@@ -102,8 +105,11 @@ def terminal_pad(canvas, x, y):
     canvas.box("met1", x - 0.2, y - 0.6, x + 0.2, y + 0.6)
 
 
-def mos(canvas, x, y, width, length, polarity):
-    """One 5 V MOS, gate contact on top; returns the stub points of S, G and D."""
+def mos(canvas, x, y, width, length, polarity, strap=True, contacts=None, neck=False):
+    """One 5 V MOS, gate contact on top; returns the stub points of S, G and D. Without strap the
+    source and drain get met1 at their via only; contacts keeps that many contact rows at the top,
+    of both or, as a pair, of the source and the drain; neck narrows the gate past the diffusion
+    to a single contact."""
     implant = "nsdm" if polarity == "n" else "psdm"
     right = x + 2 * MOS_END + length
     top = y + width
@@ -111,7 +117,12 @@ def mos(canvas, x, y, width, length, polarity):
     canvas.box(implant, x - 0.2, y - 0.2, right + 0.2, top + 0.2)
     gate_left = x + MOS_END
     gate_right = gate_left + length
-    canvas.box("poly", gate_left, y - 0.4, gate_right, top + 0.8)
+    middle = (gate_left + gate_right) / 2
+    if neck:
+        canvas.box("poly", gate_left, y - NECK_ENDCAP, gate_right, top + NECK_ENDCAP)
+        canvas.box("poly", middle - NECK_WIDTH / 2, top, middle + NECK_WIDTH / 2, top + 0.8)
+    else:
+        canvas.box("poly", gate_left, y - 0.4, gate_right, top + 0.8)
 
     # source and drain columns
     rows = []
@@ -122,27 +133,29 @@ def mos(canvas, x, y, width, length, polarity):
     if not rows:
         rows = [y + (width - 0.17) / 2]
     points = {}
-    for terminal, column in (("S", x + 0.3), ("D", right - 0.3)):
-        for row in rows:
+    counts = contacts if isinstance(contacts, tuple) else (contacts, contacts)
+    for (terminal, column), count in zip((("S", x + 0.3), ("D", right - 0.3)), counts):
+        kept = rows[-count:] if count else rows
+        for row in kept:
             canvas.box("licon", column - 0.085, row, column + 0.085, row + 0.17)
-        canvas.box("li", column - 0.125, rows[0] - 0.08, column + 0.125, rows[-1] + 0.25)
-        for row in rows[::2]:
+        canvas.box("li", column - 0.125, kept[0] - 0.08, column + 0.125, kept[-1] + 0.25)
+        for row in kept[::2] if strap else kept[::2][-1:]:
             canvas.box("mcon", column - 0.085, row, column + 0.085, row + 0.17)
-        canvas.box("met1", column - 0.145, rows[0] - 0.06, column + 0.145, rows[::2][-1] + 0.23)
-        via_y = rows[::2][-1] + 0.085
+        if strap:
+            canvas.box("met1", column - 0.145, kept[0] - 0.06, column + 0.145, kept[::2][-1] + 0.23)
+        via_y = kept[::2][-1] + 0.085
         canvas.via1_pad(column, via_y)
         points[terminal] = (column, via_y)
 
     # gate head
     head = top + 0.55
-    count = max(1, int((length - 0.4) / 0.5))
+    count = 1 if neck else max(1, int((length - 0.4) / 0.5))
     span = (count - 1) * 0.5
-    first = (gate_left + gate_right) / 2 - span / 2
+    first = middle - span / 2
     for k in range(count):
         canvas.box("licon", first + k * 0.5 - 0.085, head, first + k * 0.5 + 0.085, head + 0.17)
     canvas.box("li", first - 0.165, head - 0.04, first + span + 0.165, head + 0.21)
     canvas.box("npc", first - 0.185, head - 0.1, first + span + 0.185, head + 0.27)
-    middle = (gate_left + gate_right) / 2
     canvas.mcon_pad(middle, head + 0.085)
     canvas.via1_pad(middle, head + 0.085)
     points["G"] = (middle, head + 0.085)
@@ -178,14 +191,16 @@ def tap_ring(canvas, x1, y1, x2, y2, kind, corner="top"):
     return pad
 
 
-def mos_row(canvas, x, y, devices, polarity, side="bottom", gap=MOS_GAP):
+def mos_row(canvas, x, y, devices, polarity, side="bottom", gap=MOS_GAP, strap=True,
+            contacts=None, neck=False):
     """A row of separate devices in one tap ring; devices: (drain, gate, source, w, l). The
     stubs go up to a channel above (side 'bottom') or down to one below (side 'top')."""
     left = x + RING_WIDTH + RING_GAP
     height = max(device[3] for device in devices)
     position = left
     for drain, gate, source, width, length in devices:
-        points = mos(canvas, position, y + RING_WIDTH + RING_GAP, width, length, polarity)
+        points = mos(canvas, position, y + RING_WIDTH + RING_GAP, width, length, polarity, strap,
+                     contacts, neck)
         for terminal, net in (("S", source), ("G", gate), ("D", drain)):
             canvas.stub(net, *points[terminal], side)
         position += 2 * MOS_END + length + gap
@@ -207,16 +222,21 @@ def mos_row(canvas, x, y, devices, polarity, side="bottom", gap=MOS_GAP):
 
 # routing
 
-def channel(canvas, lower, upper, bottom, shared=(), paired=()):
+def channel(canvas, lower, upper, bottom, shared=(), paired=(), widths=None):
     """Rows of met3 buses from y = bottom: the lower for the bottom blocks, then the shared ones
-    that both sides reach, then the upper for the top blocks. A stub whose side has no bus of its
-    net crosses to the other side's. Nets on both the lower and the upper rows are joined by met2
-    jumpers past the right end; each group in paired gets buses of one span."""
+    that both sides reach, then the upper for the top blocks; None leaves a row empty. A stub
+    whose side has no bus of its net crosses to the other side's. Nets on both the lower and the
+    upper rows are joined by met2 jumpers past the right end; each group in paired gets buses of
+    one span; widths gives some nets a bus narrower than BUS_WIDTH. A tuple of nets shares one
+    row, each bus in its own stretch of it."""
+    widths = widths or {}
     rows = {}
     y = bottom + BUS_PITCH / 2
     for section, nets in (("bottom", lower), ("shared", shared), ("top", upper)):
-        for net in nets:
-            rows[(section, net)] = y
+        for entry in nets:
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                if net is not None:
+                    rows[(section, net)] = y
             y += BUS_PITCH
     spans = {}
     wires = []
@@ -225,7 +245,8 @@ def channel(canvas, lower, upper, bottom, shared=(), paired=()):
         other = "top" if side == "bottom" else "bottom"
         key = next(key for key in ((side, net), ("shared", net), (other, net)) if key in rows)
         bus = rows[key]
-        end = bus + (BUS_WIDTH / 2 if side == "bottom" else -BUS_WIDTH / 2)
+        half = widths.get(net, BUS_WIDTH) / 2
+        end = bus + (half if side == "bottom" else -half)
         canvas.box("met2", x - STUB_WIDTH / 2, start, x + STUB_WIDTH / 2, end)
         # two stubs of a net from both sides can land on one spot: one via2 serves both
         if all(abs(x - other_x) >= 0.4 for other_x in vias.get(key, [])):
@@ -252,7 +273,7 @@ def channel(canvas, lower, upper, bottom, shared=(), paired=()):
         sys.exit(f"channel: stubs of different nets meet: {sorted(clashes)}")
 
     right = max(high for _, high in spans.values()) + 2.0
-    for k, net in enumerate(net for net in lower if net in upper):
+    for k, net in enumerate(net for net in lower if net is not None and net in upper):
         jumper = right + k * 1.0
         for side in ("bottom", "top"):
             low, _ = spans[(side, net)]
@@ -267,10 +288,17 @@ def channel(canvas, lower, upper, bottom, shared=(), paired=()):
         for key in keys:
             spans[key] = span
 
+    # buses sharing a row need their ends and a met3 space between them
+    for a, b in itertools.combinations(spans, 2):
+        (low_a, high_a), (low_b, high_b) = spans[a], spans[b]
+        if rows[a] == rows[b] and low_a < high_b + 1.5 and low_b < high_a + 1.5:
+            sys.exit(f"channel: buses of {a[1]} and {b[1]} overlap in one row")
+
     labelled = set()
     for (side, net), (low, high) in spans.items():
         bus = rows[(side, net)]
-        canvas.box("met3", low - 0.5, bus - BUS_WIDTH / 2, high + 0.5, bus + BUS_WIDTH / 2)
+        half = widths.get(net, BUS_WIDTH) / 2
+        canvas.box("met3", low - 0.5, bus - half, high + 0.5, bus + half)
         if net not in labelled:
             canvas.text("met3_text", net, (low + high) / 2, bus)
             labelled.add(net)
