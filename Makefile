@@ -27,7 +27,7 @@ RUN_JOBS = $(shell n=$(JOBS); [ $$n -gt 5 ] && n=5; echo $$n)
 
 run: setup seq layout
 	@echo "make run: $(FUNC_BENCHES) at tt on transistors (the drawn core and comparator extracted),"
-	@echo "  5 runs on $(RUN_JOBS) cores, about $$(( (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) > 6 ? (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) : 6 )) min; the figures print as each run ends"
+	@echo "  5 runs on $(RUN_JOBS) cores, about $$(( (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) > 6 ? (25 + $(RUN_JOBS) - 1) / $(RUN_JOBS) : 6 )) min; signoff prints the figures when the runs end"
 	signoff sim signoff/navdet.toml $(FUNC_BENCHES) --corner tt --samples 0 -j $(RUN_JOBS)
 
 test: setup seq pytest test-seq-rtl signoff

@@ -361,7 +361,7 @@ at ff_hot rose by 1.8 mV with it, and model.trip_error_mv went from 2.07 to 1.47
 
 ### Records from the model (make model-record)
 
-`make model-record` runs benches/design.toml model_record at each corner: the same block passes at
+`make model-record` runs benches/model.toml model_record at each corner: the same block passes at
 15 temperatures from -40 to 105 C and at 27 C, the referral runs of the comparator, then 1,000
 mismatch draws at the corner's own temperature, each term of the budget drawn alone and all of them
 together from the same fixed-seed numbers, and the jitter estimate. model/record_table.py writes the
@@ -370,31 +370,34 @@ cores).
 
 | temperature (C) | tt falling / rising (V) | ss_cold falling / rising (V) | ff_hot falling / rising (V) |
 |---|---|---|---|
-| -40.0 | 2.9278 / 2.9821 | 2.9263 / 2.9808 | 2.9296 / 2.9837 |
-| -29.6 | 2.9391 / 2.9936 | 2.9365 / 2.9913 | 2.9420 / 2.9963 |
-| -19.3 | 2.9479 / 3.0026 | 2.9444 / 2.9993 | 2.9518 / 3.0063 |
-| -8.9 | 2.9547 / 3.0096 | 2.9504 / 3.0054 | 2.9595 / 3.0143 |
-| 1.4 | 2.9599 / 3.0150 | 2.9548 / 3.0100 | 2.9654 / 3.0205 |
-| 11.8 | 2.9636 / 3.0190 | 2.9579 / 3.0134 | 2.9699 / 3.0253 |
-| 22.1 | 2.9661 / 3.0219 | 2.9599 / 3.0156 | 2.9730 / 3.0289 |
-| 32.5 | 2.9676 / 3.0237 | 2.9609 / 3.0169 | 2.9751 / 3.0313 |
-| 42.9 | 2.9682 / 3.0246 | 2.9610 / 3.0173 | 2.9761 / 3.0326 |
-| 53.2 | 2.9679 / 3.0246 | 2.9603 / 3.0170 | 2.9762 / 3.0331 |
-| 63.6 | 2.9668 / 3.0238 | 2.9589 / 3.0159 | 2.9755 / 3.0328 |
-| 73.9 | 2.9650 / 3.0224 | 2.9569 / 3.0141 | 2.9741 / 3.0317 |
-| 84.3 | 2.9626 / 3.0203 | 2.9542 / 3.0118 | 2.9720 / 3.0299 |
-| 94.6 | 2.9596 / 3.0176 | 2.9510 / 3.0089 | 2.9692 / 3.0275 |
-| 105.0 | 2.9560 / 3.0143 | 2.9472 / 3.0054 | 2.9658 / 3.0244 |
-| drift, falling (mV) | 40.4 | 34.7 | 46.6 |
+| -40.0 | 2.9278 / 2.9821 | 2.9262 / 2.9808 | 2.9296 / 2.9837 |
+| -29.6 | 2.9391 / 2.9936 | 2.9366 / 2.9913 | 2.9420 / 2.9963 |
+| -19.3 | 2.9479 / 3.0026 | 2.9445 / 2.9993 | 2.9518 / 3.0063 |
+| -8.9 | 2.9548 / 3.0096 | 2.9505 / 3.0054 | 2.9595 / 3.0143 |
+| 1.4 | 2.9599 / 3.0150 | 2.9549 / 3.0100 | 2.9655 / 3.0205 |
+| 11.8 | 2.9636 / 3.0190 | 2.9580 / 3.0133 | 2.9699 / 3.0253 |
+| 22.1 | 2.9662 / 3.0218 | 2.9600 / 3.0156 | 2.9731 / 3.0288 |
+| 32.5 | 2.9677 / 3.0236 | 2.9609 / 3.0169 | 2.9751 / 3.0312 |
+| 42.9 | 2.9682 / 3.0245 | 2.9610 / 3.0173 | 2.9762 / 3.0326 |
+| 53.2 | 2.9679 / 3.0245 | 2.9604 / 3.0169 | 2.9763 / 3.0331 |
+| 63.6 | 2.9669 / 3.0238 | 2.9590 / 3.0158 | 2.9756 / 3.0327 |
+| 73.9 | 2.9651 / 3.0223 | 2.9569 / 3.0140 | 2.9742 / 3.0316 |
+| 84.3 | 2.9627 / 3.0202 | 2.9543 / 3.0117 | 2.9720 / 3.0298 |
+| 94.6 | 2.9597 / 3.0175 | 2.9510 / 3.0088 | 2.9693 / 3.0274 |
+| 105.0 | 2.9561 / 3.0142 | 2.9473 / 3.0053 | 2.9659 / 3.0243 |
+| drift, falling (mV) | 40.4 | 34.8 | 46.6 |
 
 | corner | draws | mean (V) | sigma (mV) | lowest (V) | highest (V) | jitter, estimate from .noise (mV rms) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 2.9669 | 19.1 | 2.8754 | 3.0270 | 2.00 |
-| ss_cold | 1000 | 2.9260 | 20.5 | 2.8248 | 2.9911 | 1.90 |
-| ff_hot | 1000 | 2.9658 | 19.7 | 2.8766 | 3.0272 | 2.16 |
+| tt | 1000 | 2.9669 | 19.0 | 2.8757 | 3.0266 | 2.00 |
+| ss_cold | 1000 | 2.9260 | 20.4 | 2.8250 | 2.9907 | 1.89 |
+| ff_hot | 1000 | 2.9659 | 19.6 | 2.8770 | 3.0267 | 2.15 |
 
-The tables are those of the record run on commit 49f43fc (extracted core), whose cells are
-the released ones. The model's drift at tt (40.4 mV over 15 temperatures) agrees with the drift
+The tables are those of the record run on commit 280ec08 (extracted core, the comparator from its
+schematic with the resistors in their unit segments). The referral runs move each comparator device
+by its schematic name, so benches/model.toml keeps the comparator schematic while every sign-off
+bench runs its extraction; against the record of 49f43fc, with one resistor per load, the
+comparator's terms moved by at most 0.13 mV of trip. The model's drift at tt (40.4 mV over 15 temperatures) agrees with the drift
 bench's 40.6 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
 at ss_cold (2.825 V, the same row of random numbers that is lowest at every corner), none at tt
 and ff_hot, and none above 3.05 V. The jitter estimate is the rms noise at EP - EN times
@@ -423,7 +426,10 @@ mirror out, and the two errors nearly cancelled in the total.
 
 A device of navdet_cmp is referred to the comparator's input by its own run: the block is built at
 the trip, the device is moved by 2 mV of threshold or 2 % of its resistor body, and the falling
-threshold's shift is read from the same ramp as the thresholds. At tt a mirror unit is worth 0.20
+threshold's shift is read from the same ramp as the thresholds. A resistor drawn as unit segments
+(XRG_1 to XRG_30 and the like) is moved as a whole, every segment by 2 %, because one segment alone
+would move the threshold by less than the ramp resolves; its sigma is then the root-sum-square of
+its segments' bodies and heads over the bodies' sum. At tt a mirror unit is worth 0.20
 mV a volt, a stage 2 input 0.11, a stage 3 input 0.028 and a latch input 0.0085. The devices of
 navdet_core are extracted and renumbered, so the input pair is referred by its own definition (half
 the threshold of each half-device) and the sources by their gm/Id.
@@ -448,11 +454,11 @@ and in navdet_cmp it would take rule="threshold" and be referred by its own run.
 | term, drawn alone (mV) | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
 |---|---|---|---|
 | input pair | 14.40 | 15.92 | 13.86 |
-| comparator mirror | 7.78 | 7.83 | 8.33 |
-| mirror degeneration | 2.21 | 1.78 | 2.90 |
-| comparator stage 2 | 5.20 | 5.98 | 5.53 |
-| comparator stage 3 | 2.02 | 2.22 | 2.30 |
-| comparator latch | 1.73 | 1.70 | 2.21 |
+| comparator mirror | 7.66 | 7.71 | 8.20 |
+| mirror degeneration | 2.29 | 1.84 | 3.00 |
+| comparator stage 2 | 5.08 | 5.87 | 5.42 |
+| comparator stage 3 | 1.98 | 2.18 | 2.24 |
+| comparator latch | 1.70 | 1.64 | 2.12 |
 | emitter sources | 5.50 | 5.95 | 5.30 |
 | string resistor bodies | 3.26 | 2.81 | 3.94 |
 | string resistor heads | 1.77 | 1.38 | 2.38 |
@@ -462,11 +468,11 @@ and in navdet_cmp it would take rule="threshold" and be referred by its own run.
 | multiplier saturation currents | 0.06 | 0.02 | 0.18 |
 | pair current gain | 1.24 | 1.36 | 1.18 |
 | multiplier current gain | 0.76 | 0.37 | 1.05 |
-| root-sum-square of the terms | 18.86 | 20.23 | 19.49 |
-| every term drawn together | 19.08 | 20.51 | 19.70 |
+| root-sum-square of the terms | 18.78 | 20.15 | 19.41 |
+| every term drawn together | 19.00 | 20.43 | 19.61 |
 
 The terms add in quadrature to within 1.2 % of the full draw, so the trip is linear in them over
-these spreads. The comparator is 17.5 mV of the 19.1 at tt, that is 0.64 mV of offset at about
+these spreads. The comparator is 17.4 mV of the 19.0 at tt, that is 0.64 mV of offset at about
 27.3 mV of trip a millivolt, against the offset bench's 0.59 mV over 30 samples (mirror and later
 stages included). Before this step's changes the same record read 26.0 / 27.6 / 27.0 mV, with
 the input pair at 17.5 mV and the mirror at 16.2 mV at tt (failure 64). A sigma from 30 samples
@@ -480,16 +486,16 @@ resistor ratios 4 mV and the pair 4 mV, 15.3 mV in quadrature. Against the terms
 
 | budget line | budgeted (mV) | model's terms at tt (mV) |
 |---|---|---|
-| comparator offset | 13 | input pair 14.4, comparator mirror 7.8, stages 2, 3, latch and degeneration 6.2 in quadrature: 17.5 |
+| comparator offset | 13 | input pair 14.4, comparator mirror 7.7, stages 2, 3, latch and degeneration 6.2 in quadrature: 17.4 |
 | emitter currents | 5.7 | 5.5 |
 | resistor ratios | 4 | string bodies 3.3, heads 1.8, multiplier 0.6: 3.8 |
 | pair | 4 | saturation currents 1.6, current gain 1.2: 2.0 |
-| total | 15.3 | 18.9 |
+| total | 15.3 | 18.8 |
 
 The comparator line is still over its 13 mV, by the input pair. Its offset of 0.53 mV at 480 um²
 a side is worth 14.4 mV of trip, because each millivolt at the comparator's input moves the trip
 by about 27.3 mV, not R_A/R4 = 23.3, as the multiplier's current follows I4 (section 11). The
-mirror, which no line held before, is now 7.8 mV. The other three lines hold.
+mirror, which no line held before, is now 7.7 mV. The other three lines hold.
 
 The specification's ±100 mV then splits at each corner's own temperature as follows. Centring is
 tt at 27 C against 2.95 V; process and β compare the corner with tt at 27 C, β being the change of
@@ -500,37 +506,37 @@ the two base-current terms (I_BM·R1 and ε_B); temperature goes from 27 C to th
 | centring, tt at 27 C less 2.95 V | +17.0 | +17.0 | +17.0 |
 | process, at 27 C, less beta | +0.0 | +2.6 | -2.4 |
 | beta, the base-current terms at 27 C | +0.0 | -9.0 | +9.6 |
-| temperature, 27 C to the corner's own | +0.0 | -34.2 | -8.3 |
+| temperature, 27 C to the corner's own | +0.0 | -34.3 | -8.3 |
 | mean shift of the draws | -0.1 | -0.2 | -0.0 |
-| mean's error, total | +16.9 | -24.0 | +15.8 |
-| 3 sigma of the draws | 57.2 | 61.5 | 59.1 |
-| mean - 3 sigma / mean + 3 sigma (V) | 2.9096 / 3.0241 | 2.8645 / 2.9876 | 2.9067 / 3.0249 |
-| margin to 2.85 V / to 3.05 V | +59.6 / +25.9 | +14.5 / +62.4 | +56.7 / +25.1 |
+| mean's error, total | +16.9 | -24.0 | +15.9 |
+| 3 sigma of the draws | 57.0 | 61.3 | 58.8 |
+| mean - 3 sigma / mean + 3 sigma (V) | 2.9099 / 3.0239 | 2.8647 / 2.9873 | 2.9070 / 3.0247 |
+| margin to 2.85 V / to 3.05 V | +59.9 / +26.1 | +14.7 / +62.7 | +57.0 / +25.3 |
 
 The aim of mean error plus 3 sigma inside 2.85 to 3.05 V holds at each corner's own temperature,
-with 14.5 mV to spare at the bottom at ss_cold and 25 mV at the top at tt and ff_hot. The cold end
-is still the temperature line (-34.2 mV from 27 to -40 C at ss), so the trip was centred with the
+with 14.7 mV to spare at the bottom at ss_cold and 25 mV at the top at tt and ff_hot. The cold end
+is still the temperature line (-34.3 mV from 27 to -40 C at ss), so the trip was centred with the
 19 um trim 17 mV above 2.95 V at tt, 27 C. The aim is also read at -40, 27 and 105 C at every
 corner. There the record draws the same mismatch table, with its comparator referrals from the
 corner's own temperature, on the coefficients of each temperature:
 
-| comparator input offset, sigma (mV) | 0.642 | 0.631 | 0.671 |
+| comparator input offset, sigma (mV) | 0.639 | 0.628 | 0.667 |
 
 | corner | temperature (C) | falling trip, no mismatch (V) | mean (V) / 3 sigma (mV) of the draws | margin to 2.85 V / to 3.05 V (mV) |
 |---|---|---|---|---|
-| tt | -40 | 2.9278 | 2.9276 / 62.6 | +14.9 / +59.8 |
-| tt | 27 | 2.9670 | 2.9669 / 57.2 | +59.6 / +25.9 |
-| tt | 105 | 2.9560 | 2.9560 / 57.5 | +48.4 / +36.5 |
-| ss_cold | -40 | 2.9263 | 2.9260 / 61.5 | +14.5 / +62.4 |
-| ss_cold | 27 | 2.9605 | 2.9604 / 56.9 | +53.5 / +32.7 |
-| ss_cold | 105 | 2.9472 | 2.9472 / 58.0 | +39.1 / +44.8 |
-| ff_hot | -40 | 2.9296 | 2.9294 / 65.8 | +13.5 / +54.8 |
-| ff_hot | 27 | 2.9741 | 2.9740 / 59.6 | +64.4 / +16.4 |
-| ff_hot | 105 | 2.9658 | 2.9658 / 59.1 | +56.7 / +25.1 |
+| tt | -40 | 2.9278 | 2.9276 / 62.3 | +15.2 / +60.1 |
+| tt | 27 | 2.9670 | 2.9669 / 57.0 | +59.9 / +26.1 |
+| tt | 105 | 2.9561 | 2.9561 / 57.3 | +48.8 / +36.7 |
+| ss_cold | -40 | 2.9262 | 2.9260 / 61.3 | +14.7 / +62.7 |
+| ss_cold | 27 | 2.9605 | 2.9604 / 56.7 | +53.8 / +32.9 |
+| ss_cold | 105 | 2.9473 | 2.9472 / 57.8 | +39.4 / +44.9 |
+| ff_hot | -40 | 2.9296 | 2.9294 / 65.5 | +13.9 / +55.2 |
+| ff_hot | 27 | 2.9742 | 2.9741 / 59.3 | +64.8 / +16.6 |
+| ff_hot | 105 | 2.9659 | 2.9659 / 58.8 | +57.0 / +25.3 |
 
-Worst edge: +13.5 mV (ff_hot, -40 C).
+Worst edge: +13.9 mV (ff_hot, -40 C).
 
-The worst edges are 13.5 mV at the bottom (ff_hot process at -40 C) and 16.4 mV at the top (ff
+The worst edges are 13.9 mV at the bottom (ff_hot process at -40 C) and 16.6 mV at the top (ff
 at 27 C). The transistor run's 90 seeds (30 at each corner, at its own temperature) span 2.884 to
 3.001 V in the clean-clone sign-off run (README).
 
@@ -541,11 +547,11 @@ at 27 C where it is:
 
 | | tt (27 C) | ss_cold (-40 C) | ff_hot (105 C) |
 |---|---|---|---|
-| falling trip, no mismatch (V) | 2.9670 | 2.9307 | 2.9605 |
+| falling trip, no mismatch (V) | 2.9670 | 2.9306 | 2.9606 |
 | lift by the cancellation alone (mV) | +16.1 | +17.0 | +15.1 |
-| change against as built, re-centred (mV) | +0.0 | +4.4 | -5.3 |
-| mean (V) / 3 sigma (mV) of the draws | 2.9669 / 56.6 | 2.9305 / 60.9 | 2.9605 / 58.4 |
-| margin to 2.85 V / to 3.05 V (mV) | +60.3 / +26.5 | +19.6 / +58.6 | +52.1 / +31.1 |
+| change against as built, re-centred (mV) | -0.0 | +4.4 | -5.3 |
+| mean (V) / 3 sigma (mV) of the draws | 2.9669 / 56.4 | 2.9304 / 60.7 | 2.9606 / 58.2 |
+| margin to 2.85 V / to 3.05 V (mV) | +60.6 / +26.7 | +19.8 / +58.9 | +52.4 / +31.2 |
 
 At these corners the pair's base current hardly changes with temperature (I_E falls with β at
 -40 C and rises with it at 105 C), so the cancellation mostly offsets the trip and gains 4.4 mV at
