@@ -115,6 +115,7 @@ UPPER_B = ["BVB", "BV", "VSS", "NX", "HTAP", "MTAP", "D5", "N5"]
 JOINED = ["VSS", "VDD33", "NT4", "NT5", "BVB"]
 SIGNAL_WIDTH = 0.38
 NARROW = {net: SIGNAL_WIDTH for net in ("D1", "N1", "X2", "Y2", "X3", "Y3")}
+N1_BALANCE = 45.0
 
 # local nets off the channels: met1 tracks, met2 from each terminal
 TRACK_WIDTH = 0.3
@@ -310,6 +311,18 @@ def join(canvas_a, canvas_b, nets, x, y1, y2):
         canvas_a.box("met2", column - STUB_WIDTH / 2, y1, column + STUB_WIDTH / 2, y2)
 
 
+def balance_n1(canvas, bottom):
+    """N1's bus carried on past the pair's span, away from Y3's end of the row.
+
+    D1 gathers more wiring than N1 at the mirror, and the difference turns the common-mode slew
+    at the end of a fast power-up into a differential step that set OK 10 mV below the rising
+    trip. The extension matches N1's wiring capacitance to D1's."""
+    ends = [x for net, x, _, _ in canvas.stubs if net in ("D1", "N1")]
+    row = bottom + BUS_PITCH / 2 + BUS_PITCH * (len(LOWER_A) + SHARED_A.index("N1"))
+    half = NARROW["N1"] / 2
+    canvas.box("met3", max(ends) + 0.5, row - half, max(ends) + 0.5 + N1_BALANCE, row + half)
+
+
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -414,6 +427,7 @@ def main(path):
     track(canvas_b, "D", pads["D"], y + RING_WIDTH + RING_GAP + LOGIC_N[0][3] + 1.5)
 
     join(canvas_a, canvas_b, JOINED, 1.5, top_a, bottom_b)
+    balance_n1(canvas_a, bottom_a)
     labelled = channel(canvas_a, LOWER_A, UPPER_A, bottom_a, SHARED_A, [("D1", "N1")], NARROW)
     labelled |= channel(canvas_b, LOWER_B, UPPER_B, bottom_b, SHARED_B, widths=NARROW)
     labelled |= {"P4", "Q4", "D"}  # on their tracks

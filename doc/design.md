@@ -600,3 +600,86 @@ the lag by 0.06 ns and the phase by 0.07 ns at tt, ss_cold and ff_hot, and a run
 Transient runs are noiseless. On a real part the trip's noise (the noise bench's estimate,
 3.1 / 2.4 / 3.3 mV rms at tt / ss_cold / ff_hot, clean-clone sign-off run) over the ramp's
 36 mV/us puts about 86 / 67 / 90 ns rms of jitter on the release, an estimate from .noise.
+
+## 14. Layout of navdet_cmp (layout/navdet_cmp.py)
+
+The comparator is drawn by a second klayout.db script on the same primitives as the core
+(layout/draw.py: devices, tap rings, the met2 stubs and the met3 channel), and `make layout`
+writes build/gds/navdet_cmp.gds beside the core's. signoff/navdet_cmp.toml (kind analog) runs DRC,
+LVS and extraction of both drawn cells, the locked offset row on the extracted comparator with the
+extracted core's input pair, and one layout fault (tests/faults/cmp_mirror_drain.patch puts XM4B's
+drain on D1, which LVS must catch). The area is 31,313 um² and the picture is
+doc/navdet_cmp_layout.png.
+
+The schematic now names every unit that the layout draws, so that LVS compares device for device.
+The degeneration resistors are ten 49 um segments each, RG thirty 50 um segments, the stage-2
+loads ten 48 um and the stage-3 loads ten 45 um segments (res_high_po, w = 0.35), with the same
+width and total length as before, and XM7/XM8 are split into W = 3 halves. On the schematic the
+split moved the offset bench's nominal threshold at tt from -0.0368 to -0.0371 mV and the falling
+trip at -40 / 27 / 105 C from 2.9291 / 2.9680 / 2.9569 V to 2.9291 / 2.9679 / 2.9569 V
+(`signoff sim signoff/navdet.toml offset|trip --corner tt --samples 0 --schematic`, before and
+after). The tails keep m = N on the kit device in the schematic and are drawn as N separate NB
+units, which LVS merges. The estimated wire loads that the cell carried (2 fF on N1 and D1, 5 fF on
+HTAP and MTAP) model wires between the blocks, so they moved to cells/navdet.spice and to the
+benches that join the blocks themselves.
+
+| block | arrangement |
+|---|---|
+| degeneration | 44 segments at 0.8 um: two dummies, 3A 3B 4A 4B 4B 4A 3B 3A five times, two dummies, so all four resistors share one centroid |
+| RG | 34 segments: two dummies each end around the thirty units |
+| stage loads | X Y Y X five times between single dummies, one array for stage 2 and one for stage 3; the X chains run the other way, so the outputs leave from opposite ends |
+| mirror | dummy, XM3A, XM4A, XM4B, XM3B, dummy in one n-well; D1's gates and drains on one met1 track, N1's drains on another |
+| stage 2 and 3 | dummy, XM8A, XM7A, XM7B, XM8B, dummy; dummy, XM10, XM9, dummy |
+| latch | XM17, dummy, XMBV1, XM12, XM11, XMBV0, dummy, XM18, with the PMOS loads (dummy, XM14, XM16, XM15, XM13, dummy) mirrored over it, so that P4 and Q4 join on short met1 tracks in the gap |
+| tails | rows of NB units (W = L = 4) with dummies at both ends |
+| logic | the switches, the BV inverter, the NAND, stage 5's loads and the inverter that makes D, in a PMOS and an NMOS row whose facing ends hold D |
+
+N1 and D1 run on narrow buses two tracks apart in the first channel, between a VDD33 bus and a VSS
+bus. The tracks between them hold X3 and Y3 only at the far end of the channel, where N1 and D1 do
+not run (each couples under 0.3 fF onto them), and only their own stubs, the supplies and Y2's
+stub (crossing both alike) cross them. `make coupling` reads each switching net's coupling onto N1 and D1 from the
+extraction and signs it by the net's polarity in the chain (charge onto N1 from a net that moves
+with the decision helps the edge kick, onto D1 it opposes it):
+
+| net | moves with the decision | onto N1 (fF) | onto D1 (fF) | signed (fF) |
+|---|---|---|---|---|
+| OKR | up | 0.528 | 0.026 | +0.503 |
+| OKB | down | 0.003 | 0.528 | +0.525 |
+| D, N5, P4, Q4, BVB | | 0.000 | 0.000 | 0.000 |
+| sum | | | | +1.028 |
+
+Both couplings come from the kick capacitors' own gate wiring and add about 10 % to the ~10 fC
+kick, in its direction. Nothing couples against it, against the aim of at most 0.3 fF.
+
+The first drawing passed DRC and LVS with every net in a long channel bus and made the comparator
+much slower: on the lag bench (lag_cmp_ns at tt) 546 ns against 325 ns on the schematic (failure
+66). Adding the extracted wire capacitances to the schematic group by group showed where it went:
+the latch's P4 and Q4 (about 25 fF each) cost 70 ns, the stage outputs X2 to Y3 (20 to 44 fF, with
+their pairs on neighbouring tracks) 37 ns, N1 and D1 (49 and 69 fF) 30 to 40 ns, and D (18 fF on a
+node pulled down by 200 nA) most of the falling decision's extra. The layout was then reworked in
+two passes: the latch drawn as one cluster with P4, Q4 and D joined locally, the latch moved next to
+stage 3, every differential pair kept off neighbouring tracks, the mirror's source and drain
+contacts kept to the channel end (the source diffusion adds about 3 kOhm to each unit's 0.45 MOhm,
+the same in all four), and the blocks that share a net placed side by side.
+
+| wiring capacitance (fF) | first drawing | as built |
+|---|---|---|
+| N1 / D1 (mutual) | 49 / 69 (15.0) | 22.7 / 22.7 (2.6) |
+| X2 / Y2 (mutual) | 26 / 27 (7.8) | 11.5 / 11.3 (1.6) |
+| X3 / Y3 (mutual) | 44 / 44 (16.5) | 10.0 / 9.8 (1.3) |
+| P4 / Q4 (mutual) | 26 / 23 (5.4) | 7.3 / 7.4 (1.0) |
+| D | 18 | 4.5 |
+| lag_cmp_ns / lag_fall_ns at tt | 546 / 830 | 413 / 572 |
+
+(extraction by `signoff extract signoff/navdet_cmp.toml navdet_cmp`, the C lines summed by net;
+lag bench `signoff sim benches/design.toml cmplag --corner tt --samples 0` against the schematic's
+325 / 451 ns.)
+
+N1's bus runs on for 45 um past the pair's span, away from the end of the row where Y3 runs, so
+that N1 carries the same wiring capacitance as D1 (22.7 fF each). Without it, D1 carried 3.9 fF
+more, and a fast power-up that stops just short of the rising trip set OK (failure 67): the
+common-mode slew at the end of the rise charges the two nodes unequally, and the difference
+current through RG is a differential step of a few millivolts at stage 1's output. The
+schematic sets OK when a 20 us rise stops 5 mV short of the rising trip and not at 10 mV; the
+first drawn comparator set it at 10 mV and not at 15 mV, and the balanced one again not at 10 mV
+at tt, ss_cold and ff_hot. The balance cost 3 ns of lag.

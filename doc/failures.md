@@ -491,3 +491,44 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     with the edge just after OK18 (64 or 65 edges). Fix: an edge within 1 ns before OK18's
     crossing allows 63 or 64 edges, as one within 1 ns after allows 64 or 65 (tests in
     tests/test_navmeas.py). The circuit is unchanged.
+
+## Sixth step: the comparator drawn
+
+66. **Comparator 220 ns slower once drawn.** Symptom: on the lag bench with the first drawing of
+    navdet_cmp extracted, lag_cmp_ns read 546 / 618 / 577 ns at tt / ss_cold / ff_hot against
+    325 / 418 / 317 ns on the schematic, lag_fall_ns 830 ns against 451 ns at tt, and the input
+    hysteresis doubled (0.13 to 0.26 mV at tt). DRC and LVS were clean. Cause: every net ran in a
+    long met3 bus of a shared channel, with the halves of each differential pair on neighbouring
+    tracks and N1 and D1 between close supply shields. The extraction put 49 fF on N1, 69 fF on
+    D1, 44 fF on X3 and Y3 (16.5 fF between them), 26 fF on P4 and 18 fF on D, against the
+    schematic's 2 fF on N1 and D1 and nothing elsewhere. The schematic's estimated wire loads had
+    covered only the nets between blocks. Adding the extracted capacitances to the schematic in
+    groups (lag bench at tt) gave 70 ns for P4 and Q4, 37 ns for the stage outputs, 30 to 40 ns for
+    N1 and D1, and most of the falling decision's extra for D, which a 200 nA unit pulls down.
+    Fix: two layout passes (doc/design.md, section 14): the latch drawn as one cluster with P4, Q4
+    and D joined on short met1 tracks, the latch moved next to stage 3, no differential pair on
+    neighbouring tracks, short narrow buses for N1, D1 and the stage outputs, and the mirror's
+    contacts kept to the channel end. N1 / D1 / X3 / P4 / D now carry 22.7 / 22.7 / 10.0 / 7.3 /
+    4.5 fF, and lag_cmp_ns at tt is 413 ns (lag_fall_ns 572 ns). The remaining 88 ns over the
+    schematic come from the wiring left and from the drawn junctions: the mirror units' drains
+    and sources are 0.6·W deep as drawn, where the schematic gives 0.3·W. After the first pass
+    the schematic with every extracted capacitance added read 470 ns against the extraction's
+    490 ns, so the junctions and the unnamed nets were worth about 20 ns there.
+
+67. **OK set 10 mV below the rising trip after a fast power-up.** Symptom: the clean-clone
+    sign-off run with the reworked comparator layout failed the ramp bench at tt: its static
+    pass powers the rail up to 10 mV below the coarse rising trip in 20 us, and OKR was already
+    high there (navmeas: no rise crossing after 40 us). The schematic comparator stays low there
+    and sets OK only when the rise stops 5 mV short; the drawn one set it at 10 mV and not at
+    15 mV. Cause: 10 mV at the rail is only 0.35 mV at the comparator's input. When the rail
+    stops rising, the common-mode slew of the pair's drains stops too, and D1, with 3.9 fF more
+    wiring than N1 (22.7 against 18.8 fF), had been charged by more current; the difference
+    flows through RG as a step of a few millivolts at stage 1's output, which crossed zero and
+    the edge kick and the hysteresis slices then held OK. On the schematic, 5 fF added to D1 set
+    OK at 10 mV short, 5 fF added to N1 did not; on the extraction, 4 fF added to N1 cleared it.
+    Fix: N1's bus carried 45 um further, away from Y3, so that N1 and D1 both carry 22.7 fF
+    (doc/design.md, section 14). A 20 us rise to 10 mV below the rising trip now leaves OKR low
+    at tt, ss_cold and ff_hot (scratch deck of the ramp bench's power-up), and the lag bench at tt
+    moved from 410 to 413 ns. The hysteresis fault (tests/faults/hysteresis_switch_gate.patch)
+    now patches the layout script as well as the schematic, because the sign-off benches
+    simulate the drawn comparator.
