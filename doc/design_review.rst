@@ -5,12 +5,12 @@ This is the project's review table. It holds every serious finding of the first 
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
 revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
 benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OK after a short loss
-of the rail (B1, B2), and the fourth review (R4-1 to R4-6). Each row gives the failing case, its severity, the fix or the
+of the rail (B1, B2), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
-Statuses are from the whole monitor with Magic's extraction of the drawn navdet_core inside the
-schematic blocks: the clean-clone ``make test`` run named in the README (commit 65ac0da) for
-the R4 rows and the rows whose figures this step moved, and earlier clean-clone runs (2e61ebe,
+Statuses are from the whole monitor with Magic's extraction of the drawn blocks inside the
+schematic ones: the clean-clone ``make test`` run named in the README (commit 1fd116d, core and
+comparator extracted) for the R5 rows, commit 65ac0da (core extracted) for the R4 rows, and earlier clean-clone runs (2e61ebe,
 5fa9ffd, fbe256f) where a row gives their figures or names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
@@ -370,10 +370,57 @@ row, and medium where a margin or a measurement is at stake.
    * - R4-6
      - A drawn comparator needs its own locked limits file for its analog configuration.
      - medium
-     - None in this step: the comparator is not drawn yet. The locked file comes with the step
-       that draws it.
-     - the lock check
-     - Open: the next step's.
+     - The lock's navdet_cmp.limits.toml is copied byte for byte and included by
+       signoff/navdet_cmp.toml, which lists the comparator with its layout.
+     - the lock check; navdet_cmp.toml
+     - Fixed: LOCK PASS, navdet_cmp.toml SIGNOFF PASS (offset sigma 0.50 mV over 30
+       samples on the extraction).
+   * - R5-1
+     - Tilting the trip's temperature curve by R3 spends the cold headroom (about 21 mV a unit at
+       -40 C), and R1 raised at a fixed 2.85 V rail takes the emitter sources toward triode.
+     - medium
+     - None in this step: the tilt belongs to the step that centres the trip's temperature curve,
+       which tilts without moving R_A/R4.
+     - drift bench; trip.headroom_v and make op at -40 C on three corners
+     - Open: the next step's. Drift 40.7 mV at tt in this run.
+   * - R5-2
+     - Extracted coupling onto N1 and D1 from a full-swing net can undo the ~10 fC edge kick and
+       make OKR bounce at the trips.
+     - high
+     - N1 and D1 on narrow buses between supply shields, no switching net beside them, any
+       crossing covering both; their wiring matched (22.7 fF each). make coupling reads each
+       switching net's coupling from the extraction, signed by polarity: +1.03 fF in the kick's
+       direction, nothing against it (aim: no more than 0.3 fF against). Drawing the comparator
+       also slowed it and let a fast power-up set OK 10 mV below the rising trip (failures 66
+       and 67), both mended in the layout.
+     - chatter row (trip bench's slow passes); cmplag at ss_cold and ff_hot; make coupling
+     - Met: chatter 0 at -40, 27 and 105 C at every corner on the extraction; cmplag lag
+       413 / 493 / 427 ns at tt / ss_cold / ff_hot (schematic 325 / 418 / 317).
+   * - R5-3
+     - The release row's out_of_reach entries were prose, which signoff reads as file paths.
+     - high
+     - The lock names doc/records/ramp_release_*.md; one record file for each of the four
+       attempts; the pending row keeps its figures and no longer starts with 'tool:'.
+     - navdet.toml's spec check
+     - Fixed: the row is noted as unmet and recorded as out of reach.
+   * - R5-4
+     - Bench time-outs sat under twice the longest run on a machine about 1.5 times slower
+       (func_deep 9.3 of 18 min), so a slower machine would time out.
+     - high
+     - Every bench's minutes set to at least three times its longest run on the slowest record
+       (func_deep 41, func_midway 36, bvlow 27; the others 2.25 times their old minutes, which
+       were twice the longest run on the faster machine).
+     - the clean-clone run's longest run by bench against its minutes (README)
+     - Minutes fixed: every bench's minutes is at least three times its longest run in the
+       clean-clone run of 1fd116d (closest func_midway 6.9 of 36, bvlow 6.7 of 27). The cost is
+       not: 233.7 CPU-min summed by run folder against 180, so a two-core CI would sit at its
+       120 min limit (README, CI time). Open.
+   * - R5-5
+     - The bias core settles in 4.25 to 4.93 us against the plan's 4 us.
+     - medium
+     - None in this step: it belongs to the step that draws the bias.
+     - startup row; make crossings
+     - Open: the next step's. Start-up 4.30 / 4.97 / 4.37 us in this run.
 
 Other things seen and left open: the trip drift is 40.6 mV at tt, inside the 60 mV row and
 outside the 30 mV stretch row (a tilt kept for cold headroom, and curvature; it was 37.8 mV

@@ -25,66 +25,84 @@ doc/datasheet.md and the design notes are doc/design.md.
 
 ## Results
 
-All figures below come from one `make test` run on a clean clone of commit 65ac0da (`bash
-.ci/run` with an empty HOME: `signoff run signoff/navdet.toml` with `signoff run
-signoff/navdet_core.toml` beside it). Every bench simulates Magic's extraction of the drawn
-navdet_core (the 1:8 pair, the multiplier units, the string, the emitter sources and the
-comparator's input pair) inside the other blocks, which are schematic (navdet_bias, navdet_cmp,
-navdet_deglitch, navdet_ls with kit devices, junction areas and estimated wire loads) and the
-counter's synthesised netlist on kit cells. signoff's table calls such figures "on the
-schematic" because the other blocks are. Corners: tt 3.3 V 27 C; ss_cold ss 3.135 V -40 C
+All figures below come from one `make test` run on a clean clone of commit 1fd116d (`bash
+.ci/run` with an empty HOME: `signoff run` of signoff/navdet.toml, with signoff/navdet_core.toml
+and signoff/navdet_cmp.toml beside it). Every bench simulates Magic's extraction of the two drawn
+blocks, navdet_core (the 1:8 pair, the multiplier units, the string, the emitter sources and the
+comparator's input pair) and navdet_cmp (the comparator), inside the other blocks, which are
+schematic (navdet_bias, navdet_deglitch, navdet_ls with kit devices, junction areas and estimated
+wire loads) and the counter's synthesised netlist on kit cells. signoff's table calls such figures
+"on the schematic" because the other blocks are. Corners: tt 3.3 V 27 C; ss_cold ss 3.135 V -40 C
 res/cap high; ff_hot ff 3.465 V 105 C res/cap low, with the trip rows also at -40, 27 and 105 C
-at each. Limits are the specification's (signoff/navdet.limits.toml and
-signoff/navdet_core.limits.toml, byte copies of the locked files).
+at each. Limits are the specification's (signoff/*.limits.toml, byte copies of the locked files).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.962 / 2.948 | 2.931 / 2.975 / 2.967 | met |
-| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.929 to 3.000 (σ 17.4 mV) | 2.884 to 2.959 (σ 17.8 mV) | 2.926 to 3.001 (σ 19.2 mV) | met |
-| falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean), -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.961 / 2.948 | 2.931 / 2.975 / 2.967 | met (extracted) |
-| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 55.4 / 57.7 | 52.9 / 55.0 / 57.4 | 52.9 / 55.7 / 58.2 | met |
-| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.6 | | | met; stretch missed |
-| comparator offset, σ of 30 samples | ≤ 1.0 mV | 0.59 | | | met |
+| falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.961 / 2.948 | 2.931 / 2.975 / 2.967 | met |
+| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.937 to 2.988 (σ 13.2 mV) | 2.892 to 2.948 (σ 14.4 mV) | 2.930 to 2.992 (σ 13.5 mV) | met |
+| falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean) | 2.85 to 3.05 V | | | | met (SIGNOFF PASS) |
+| comparator offset, σ of 30 samples, drawn comparator (navdet_cmp.toml, DRC and LVS clean) | ≤ 1.0 mV | 0.50 | | | met (SIGNOFF PASS) |
+| comparator offset, σ of 30 samples in the whole monitor's configuration | ≤ 1.0 mV | 0.64 | | | met |
+| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 55.0 / 57.6 | 52.8 / 54.7 / 57.4 | 52.9 / 55.4 / 58.1 | met |
+| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.7 | | | met; stretch missed |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.46 | 2.05 | 1.30 | met |
-| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.82 | 7.20 | 6.78 | **missed** (pending, four attempts) |
-| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 418 ns | 796 ns | 383 ns | over budget |
-| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 213 ns | 59 ns | |
-| BV high before the rising trip on the ramp | ≥ 1 us budget | 18.7 us | 3.7 us | 34.0 us | |
+| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.59 | 2.19 | 1.40 | met |
+| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.92 | 7.30 | 6.87 | **missed** (pending, out of reach with four recorded attempts) |
+| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 515 ns | 895 ns | 465 ns | over budget |
+| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 200 ns | 58 ns | |
 | the same ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | the same ramp: lowest RST_N after release, up to and held at 3.6 V (own row) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| rail current at 3.6 V after release (design data) | — | 15.5 uA | 12.0 uA | 20.4 uA | |
 | quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.4 (VDD18: 0.97) | | | met |
-| bias core settled after a 1 us step | ≤ 5 us | 4.25 | 4.75 | 4.33 | met |
+| bias core settled after a 1 us step | ≤ 5 us | 4.30 | 4.97 | 4.37 | met |
 | whole circuit with the counter (func.sequence_ok) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
-| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.178 | 0.181 | 0.178 | met |
+| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.179 | 0.180 | 0.178 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
-| trip jitter, an estimate from .noise (no limit) | — | 3.1 mV rms | 2.4 | 3.3 | estimate |
-| release jitter on the ramp, the trip jitter over its 36 mV/us (no limit) | — | ~86 ns rms | ~67 | ~90 | estimate |
-| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 1.10 | 0.34 | 0.19 | met |
-| model's falling trip / transistors' on the same bench | — | 2.9670 / 2.9681 V | 2.9263 / 2.9266 | 2.9658 / 2.9660 | model |
+| trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.4 | 3.2 | estimate |
+| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.29 | 0.44 | 1.53 | met |
 | logic bench: RTL and gate netlist against the reference model | 0 failures | 0 | | | met (one run, no analog corner) |
 | reset test from unknown flops in Icarus | 0 unknown | 0 | | | met (one run) |
 | routed counter, worst setup / hold slack at ss and ff, 5 % derate | ≥ 0 ns | 77.57 / 0.189 | | | met (one run, four Liberty corners) |
 | detailed router violations | 0 | 0 | | | met (one run) |
 | routed counter proved equal to the simulated netlist; logic benches on it (own rows) | 1; 0 failures; 0 unknown | 1; 0; 0 | | | met (one run) |
 
-The model bench (model/bench.py) takes its coefficients from block simulations of the extracted
-core at each corner and runs its own transistor trip (doc/design.md, section 11). `make
-model-record` gives the longer records: over 1,000 mismatch draws the falling trip's sigma is
-19.1 / 20.5 / 19.7 mV (tt / ss_cold / ff_hot), the comparator's input offset sigma 0.64 / 0.63 /
-0.67 mV, and the mean error plus 3 sigma stays inside 2.85 to 3.05 V at -40, 27 and 105 C at
-every corner, 13.5 mV from the edge at worst (doc/design.md, section 12). Before this release's
-comparator changes the same record gave 26.0 / 27.6 / 27.0 mV, and the lowest of the 30 seeds
-at ss_cold read 2.846 V (doc/failures.md 64).
+### What drawing the comparator moved
 
-The release misses its window because the lag from the rising trip to OK18 is 380 to 800 ns
-against the 100 ns that 64 edges leave. Four recorded attempts (doc/failures.md 47 and 59) did
-not bring it under 100 ns, and the larger input pair that the trip over mismatch needed added
-60 to 180 ns. The row stays pending with its figures; signoff also reports that it cannot read
-the locked row's out_of_reach records as files (signoff/pending).
+The left column is the comparator on its schematic (its resistors already in the unit segments
+that the layout draws), with the extracted core, run as `signoff sim` of a copy of
+signoff/navdet.toml without the comparator's layout key on commit 6fb8cc6's cells; the right
+column is the clean-clone run above. The 30 seeds are a new draw with the extraction, because
+the extracted devices are renamed (R4-4), so their spread moves by more than the circuit does.
+
+| figure | comparator schematic | comparator extracted |
+|---|---|---|
+| falling trip at 27 C, tt / ss_cold / ff_hot (V) | 2.9679 / 2.9617 / 2.9752 | 2.9678 / 2.9614 / 2.9749 |
+| 30 seeds, lowest to highest, tt / ss_cold / ff_hot (V) | 2.936-3.000 / 2.897-2.960 / 2.933-3.000 | 2.937-2.988 / 2.892-2.948 / 2.930-2.992 |
+| offset σ, 30 samples at tt (mV), offset bench in navdet.toml | 0.58 | 0.64 (0.50 in navdet_cmp.toml's draw) |
+| comparator lag on its own bench, tt / ss_cold / ff_hot (ns) | 325 / 418 / 317 | 413 / 493 / 427 |
+| fall to reset, tt / ss_cold / ff_hot (us) | 1.45 / 2.04 / 1.29 | 1.59 / 2.19 / 1.40 |
+| ripple, lowest RST_N (%) | 99.99 / 99.99 / 99.98 | 99.99 / 99.99 / 99.98 |
+| lag on the ramp, tt / ss_cold / ff_hot (ns) | 408 / 791 / 373 | 515 / 895 / 465 |
+| release, worst phase (us) | 6.81 / 7.19 / 6.77 | 6.92 / 7.30 / 6.87 |
+
+The trips hardly move, because they are static. The comparator's wiring slows its decision by
+75 to 110 ns on its own bench and about 100 ns on the ramp, which moves the fall to reset and the
+release by as much; doc/design.md, section 14, and doc/failures.md 66 and 67 say where it comes
+from and what the layout does about it.
+
+The model bench (model/bench.py) takes its coefficients from block simulations of the extracted
+blocks at each corner and runs its own transistor trip (doc/design.md, section 11). `make
+model-record` gives the longer records on the schematic comparator (its referral runs move
+devices by name): over 1,000 mismatch draws the falling trip's sigma is 19.0 / 20.4 / 19.6 mV
+(tt / ss_cold / ff_hot), the comparator's input offset sigma 0.64 / 0.63 / 0.67 mV, and the mean
+error plus 3 sigma stays inside 2.85 to 3.05 V at -40, 27 and 105 C at every corner, 13.9 mV from
+the edge at worst (doc/design.md, section 12).
+
+The release misses its window because the lag from the rising trip to OK18 is 465 to 895 ns
+against the 100 ns that 64 edges leave. Four recorded attempts (doc/records/) did not bring it
+under 100 ns; signoff reads the records and notes the row as unmet and recorded as out of reach,
+and the pending row keeps its figures.
 
 Apart from logic.failures, the logic bench also runs 204 lows on ok, each shorter than the
 cells' 1 ns clear delay and ending less than 1 ns before a clock edge. The gate netlist missed
@@ -97,22 +115,20 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
-| 65ac0da | 8 | 22.5 min | 143.9 (navdet.toml 138.6, navdet_core.toml 5.3; the fault runs 3.7 more); user time of the whole .ci/run 144.4 |
-| 65ac0da | 2 (`taskset -c 0,1`, so `make` picks the two-core order) | 86.2 min | 163.5 (navdet.toml 160.6, navdet_core.toml 2.9; the fault runs 6.3 more); user time of the whole .ci/run 166.4 |
+| 1fd116d | 8, this machine | 37.3 min | 233.7 (navdet.toml 221.0, navdet_core.toml 7.5, navdet_cmp.toml 5.2; the fault runs not counted) |
+| 65ac0da | 8, a faster machine | 22.5 min | 143.9 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
-file written. On 8 cores the Makefile runs navdet_core.toml with `-j 1` beside navdet.toml with
-`-j 7`; on fewer than 4 cores it runs them one after the other with `-j` the number of cores.
-By bench, in CPU-min for 65ac0da on 8 cores, against the plan's budget: the five function
-benches 61.7 (70; their longest runs took 5.2 and 5.1 min, a little over the plan's 5 a run),
-ramp 8.8 (18), ripple and ripple_trip 17.8 (21), trip 27.2 for 99 runs (28), bvlow 11.6 (8,
-missed), fall 5.4 (8), iq, drift, offset, noise, startup and model 5.2 (7), logic and flow 1.0
-(2), navdet_core.toml 5.3 (9). Every bench's `minutes` is at least twice its longest run there
-(the closest on 2 cores: the ramp, 3.81 of 11 min, and func_deep, 6.37 of 18). On 2 cores the
-run leaves 28 % of CI's 120 min. The trip passes and
-the ramp were made cheaper before the 60 added trip runs (doc/failures.md 63, doc/design.md
-section 13); with CLK at 10 MHz and 1 ns edges the clocked benches still cost about 700 time
-points a simulated microsecond.
+file written. This machine ran the same benches about 1.6 times slower than the one that
+recorded 65ac0da (a trip run 0.44 against 0.27 CPU-min). **The 180 CPU-min budget is missed**:
+233.7 CPU-min here, against 217 for bb525de on a machine of this speed, the comparator's
+extraction and its own configuration adding about 17. On two cores of this machine the run would
+take about 120 min, CI's limit. The five function benches take 94 CPU-min of it and the 99 trip
+runs 44; making the function benches cheaper is the open lever. Every bench's `minutes` is at
+least three times its longest run here (closest: func_midway 6.9 of 36, bvlow 6.7 of 27,
+iq 3.9 of 16, func_deep 8.0 of 41). On 8 cores the Makefile runs navdet_core.toml and then
+navdet_cmp.toml with `-j 1` beside navdet.toml with `-j 7`; on fewer than 4 cores it runs them
+one after the other with `-j` the number of cores.
 
 Open items, each with its reason, are in signoff/pending (printed by CI). The review table is
 doc/design_review.rst, design failures and their fixes are in doc/failures.md.

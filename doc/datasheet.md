@@ -46,37 +46,38 @@ for any rail below release while VDD18 is present. It ignores 100 MHz switching 
 Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.135 V,
 -40 C, resistors and capacitors high) and ff_hot (ff, 3.465 V, 105 C, low), with the trip rows
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
-with Magic's extraction of the drawn core and the other blocks from their schematics (kit
-devices, junction areas, estimated wire loads), from the clean-clone sign-off run of commit
-65ac0da. "Model" figures come from model/navdet_model.py with coefficients from block
-simulations of the extracted core (the model bench of the same sign-off run, and `make
+with Magic's extraction of the drawn core and comparator and the other blocks from their
+schematics (kit devices, junction areas, estimated wire loads), from the clean-clone sign-off run
+of commit 1fd116d. "Model" figures come from model/navdet_model.py with coefficients from block
+simulations of the extracted blocks (the model bench of the same sign-off run, and `make
 model-record`, doc/design.md sections 11 and 12).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | falling trip | every corner, -40 to 105 C | 2.928 | 2.968 | 2.975 | V | extracted |
-| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.929 / 2.884 / 2.926 | | 3.000 / 2.959 / 3.001 | V | extracted |
-| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 17.4 / 17.8 / 19.2 | | mV | extracted (30 samples each) |
-| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.875 / 2.825 / 2.877 | σ 19.1 / 20.5 / 19.7 mV | 3.027 / 2.991 / 3.027 | V | model |
-| rising trip | every corner, -40 to 105 C | 2.981 | 3.023 | 3.031 | V | extracted |
-| hysteresis | every corner, -40 to 105 C | 52.7 | 55.4 | 58.2 | mV | extracted |
-| trip drift, -40 to 105 C | tt, seven temperatures | | 40.6 | | mV | extracted |
-| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.7 / 46.6 | | mV | model |
-| trip jitter, rms | estimate from .noise | 2.4 | 3.1 | 3.3 | mV | extracted (.noise) |
-| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.30 | 1.46 | 2.05 | us | extracted |
-| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.78 | 6.82 | 7.20 | us | extracted (ramp bench) |
-| release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 67 | 86 | 90 | ns | estimate from .noise |
+| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.937 / 2.892 / 2.930 | | 2.988 / 2.948 / 2.992 | V | extracted |
+| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 13.2 / 14.4 / 13.5 | | mV | extracted (30 samples each) |
+| falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.876 / 2.825 / 2.877 | σ 19.0 / 20.4 / 19.6 mV | 3.027 / 2.991 / 3.027 | V | model |
+| rising trip | every corner, -40 to 105 C | 2.980 | 3.023 | 3.030 | V | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.7 | 55.0 | 58.1 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 40.7 | | mV | extracted |
+| trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.8 / 46.6 | | mV | model |
+| trip jitter, rms | estimate from .noise | 2.4 | 3.0 | 3.2 | mV | extracted (.noise) |
+| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.40 | 1.59 | 2.19 | us | extracted |
+| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.87 | 6.92 | 7.30 | us | extracted (ramp bench) |
+| release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 66 | 84 | 89 | ns | estimate from .noise |
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
 | current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.5 | 20.4 | uA | extracted (ramp bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
-| bias core settled | 1 us step from 0 V | | 4.25 | 4.75 | us | extracted |
+| bias core settled | 1 us step from 0 V | | 4.30 | 4.97 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
 | quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
-| comparator input offset, σ | 30 samples, tt | | 0.59 | | mV | extracted |
+| comparator input offset, σ | 30 samples, tt, navdet.toml / navdet_cmp.toml draw | | 0.64 / 0.50 | | mV | extracted |
 | comparator input offset, σ | 1,000 draws, tt / ss_cold / ff_hot | | 0.64 / 0.63 / 0.67 | | mV | model |
-| model against transistors, falling trip | no mismatch, each corner | 0.19 | 1.10 | 1.10 | mV | model and extracted |
+| model against transistors, falling trip | no mismatch, each corner | 0.29 | 0.44 | 1.53 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
+| comparator area | navdet_cmp | | 31,313 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
 The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.78 to
@@ -145,9 +146,13 @@ centre, the resistor string, and below it the emitter sources and the comparator
 
 ![core layout](navdet_core_layout.png)
 
+![comparator layout](navdet_cmp_layout.png)
+
 The curves are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the clean-clone
-sign-off run of commit 65ac0da (its spec/values.csv and the ramp and ripple benches' waveforms
-at tt, extracted core) and from the model record of `make model-record` on the same cells. The layout picture is made by `make layout-picture`.
+sign-off run of commit 1fd116d (its spec/values.csv and the ramp and ripple benches' waveforms
+at tt, core and comparator extracted) and from the model record of `make model-record` (commit
+280ec08's cells, the comparator from its schematic). The layout pictures are made by `make
+layout-picture`.
 
 ## Timing
 

@@ -180,21 +180,21 @@ sigma fell from 16.2 to 7.8 mV at tt, and the pair, at 480 um² a side, from 17.
 the model the comparator's input offset sigma is 0.64 / 0.63 / 0.67 mV (tt / ss_cold / ff_hot);
 the offset bench reads 0.59 mV over 30 samples at tt (clean-clone sign-off run, README).
 
-The comparator lag figures below were taken before this change (W=10 pair, W=L=8 mirror). The
-larger pair adds about 0.3 pF a side at EP and EN, and on the 0 to 3.6 V ramp the emitters' lag
-went from 47 / 134 / 42 ns to 63 / 213 / 59 ns (failure 64).
+The lag bench drives the pair from two 43 kOhm sources (VT/I_E at 0.6 uA) loaded to 0.8 pF and
+ramps their difference at 1.4 mV/us. On this step's comparator, schematic and extracted:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| lag, source ramp to OKR (ns) | 357 | 540 | 304 | cmplag.lag_ns |
-| of which input RC (ns) | 54 | 144 | 47 | cmplag.lag_input_ns |
-| comparator alone (ns) | 303 | 396 | 257 | cmplag.lag_cmp_ns |
-| hysteresis at the input (mV) | 0.12 | 0.13 | 0.41 | cmplag.hyst_mv |
+| lag, source ramp to OKR (ns), schematic / extracted | 415 / 502 | 683 / 757 | 395 / 505 | cmplag.lag_ns |
+| of which input RC (ns) | 90 / 90 | 265 / 265 | 78 / 78 | cmplag.lag_input_ns |
+| comparator alone (ns) | 325 / 413 | 418 / 493 | 317 / 427 | cmplag.lag_cmp_ns |
+| hysteresis at the input (mV) | 0.13 / 0.17 | 0.19 / 0.22 | 0.35 / 0.39 | cmplag.hyst_mv |
 | supply current (uA) | 5.0 | 5.0 | 5.0 | cmplag.iq_ua |
 
-(`signoff sim benches/design.toml cmplag --corner C --samples 0`, each emitter a 32.3 kOhm
-source, VT/I_E at 0.8 uA, loaded to 0.8 pF; the emitters now run at 0.6 uA and the bench at
-43 kOhm, which adds ~10 ns of input RC.) The lag is far above the 40 ns aim. Stage 1 alone
+(`signoff sim benches/design.toml cmplag --corner C --samples 0` with the comparator extracted from
+commit 1fd116d's layout, and the same with a copy of benches/design.toml without the comparator's
+layout key for the schematic; the core is extracted in both.) The drawn comparator's wiring adds
+75 to 110 ns (section 14). The lag is far above the 40 ns aim. Stage 1 alone
 takes about 140 ns at tt, because its output node carries the drain resistor's own capacitance,
 the mirror drains and the 36 um2 gate of stage 2, which must be that large to keep its own offset
 under 0.3 mV behind a gain of 9. At ss, -40 C the pair runs close to triode, so its gate-drain
