@@ -8,14 +8,14 @@ a flat hysteresis, and a bias-valid flag keeps a starved or unsettled core from 
 deglitch filter, a level shifter into the 1.62 to 1.98 V domain and a 64-clock counter on kit
 cells give an active-low reset, RST_N, that asserts asynchronously and releases 64 clocks after
 the rail crosses the rising trip. The circuits are hand-written SPICE on g5v0d10v5 MOS, pnp_05v5
-and res_high_po. The counter is SystemVerilog synthesised to sky130_fd_sc_hd. The matched core is
-drawn by a klayout.db script. A Python model of the trip, built from the design's equations with
+and res_high_po. The counter is SystemVerilog synthesised to sky130_fd_sc_hd. The matched core and
+the comparator are drawn by klayout.db scripts. A Python model of the trip, built from the design's equations with
 coefficients from block simulations, runs beside the transistors. The datasheet is
 doc/datasheet.md and the design notes are doc/design.md.
 
 ```
  VDD33 ─┬──────────────────────────┬───────────────────┬────────────────┬───────────────┐
-        │ navdet_core (drawn)      │ navdet_cmp        │ navdet_deglitch │ navdet_ls     │ VDD18
+        │ navdet_core (drawn)      │ navdet_cmp (drawn)│ navdet_deglitch │ navdet_ls     │ VDD18
         │ 25 PNPs: 1:8 pair, mult. │ tail, mirror,     │ RC + Schmitt    │ 3.3 → 1.8 V,  │ navdet_seq (hd cells)
         │ string R_hys, R3, R4     │ gain, latch ──OKR─► ──OKF───────────► VDD18 clear ──OK18─► sync + 64 ─► RST_N
         │ emitter sources, pair ───┼─► hyst. switches  │                 │ ◄──BV         │  ▲ CLK 10 MHz
