@@ -80,10 +80,10 @@ model-record`, doc/design.md sections 11 and 12).
 | comparator area | navdet_cmp | | 31,313 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.78 to
-7.20 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (383 to 796 ns), most of it the
-comparator's, while the emitters' own RC takes 59 to 213 ns (doc/failures.md, items 47, 59 and
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.87 to
+7.30 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
+lag from the rail crossing the static rising trip to OK18 (465 to 895 ns), most of it the
+comparator's, while the emitters' own RC takes 58 to 200 ns (doc/failures.md, items 47, 59 and
 64).
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
@@ -168,14 +168,14 @@ trip.
                        |<- 64 clocks (6.4 us) ->|
 ```
 
-Brown-out. RST_N falls asynchronously once the rail drops below the falling trip (within 2.1 us
+Brown-out. RST_N falls asynchronously once the rail drops below the falling trip (within 2.2 us
 for a 1 us fall), and the count restarts when the rail is back above the rising trip.
 
 ```
  VDD33   ‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
                    ^ falling trip   ^ rising trip
  RST_N   ‾‾‾‾‾‾‾‾‾‾‾\______________________ ... __/‾‾
-                   |<- < 2.1 us              |<- 64 clocks ->|
+                   |<- < 2.2 us              |<- 64 clocks ->|
 ```
 
 Release. The count starts again from zero on every low of OK18. A low that the deglitch passes
@@ -211,9 +211,9 @@ figures are not repeated here.
 ## What was not verified
 
 - The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
-  0.28 to 0.70 us. It stays listed as unmet in signoff/pending with its four recorded attempts
-  (doc/failures.md, the fourth being item 59; item 64 for the larger input pair's share).
-- The drift stretch target (30 mV) is missed: 40.6 mV at tt.
+  0.37 to 0.80 us. It stays listed as unmet in signoff/pending with its four recorded attempts
+  (doc/records/; doc/failures.md 64 and 66 for the larger input pair's and the drawn comparator's shares).
+- The drift stretch target (30 mV) is missed: 40.7 mV at tt.
 - Mismatch on transistors was run as 30 fixed seeds at each corner, at its own temperature
   only. At ss_cold one of the model's 1,000 draws falls below the 2.85 V limit (2.825 V), none
   at tt and ff_hot. Drawing the comparator will give its devices other seeds, so the margins

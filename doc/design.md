@@ -147,9 +147,10 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   Without the lift, EP - EN was +20 mV during the assist and a 1 us rise from 0 V to a rail
   between the trips set OK (failure 46).
 
-The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.25 /
-4.75 / 4.33 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 65ac0da, the same as
-`signoff sim signoff/navdet.toml startup --corner C --samples 0`, extracted core). EP - EN is
+The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.30 /
+4.97 / 4.37 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 1fd116d, the same as
+`signoff sim signoff/navdet.toml startup --corner C --samples 0`, core and comparator extracted;
+4.25 / 4.75 / 4.33 us with the comparator schematic on 65ac0da). EP - EN is
 the last to settle; it took 4.2 to 4.3 us before the input pair was enlarged (section 7).
 
 ## 7. Comparator
@@ -178,7 +179,8 @@ ss_cold / ff_hot with the larger pair, against 54 / 35 / 72 mV, `make op`). With
 unit is worse, because weak inversion raises gm/Id (failure 64). The mirror's share of the trip
 sigma fell from 16.2 to 7.8 mV at tt, and the pair, at 480 um² a side, from 17.5 to 14.4 mV. In
 the model the comparator's input offset sigma is 0.64 / 0.63 / 0.67 mV (tt / ss_cold / ff_hot);
-the offset bench reads 0.59 mV over 30 samples at tt (clean-clone sign-off run, README).
+the offset bench reads 0.64 mV over 30 samples at tt with the comparator extracted (clean-clone
+sign-off run of 1fd116d, README; 0.58 mV on its schematic).
 
 The lag bench drives the pair from two 43 kOhm sources (VT/I_E at 0.6 uA) loaded to 0.8 pF and
 ramps their difference at 1.4 mV/us. On this step's comparator, schematic and extracted:
@@ -398,7 +400,7 @@ schematic with the resistors in their unit segments). The referral runs move eac
 by its schematic name, so benches/model.toml keeps the comparator schematic while every sign-off
 bench runs its extraction; against the record of 49f43fc, with one resistor per load, the
 comparator's terms moved by at most 0.13 mV of trip. The model's drift at tt (40.4 mV over 15 temperatures) agrees with the drift
-bench's 40.6 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
+bench's 40.7 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
 at ss_cold (2.825 V, the same row of random numbers that is lowest at every corner), none at tt
 and ff_hot, and none above 3.05 V. The jitter estimate is the rms noise at EP - EN times
 the model's own dVs/dVos. The noise bench refers the same noise to the rail through .noise's own
@@ -473,7 +475,7 @@ and in navdet_cmp it would take rule="threshold" and be referred by its own run.
 
 The terms add in quadrature to within 1.2 % of the full draw, so the trip is linear in them over
 these spreads. The comparator is 17.4 mV of the 19.0 at tt, that is 0.64 mV of offset at about
-27.3 mV of trip a millivolt, against the offset bench's 0.59 mV over 30 samples (mirror and later
+27.3 mV of trip a millivolt, against the offset bench's 0.64 mV over 30 samples (mirror and later
 stages included). Before this step's changes the same record read 26.0 / 27.6 / 27.0 mV, with
 the input pair at 17.5 mV and the mirror at 16.2 mV at tt (failure 64). A sigma from 30 samples
 is uncertain by about 13 % (one sigma), and the 30 fixed seeds follow the netlist's devices, so
@@ -537,8 +539,8 @@ corner's own temperature, on the coefficients of each temperature:
 Worst edge: +13.9 mV (ff_hot, -40 C).
 
 The worst edges are 13.9 mV at the bottom (ff_hot process at -40 C) and 16.6 mV at the top (ff
-at 27 C). The transistor run's 90 seeds (30 at each corner, at its own temperature) span 2.884 to
-3.001 V in the clean-clone sign-off run (README).
+at 27 C). The transistor run's 90 seeds (30 at each corner, at its own temperature) span 2.892 to
+2.992 V in the clean-clone sign-off run of 1fd116d, core and comparator extracted (README).
 
 Base-current cancellation at TA (the pair's and the replica's base currents returned into the tap)
 was tried in the model only; the cells are as built. It removes ε_B, which lifts the trip by 16.0 /
@@ -595,7 +597,8 @@ with BV still low, and the post refuses a run in which OK18 rises before CLK. Ag
 0 on the same deck (before this step's comparator changes) the release moved by at most 0.1 ns,
 the lag by 0.06 ns and the phase by 0.07 ns at tt, ss_cold and ff_hot, and a run's cost fell from
 6.2 to 7.2 CPU-min to 3.0 to 3.3. The larger input pair of section 7 then moved the release to
-6.82 / 7.20 / 6.78 us (failure 64); the table above predates it.
+6.82 / 7.20 / 6.78 us (failure 64), and the drawn comparator to 6.92 / 7.30 / 6.87 us (failure 66,
+clean-clone sign-off run of 1fd116d); the table above predates both.
 
 Transient runs are noiseless. On a real part the trip's noise (the noise bench's estimate,
 3.1 / 2.4 / 3.3 mV rms at tt / ss_cold / ff_hot, clean-clone sign-off run) over the ramp's
