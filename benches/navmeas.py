@@ -668,6 +668,57 @@ def func_midway_checks(trip, a):
     return checks
 
 
+RETURN_DIPS = (1.5, 2.0, 2.5)   # V: dips that leave the reference running
+RETURN_BELOW = 0.015           # V: the second plateau of each dip sits this far below r
+RETURN_FIRST, RETURN_PITCH = 14e-6, 24e-6
+
+
+def return_cases(vf, vr):
+    """(name, case start, dip level, plateau level) of the return bench, in the deck's order:
+    each dip back to (f + r)/2, then to r - 15 mV."""
+    cases = []
+    for dip in RETURN_DIPS:
+        for where, level in (("mid", 0.5 * (vf + vr)), ("below", vr - RETURN_BELOW)):
+            t_k = RETURN_FIRST + len(cases) * RETURN_PITCH
+            cases.append((f"dip{dip:.1f}_{where}".replace(".", "p"), t_k, dip, level))
+    return cases
+
+
+def func_return_figures(trip, a):
+    """Dips of 5 us (1 us edges) from the released state, back in 1 us into the hysteresis
+    band: the highest OK18 level from the start of the return to the end of the 10 us plateau,
+    in % of VDD18, a case and over all cases. A case that does not start released, does not
+    assert in its dip or whose rail is not where the trips put it proves nothing: an error."""
+    t, rail = a["time"], column(a, "v(vdd33)")
+    ok18 = column(a, "v(xdut.ok18)")
+    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
+    tt, okr = trip["time"], column(trip, "v(xdut.okr)")
+    trail = column(trip, "v(vdd33)")
+    # the fine pass follows the coarse pass's rising trip
+    t_cf = first_crossing(tt, okr, OKR_LEVEL, "fall", start=30e-6, what="coarse falling trip")
+    t_cr = first_crossing(tt, okr, OKR_LEVEL, "rise", start=t_cf, what="coarse rising trip")
+    tf, vf = trip_at(tt, trail, okr, "fall", t_cr + 1e-6, SLOW_RATE, "own falling trip")
+    _, vr = trip_at(tt, trail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "own rising trip")
+    out = {"own_falling_v": vf, "own_rising_v": vr}
+    worst = None
+    for name, t_k, dip, level in return_cases(vf, vr):
+        if value_at(t, ok18, t_k - 0.1e-6) < 0.9 * v18:
+            raise MeasureError(f"{name}: OK18 not high before the dip")
+        if abs(value_at(t, rail, t_k + 3e-6) - dip) > 0.02:
+            raise MeasureError(f"{name}: the rail is not at the {dip} V dip")
+        if value_at(t, ok18, t_k + 6e-6) > 0.1 * v18:
+            raise MeasureError(f"{name}: OK18 did not fall in the dip")
+        if abs(value_at(t, rail, t_k + 12e-6) - level) > 1e-3:
+            raise MeasureError(f"{name}: the plateau is not at {level:.4f} V")
+        high = 100.0 * extreme(t, ok18, t_k + 6e-6, t_k + 17e-6, "max") / v18
+        out[f"{name}_ok18_pct"] = high
+        worst = high if worst is None else max(worst, high)
+    out["plateau_ok18_max_pct"] = worst
+    out["cases_high"] = float(sum(1 for k, v in out.items()
+                                  if k.endswith("_ok18_pct") and v > 10.0))
+    return out
+
+
 def func_vdd18_checks(b):
     """Sequence B (review case 1): VDD33 up first, VDD18 from 0 V at 12..32 us, then a dip of
     VDD18 to 0.9 V at 38..48 us with the rail up. Reset stays low until the 64th edge after
@@ -724,6 +775,11 @@ def bench_func_midway(run):
                                             load(os.path.join(run, "func_midway.dat"))))
 
 
+def bench_func_return(run):
+    return func_return_figures(load(os.path.join(run, "func_return_trip.dat")),
+                               load(os.path.join(run, "func_return.dat")))
+
+
 def bench_func_vdd18(run):
     return check_figures("func_vdd18",
                          func_vdd18_checks(load(os.path.join(run, "func_vdd18.dat"))))
@@ -733,7 +789,8 @@ BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "ripple_trip": bench_ripple_trip,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
-           "func_midway": bench_func_midway, "func_vdd18": bench_func_vdd18,
+           "func_midway": bench_func_midway, "func_return": bench_func_return,
+           "func_vdd18": bench_func_vdd18,
            "bvlow": bench_bvlow, "vdd18det": bench_vdd18det}
 
 

@@ -90,6 +90,23 @@ XCV1 VSS V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=0.9 as=0.9 pd=3.6 ps
 XW1P W1 V1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
+* rail-rise blank
+* While the rail rises faster than ~0.12 V/us, RISEB falls and XRP flags the replica as starved,
+* so BV drops and comes back through V1's delay once the rise has ended. The comparator's first
+* stage follows the rail through its mirror, and for about 0.5 us after a fast rise stops it errs
+* by several mV towards OK, so a rise that stops inside the hysteresis band is decided only after.
+* RFLT is the rail through ~20 ns, which keeps the 100 MHz ripple off RSEN.
+XRF VDD33 RFLT VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ ~0.2 MOhm
+XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ ~0.1 pF
+XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 ad=3.6 as=3.6 pd=12.6 ps=12.6   $ sense cap, ~0.4 pF
+XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
+XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+XRO RISEB RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
+* RISEB falls once the sense current exceeds the diode's own 50 nA
+XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
+XRP XS RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+
 * reference alive: a PR copy against half as much NB copy
 XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
 XMA2 AL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 25 nA
@@ -137,7 +154,7 @@ XJ1N J1 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.4
 XMLS ENL PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=25 l=10 ad=15 as=15 pd=51.2 ps=51.2
 XMLW EN BV ENL VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
-* BV = NOR(J1, W1): powered on and headroom valid
+* BV = NOR(J1, W1): powered on, headroom valid and the rail not rising fast
 XBVP1 BVM J1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XBVP2 BV W1 BVM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XBVN1 BV J1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6

@@ -4,8 +4,8 @@ NAVDET design review
 This is the project's review table. It holds every serious finding of the first plan review
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
 revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
-benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OK after a short loss
-of the rail (B1, B2), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
+benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OKs after a short loss
+of the rail or a dip (B1 to B3), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are from the whole monitor with Magic's extraction of the drawn blocks inside the
@@ -317,6 +317,12 @@ row, and medium where a margin or a measurement is at stake.
        new one (signoff sim, extracted core).
 
 
+   * - B3
+     - A 5 us dip to 1.5 to 2.5 V, back in 1 us into the band, set OK.
+     - high
+     - Rail-rise detector holds BV low until the comparator settles (failure 68).
+     - func_return (row dip_returns)
+     - Met at every corner.
    * - R4-1
      - The locked mismatch row ran its 30 seeds at tt alone, while the specification asks for the
        falling trip including the mismatch run at every corner. At ss_cold sample 23 read

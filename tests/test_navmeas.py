@@ -640,8 +640,95 @@ def test_check_figures_worst_in_both_orders():
         nm.check_figures("x", {})
 
 
+def return_rail(f=2.95, r=3.01, vdd=3.3):
+    """The return bench's rail: power-up at 2..3 us, then six 24 us cases from 14 us: dips to
+    1.5, 2.0 and 2.5 V, each back to (f + r)/2 and to r - 15 mV for 10 us."""
+    pts = [(0, 0), (2 * US, 0), (3 * US, vdd)]
+    k = 0
+    for dip in (1.5, 2.0, 2.5):
+        for level in ((f + r) / 2, r - 0.015):
+            t_k = (14 + 24 * k) * US
+            pts += [(t_k, vdd), (t_k + 1 * US, dip), (t_k + 6 * US, dip), (t_k + 7 * US, level),
+                    (t_k + 17 * US, level), (t_k + 18 * US, vdd)]
+            k += 1
+    return pts + [(158 * US, vdd)]
+
+
+def return_files(tmp_path, f=2.95, r=3.01, **kw):
+    """func_return_trip.dat (the trip bench's coarse and fine pass through f and r) and
+    func_return.dat (an ideal monitor with those trips on the return bench's rail)."""
+    trip_files(tmp_path, f, r)
+    os.replace(tmp_path / "trip.dat", tmp_path / "func_return_trip.dat")
+    a = behaviour(return_rail(f, r), 158 * US, f=f, r=r, dt=20e-9, **kw)
+    return a
+
+
+def test_func_return_known_answer(tmp_path):
+    save(tmp_path, "func_return.dat", return_files(tmp_path))
+    fig = nm.bench_func_return(str(tmp_path))
+    assert fig["own_falling_v"] == pytest.approx(2.95, abs=1e-3)
+    assert fig["own_rising_v"] == pytest.approx(3.01, abs=1e-3)
+    assert fig["plateau_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
+    assert fig["cases_high"] == 0
+    assert len([k for k in fig if k.endswith("_ok18_pct")]) == 6
+
+
+def test_func_return_false_ok_picks_highest_in_both_orders(tmp_path):
+    a = return_files(tmp_path)
+    # 0.9 V (50 %) on the 2.0 V dip's mid-band plateau, 0.54 V (30 %) on the 2.5 V dip's last
+    one = patch(patch(a, "v(xdut.ok18)", 75 * US, 76 * US, 0.9), "v(xdut.ok18)", 150 * US,
+                150.5 * US, 0.54)
+    two = patch(patch(a, "v(xdut.ok18)", 75 * US, 76 * US, 0.54), "v(xdut.ok18)", 150 * US,
+                150.5 * US, 0.9)
+    trip = nm.load(str(tmp_path / "func_return_trip.dat"))
+    f1, f2 = nm.func_return_figures(trip, one), nm.func_return_figures(trip, two)
+    assert f1["plateau_ok18_max_pct"] == pytest.approx(50, abs=0.01)
+    assert f2["plateau_ok18_max_pct"] == pytest.approx(50, abs=0.01)
+    assert f1["dip2p0_mid_ok18_pct"] == pytest.approx(50, abs=0.01)
+    assert f1["dip2p5_below_ok18_pct"] == pytest.approx(30, abs=0.01)
+    assert f2["dip2p0_mid_ok18_pct"] == pytest.approx(30, abs=0.01)
+    assert f1["cases_high"] == 2 and f2["cases_high"] == 2
+    assert f1["dip1p5_mid_ok18_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_func_return_rising_trip_inside_band_fails(tmp_path):
+    # a part that sets OK 20 mV under its own rising trip: the r - 15 mV plateaus read high
+    a = return_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_return_trip.dat"))
+    a = behaviour(return_rail(), 158 * US, r=2.99, dt=20e-9)
+    fig = nm.func_return_figures(trip, a)
+    assert fig["plateau_ok18_max_pct"] == pytest.approx(100, abs=0.01)
+    assert fig["cases_high"] == 3 and fig["dip1p5_mid_ok18_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_func_return_case_that_proves_nothing_fails(tmp_path):
+    a = return_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_return_trip.dat"))
+    # OK18 held high through the first dip: the case never asserted
+    with pytest.raises(nm.MeasureError):
+        nm.func_return_figures(trip, patch(a, "v(xdut.ok18)", 15 * US, 32 * US, 1.8))
+    # plateaus placed by other trips than the trip pass's
+    with pytest.raises(nm.MeasureError):
+        nm.func_return_figures(trip, behaviour(return_rail(2.95, 3.02), 158 * US, dt=20e-9))
+    # the rail never dips to 2.0 V
+    rail = [(tq, 2.5 if 1.9 < v < 2.1 else v) for tq, v in return_rail()]
+    with pytest.raises(nm.MeasureError):
+        nm.func_return_figures(trip, behaviour(rail, 158 * US, dt=20e-9))
+
+
+def test_func_return_garbled_or_missing_column_fails(tmp_path):
+    a = return_files(tmp_path)
+    del a["v(vdd18)"]
+    save(tmp_path, "func_return.dat", a)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func_return(str(tmp_path))
+    (tmp_path / "func_return.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func_return(str(tmp_path))
+
+
 @pytest.mark.parametrize("bench", ["func", "func_deep", "func_dips", "func_midway",
-                                   "func_vdd18"])
+                                   "func_return", "func_vdd18"])
 def test_func_benches_missing_files_fail(tmp_path, bench):
     with pytest.raises(nm.MeasureError):
         nm.BENCHES[bench](str(tmp_path))

@@ -532,3 +532,20 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     moved from 410 to 413 ns. The hysteresis fault (tests/faults/hysteresis_switch_gate.patch)
     now patches the layout script as well as the schematic, because the sign-off benches
     simulate the drawn comparator.
+
+68. **Reset released between the trips after a dip that leaves the reference running.** Symptom:
+    from the released state, a 5 us dip to 1.5, 2.0 or 2.5 V with a 1 us return to midway
+    between the part's own trips, or to 15 mV under its rising trip, set OK on the plateau and
+    released reset 64 clocks later. The new return bench (benches/func_return.sp) read OK18 at
+    100 % of VDD18 in five of its six cases at tt, core and comparator extracted. Cause: the
+    comparator's first stage follows the rail through its PMOS mirror. While the rail rises, the
+    mirror's gate line lags, and when the rise stops the lag unwinds through the mirror into N1.
+    With the pair's inputs held at -0.5 mV by ideal sources, stage 1 swung to +47 mV (about
+    +5 mV at the input) within 0.2 us of the end of a 0.5 V/us rise, and OKR set (scratch lag
+    deck, schematic comparator). After the deep dips the replica's headroom flag held BV low, but
+    BV rose 0.03 us after the rail arrived, while stage 1 was still recovering from its starved
+    state. After the 2.5 V dip BV never fell. A larger V1 delay cap alone held the deep dips and
+    not the 2.5 V one. Fix: a rail-rise detector in navdet_bias (a 0.4 pF sense cap from the
+    filtered rail into a 50 nA diode, mirrored against 100 nA) flags the replica as starved while
+    the rail rises faster than about 0.12 V/us, so BV drops and returns through V1's delay after
+    the rise. All 18 cases of the return bench now hold at tt, ss_cold and ff_hot.
