@@ -3,7 +3,8 @@
 * part's own trips f and r. Then, with CLK running (times in us, rail edges 1 us): power-up at
 * 2..3; brown-out to 2.5 V at 14..18, up to (f+r)/2 at 18..28, recovery at 28..29; fall to 0 V
 * at 37..42, up to (f+r)/2 at 42..52, recovery at 52..53. Reset must stay low on both plateaus
-* and until 6.3 us after each recovery starts, then release on the 64th edge.
+* and until 6.3 us after each recovery starts, then release on the 64th edge. The record runs
+* 10 us past the last recovery, because the rail-rise blank holds BV low for up to about 2 us.
 * Post: navmeas.py func_midway prints sequence_ok, failed_checks and a 0/1 figure a check.
 .include cells/navdet.spice
 .include build/navdet_seq.spice
@@ -11,14 +12,14 @@
 .param m0 = {mode < 0.5 ? 1 : 0} m1 = {1 - m0}
 .param tclk = {m0}
 .param vmid = {(fw + rw)/2}
-.csparam tstop = {m0*740u + m1*61u}
+.csparam tstop = {m0*740u + m1*63u}
 
 * rail: two PWLs in series, only the mode's own is on
 Vr0 vrail_src r1 PWL(0 0 20u {m0*vdd} 30u {m0*vdd} 35u {m0*3.1} 335u {m0*2.8} 735u {m0*3.2}
 + 740u {m0*3.2})
 Vr1 r1 0 PWL(0 0 2u 0 3u {m1*vdd} 14u {m1*vdd} 15u {m1*2.5} 18u {m1*2.5} 19u {m1*vmid}
 + 28u {m1*vmid} 29u {m1*vdd} 37u {m1*vdd} 38u 0 42u 0 43u {m1*vmid} 52u {m1*vmid}
-+ 53u {m1*vdd} 61u {m1*vdd})
++ 53u {m1*vdd} 63u {m1*vdd})
 .include benches/fixture.spi
 .options method=gear klu trtol=1
 .control

@@ -91,21 +91,25 @@ XW1P W1 V1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 p
 XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
 * rail-rise blank
-* While the rail rises faster than ~0.12 V/us, RISEB falls and XRP flags the replica as starved,
-* so BV drops and comes back through V1's delay once the rise has ended. The comparator's first
-* stage follows the rail through its mirror, and for about 0.5 us after a fast rise stops it errs
-* by several mV towards OK, so a rise that stops inside the hysteresis band is decided only after.
+* While the rail rises fast, RISEB falls and RISE empties V1, so BV drops and comes back through
+* V1's delay once the rise has ended. A 20 us power-up (0.15 V/us) sets it,
+* the 100 us ramp (36 mV/us) does not. The comparator's first stage follows the rail through its
+* mirror, and for about 0.5 us after a fast rise stops it errs by several mV towards OK, so a rise
+* that stops inside the hysteresis band is decided only after that.
 * RFLT is the rail through ~20 ns, which keeps the 100 MHz ripple off RSEN.
 XRF VDD33 RFLT VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ ~0.2 MOhm
 XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ ~0.1 pF
-XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 ad=3.6 as=3.6 pd=12.6 ps=12.6   $ sense cap, ~0.4 pF
+XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.8 as=4.8 pd=16.6 ps=16.6   $ sense cap, ~0.8 pF
 XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
 XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 XRO RISEB RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
 * RISEB falls once the sense current exceeds the diode's own 50 nA
 XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
 XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
-XRP XS RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+* RISE = NOT RISEB, skewed so that it flips about 1 V under the rail, as soon as the pull-ups lose
+XRIP RISE RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XRIN RISE RISEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XRV V1 RISE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising
 
 * reference alive: a PR copy against half as much NB copy
 XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA

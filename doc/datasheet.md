@@ -86,6 +86,16 @@ lag from the rail crossing the static rising trip to OK18 (465 to 895 ns), most 
 comparator's, while the emitters' own RC takes 58 to 200 ns (doc/failures.md, items 47, 59 and
 64).
 
+BV is held low while the rail rises fast and for a while after the rise ends, because the
+comparator's first stage follows the rail and errs towards OK for about 0.5 us after a fast
+rise. A rise that stops inside the hysteresis band therefore leaves reset low. The return bench
+checks this after 5 us dips to 1.5, 2.0 and 2.5 V from the released state, each back in 1 us to
+midway between the part's own trips and to 15 mV under its rising trip: OK18 stays below 10 %
+of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, RETURN_RUN). A 20 us power-up
+(0.15 V/us) is blanked as well, the 100 us ramp (36 mV/us) is not. After a 1 us recovery from a
+brown-out to the full rail, OK18 rises RECOVERY_OK us after the rail arrives, and reset releases
+64 clocks after that.
+
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
 100 us and holds at 3.6 V until 103 us, and reset releases at 89.9 to 90.8 us. The current is

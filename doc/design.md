@@ -147,21 +147,23 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   Without the lift, EP - EN was +20 mV during the assist and a 1 us rise from 0 V to a rail
   between the trips set OK (failure 46).
 
-- Rail rising (also W1): the comparator's first stage follows the rail through its PMOS
-  mirror. While the rail rises, the mirror's gate line D1 lags the rail, and when the rise
-  stops the lag unwinds through the mirror into N1. With the pair's gates held at -0.5 mV by
-  ideal sources, a 0.5 V/us rise from 2.5 to 3.0 V swung stage 1 to +47 mV (about +5 mV at the
+- Rail rising (V1): the comparator's first stage follows the rail through its PMOS mirror.
+  While the rail rises, the mirror's gate line D1 lags the rail, and when the rise stops the
+  lag unwinds through the mirror into N1. With the pair's gates held at -0.5 mV by ideal
+  sources, a 0.5 V/us rise from 2.5 to 3.0 V swung stage 1 to +47 mV (about +5 mV at the
   input) within 0.2 us of its end, and OKR set (scratch lag deck on the schematic comparator).
   A rise back into the hysteresis band after a dip would therefore be decided during that
-  error. A detector holds BV low while the rail rises fast: RFLT is the rail through a 20 ns
-  RC, a 0.4 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
-  mirror works against 100 nA, so RISEB falls once C·dV/dt exceeds 50 nA, at about
-  0.12 V/us. RISEB low pulls XS up, so BV drops as for a starved replica and returns through
-  V1's delay 1 to 2 us after the rise ends. The 100 us ramp rises at 36 mV/us and leaves it
-  alone, and the 20 ns RC keeps the 100 MHz ripple off RSEN. The return bench
-  (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and 2.5 V for 5 us
-  and brings it back in 1 us to midway between the part's own trips and to 15 mV under its
-  rising trip, and OK18 must stay low on each plateau.
+  error. A detector holds BV low while the rail rises fast. RFLT is the rail through a 20 ns
+  RC, a 0.8 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
+  mirror works against 100 nA, so RISEB falls once C·dV/dt approaches 50 nA. A skewed
+  inverter turns that into RISE, which empties V1, and BV returns through V1's delay after the
+  rise. A 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it at every corner,
+  and the 100 us ramp (36 mV/us) leaves BV's lead unchanged (3.6 us at ss_cold). The 20 ns RC
+  keeps the 100 MHz ripple off RSEN. After a 1 us recovery from a brown-out OK18 rises 1.6 to
+  2.4 us after the rail arrives, so reset releases that much later than on a slow ramp. The
+  return bench (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and
+  2.5 V for 5 us and brings it back in 1 us to midway between the part's own trips and to
+  15 mV under its rising trip, and OK18 must stay low on each plateau.
 
 The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.30 /
 4.97 / 4.37 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 1fd116d, the same as

@@ -545,7 +545,14 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     deck, schematic comparator). After the deep dips the replica's headroom flag held BV low, but
     BV rose 0.03 us after the rail arrived, while stage 1 was still recovering from its starved
     state. After the 2.5 V dip BV never fell. A larger V1 delay cap alone held the deep dips and
-    not the 2.5 V one. Fix: a rail-rise detector in navdet_bias (a 0.4 pF sense cap from the
-    filtered rail into a 50 nA diode, mirrored against 100 nA) flags the replica as starved while
-    the rail rises faster than about 0.12 V/us, so BV drops and returns through V1's delay after
-    the rise. All 18 cases of the return bench now hold at tt, ss_cold and ff_hot.
+    not the 2.5 V one. Fix: a rail-rise detector in navdet_bias (a sense cap from the filtered
+    rail into a 50 nA diode, mirrored against 100 nA) empties V1 while the rail rises fast, so
+    BV drops and returns through V1's delay after the rise. The first cut, with a 0.4 pF sense
+    cap pulling the replica's XS flag, held all 18 cases of the return bench, but the clean-clone
+    run then failed the ramp bench at tt: its 20 us power-up to 10 mV under the rising trip
+    (0.15 V/us) was too slow for the detector and OK set at the end of the rise (the case of
+    item 67, which the old bias also failed in a scratch run with finer time steps). The sense
+    cap went to 0.8 pF, and RISE now empties V1 directly, because XS falls through only 20 nA
+    and its recovery made the release after a fast recovery 2.4 us late; func_midway's record
+    was extended from 61 to 63 us so that the last release falls inside it. All 18 cases hold at
+    tt, ss_cold and ff_hot, and the 20 us power-up leaves OKR low at every corner.
