@@ -322,7 +322,7 @@ row, and medium where a margin or a measurement is at stake.
      - high
      - Rail-rise detector holds BV low until the comparator settles (failure 68).
      - func_return (row dip_returns)
-     - Met at every corner.
+     - Met at every corner (clean-clone run of 93a167c).
    * - R4-1
      - The locked mismatch row ran its 30 seeds at tt alone, while the specification asks for the
        falling trip including the mismatch run at every corner. At ss_cold sample 23 read

@@ -25,7 +25,7 @@ doc/datasheet.md and the design notes are doc/design.md.
 
 ## Results
 
-All figures below come from one `make test` run on a clean clone of commit 1fd116d (`bash
+All figures below come from one `make test` run on a clean clone of commit 93a167c (`bash
 .ci/run` with an empty HOME: `signoff run` of signoff/navdet.toml, with signoff/navdet_core.toml
 and signoff/navdet_cmp.toml beside it). Every bench simulates Magic's extraction of the two drawn
 blocks, navdet_core (the 1:8 pair, the multiplier units, the string, the emitter sources and the
@@ -39,28 +39,29 @@ at each. Limits are the specification's (signoff/*.limits.toml, byte copies of t
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.961 / 2.948 | 2.931 / 2.975 / 2.967 | met |
-| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.937 to 2.988 (σ 13.2 mV) | 2.892 to 2.948 (σ 14.4 mV) | 2.930 to 2.992 (σ 13.5 mV) | met |
+| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.937 to 2.986 (σ 14.2 mV) | 2.893 to 2.948 (σ 15.5 mV) | 2.931 to 2.985 (σ 14.9 mV) | met |
 | falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean) | 2.85 to 3.05 V | | | | met (SIGNOFF PASS) |
 | comparator offset, σ of 30 samples, drawn comparator (navdet_cmp.toml, DRC and LVS clean) | ≤ 1.0 mV | 0.50 | | | met (SIGNOFF PASS) |
 | comparator offset, σ of 30 samples in the whole monitor's configuration | ≤ 1.0 mV | 0.64 | | | met |
-| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 55.0 / 57.6 | 52.8 / 54.7 / 57.4 | 52.9 / 55.4 / 58.1 | met |
-| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.7 | | | met; stretch missed |
+| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 54.9 / 57.6 | 52.8 / 54.7 / 57.5 | 52.8 / 55.7 / 58.1 | met |
+| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.2 | | | met; stretch missed |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.59 | 2.19 | 1.40 | met |
-| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.92 | 7.30 | 6.87 | **missed** (pending, out of reach with four recorded attempts) |
-| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 515 ns | 895 ns | 465 ns | over budget |
-| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 200 ns | 58 ns | |
+| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.92 | 7.30 | 6.86 | **missed** (pending, out of reach with four recorded attempts) |
+| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 515 ns | 894 ns | 464 ns | over budget |
+| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 201 ns | 54 ns | |
 | the same ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | the same ramp: lowest RST_N after release, up to and held at 3.6 V (own row) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.4 (VDD18: 0.97) | | | met |
-| bias core settled after a 1 us step | ≤ 5 us | 4.30 | 4.97 | 4.37 | met |
+| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.6 (VDD18: 0.97) | | | met |
+| bias core settled after a 1 us step | ≤ 5 us | 4.29 | 4.97 | 4.36 | met |
 | whole circuit with the counter (func.sequence_ok) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
-| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.179 | 0.180 | 0.178 | met |
+| 1 us returns into the hysteresis band after 5 us dips to 1.5, 2.0 and 2.5 V: highest OK18 (own row) | ≤ 10 % | 0.0003 | 0.00001 | 0.0002 | met |
+| cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.179 | 0.180 | 0.179 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.4 | 3.2 | estimate |
-| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.29 | 0.44 | 1.53 | met |
+| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.31 | 0.44 | 0.26 | met |
 | logic bench: RTL and gate netlist against the reference model | 0 failures | 0 | | | met (one run, no analog corner) |
 | reset test from unknown flops in Icarus | 0 unknown | 0 | | | met (one run) |
 | routed counter, worst setup / hold slack at ss and ff, 5 % derate | ≥ 0 ns | 77.57 / 0.189 | | | met (one run, four Liberty corners) |
@@ -72,7 +73,7 @@ at each. Limits are the specification's (signoff/*.limits.toml, byte copies of t
 The left column is the comparator on its schematic (its resistors already in the unit segments
 that the layout draws), with the extracted core, run as `signoff sim` of a copy of
 signoff/navdet.toml without the comparator's layout key on commit 6fb8cc6's cells; the right
-column is the clean-clone run above. The 30 seeds are a new draw with the extraction, because
+column is the clean-clone run of 1fd116d, before the rail-rise blank. The 30 seeds are a new draw with the extraction, because
 the extracted devices are renamed (R4-4), so their spread moves by more than the circuit does.
 
 | figure | comparator schematic | comparator extracted |
@@ -115,20 +116,21 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
+| 93a167c | 8, this machine | 65.2 min | 434.7 (navdet.toml 411.2, navdet_core.toml 17.1, navdet_cmp.toml 6.4; the fault runs not counted) |
 | 1fd116d | 8, this machine | 37.3 min | 233.7 (navdet.toml 221.0, navdet_core.toml 7.5, navdet_cmp.toml 5.2; the fault runs not counted) |
 | 65ac0da | 8, a faster machine | 22.5 min | 143.9 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
-file written. This machine ran the same benches about 1.6 times slower than the one that
-recorded 65ac0da (a trip run 0.44 against 0.27 CPU-min). **The 180 CPU-min budget is missed**:
-233.7 CPU-min here, against 217 for bb525de on a machine of this speed, the comparator's
-extraction and its own configuration adding about 17. On two cores of this machine the run would
-take about 120 min, CI's limit. The five function benches take 94 CPU-min of it and the 99 trip
-runs 44; making the function benches cheaper is the open lever. Every bench's `minutes` is at
-least three times its longest run here (closest: func_midway 6.9 of 36, bvlow 6.7 of 27,
-iq 3.9 of 16, func_deep 8.0 of 41). On 8 cores the Makefile runs navdet_core.toml and then
-navdet_cmp.toml with `-j 1` beside navdet.toml with `-j 7`; on fewer than 4 cores it runs them
-one after the other with `-j` the number of cores.
+file written. On the day of 93a167c this machine ran unchanged benches 2 to 2.8 times slower than
+on the day of 1fd116d (the core's own trip run 3.0 against 1.08 min, the 99 trip runs 86 against
+44 CPU-min), so what the rail-rise blank and the longer func_midway record cost cannot be told
+apart from that here. **The 180 CPU-min budget is missed**, and a two-core CI of this machine
+would run far past CI's 120 min limit. The function benches take most of it (func_deep, func,
+func_midway about 40 to 47 CPU-min each) and making them cheaper is the open lever. Every
+bench's `minutes` is at least three times its longest run in the run of 93a167c (closest:
+func_deep 16.4 of 50, func_midway 15.0 of 46, func 14.8 of 45, bvlow 9.6 of 30). On 8 cores
+the Makefile runs navdet_core.toml and then navdet_cmp.toml with `-j 1` beside navdet.toml with
+`-j 7`; on fewer than 4 cores it runs them one after the other with `-j` the number of cores.
 
 Open items, each with its reason, are in signoff/pending (printed by CI). The review table is
 doc/design_review.rst, design failures and their fixes are in doc/failures.md.

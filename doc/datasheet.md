@@ -48,34 +48,34 @@ Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_co
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
 with Magic's extraction of the drawn core and comparator and the other blocks from their
 schematics (kit devices, junction areas, estimated wire loads), from the clean-clone sign-off run
-of commit 1fd116d. "Model" figures come from model/navdet_model.py with coefficients from block
+of commit 93a167c. "Model" figures come from model/navdet_model.py with coefficients from block
 simulations of the extracted blocks (the model bench of the same sign-off run, and `make
 model-record`, doc/design.md sections 11 and 12).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | falling trip | every corner, -40 to 105 C | 2.928 | 2.968 | 2.975 | V | extracted |
-| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.937 / 2.892 / 2.930 | | 2.988 / 2.948 / 2.992 | V | extracted |
-| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 13.2 / 14.4 / 13.5 | | mV | extracted (30 samples each) |
+| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.937 / 2.893 / 2.931 | | 2.986 / 2.948 / 2.985 | V | extracted |
+| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 14.2 / 15.5 / 14.9 | | mV | extracted (30 samples each) |
 | falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.876 / 2.825 / 2.877 | σ 19.0 / 20.4 / 19.6 mV | 3.027 / 2.991 / 3.027 | V | model |
 | rising trip | every corner, -40 to 105 C | 2.980 | 3.023 | 3.030 | V | extracted |
-| hysteresis | every corner, -40 to 105 C | 52.7 | 55.0 | 58.1 | mV | extracted |
-| trip drift, -40 to 105 C | tt, seven temperatures | | 40.7 | | mV | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.7 | 54.9 | 58.1 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 40.2 | | mV | extracted |
 | trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.8 / 46.6 | | mV | model |
 | trip jitter, rms | estimate from .noise | 2.4 | 3.0 | 3.2 | mV | extracted (.noise) |
 | reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.40 | 1.59 | 2.19 | us | extracted |
-| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.87 | 6.92 | 7.30 | us | extracted (ramp bench) |
+| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.86 | 6.92 | 7.30 | us | extracted (ramp bench) |
 | release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 66 | 84 | 89 | ns | estimate from .noise |
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
 | current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.5 | 20.4 | uA | extracted (ramp bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
-| bias core settled | 1 us step from 0 V | | 4.30 | 4.97 | us | extracted |
-| quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.4 | | uA | extracted |
+| bias core settled | 1 us step from 0 V | | 4.29 | 4.97 | us | extracted |
+| quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.6 | | uA | extracted |
 | quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
 | comparator input offset, σ | 30 samples, tt, navdet.toml / navdet_cmp.toml draw | | 0.64 / 0.50 | | mV | extracted |
 | comparator input offset, σ | 1,000 draws, tt / ss_cold / ff_hot | | 0.64 / 0.63 / 0.67 | | mV | model |
-| model against transistors, falling trip | no mismatch, each corner | 0.29 | 0.44 | 1.53 | mV | model and extracted |
+| model against transistors, falling trip | no mismatch, each corner | 0.26 | 0.31 | 0.44 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
 | comparator area | navdet_cmp | | 31,313 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
@@ -91,16 +91,16 @@ comparator's first stage follows the rail and errs towards OK for about 0.5 us a
 rise. A rise that stops inside the hysteresis band therefore leaves reset low. The return bench
 checks this after 5 us dips to 1.5, 2.0 and 2.5 V from the released state, each back in 1 us to
 midway between the part's own trips and to 15 mV under its rising trip: OK18 stays below 10 %
-of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, RETURN_RUN). A 20 us power-up
+of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, the clean-clone sign-off run of commit 93a167c). A 20 us power-up
 (0.15 V/us) is blanked as well, the 100 us ramp (36 mV/us) is not. After a 1 us recovery from a
-brown-out to the full rail, OK18 rises RECOVERY_OK us after the rail arrives, and reset releases
+brown-out to the full rail, OK18 rises 1.5 to 2.2 us after the rail arrives, and reset releases
 64 clocks after that.
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
 100 us and holds at 3.6 V until 103 us, and reset releases at 89.9 to 90.8 us. The current is
 the rail source's average over the last 2 us (20 clock periods). For comparison, the quiescent
-row at 3.3 V and 27 C reads 14.4 uA.
+row at 3.3 V and 27 C reads 14.6 uA.
 
 ### VDD18 detector
 

@@ -159,8 +159,9 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   inverter turns that into RISE, which empties V1, and BV returns through V1's delay after the
   rise. A 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it at every corner,
   and the 100 us ramp (36 mV/us) leaves BV's lead unchanged (3.6 us at ss_cold). The 20 ns RC
-  keeps the 100 MHz ripple off RSEN. After a 1 us recovery from a brown-out OK18 rises 1.6 to
-  2.4 us after the rail arrives, so reset releases that much later than on a slow ramp. The
+  keeps the 100 MHz ripple off RSEN. After a 1 us recovery from a brown-out OK18 rises 1.5 to
+  2.2 us after the rail arrives (func and func_midway in the clean-clone run of 93a167c), so
+  reset releases that much later than on a slow ramp. The
   return bench (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and
   2.5 V for 5 us and brings it back in 1 us to midway between the part's own trips and to
   15 mV under its rising trip, and OK18 must stay low on each plateau.
