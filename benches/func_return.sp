@@ -7,7 +7,8 @@
 * to the plateau, hold to 17, up to vdd at 17..18, hold to 24.
 *   dips 1.5, 2.0, 2.5 V; each back to (f + r)/2 and to r - 15 mV
 * OK18 must stay below 10 % of VDD18 on every plateau.
-* Post: navmeas.py func_return prints the highest OK18 level on any plateau and a 0/1 figure a case.
+* Post: navmeas.py func_return prints the highest OK18 level (% of VDD18) on each plateau and
+* over all six, and the number of plateaus above 10 %.
 .include cells/navdet.spice
 .include build/navdet_seq.spice
 .param mode = 0 fw = 2.95 rw = 3.01 t18on = 0 tclk = 1

@@ -99,17 +99,18 @@ XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.
 * RFLT is the rail through ~20 ns, which keeps the 100 MHz ripple off RSEN.
 XRF VDD33 RFLT VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ ~0.2 MOhm
 XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ ~0.1 pF
-XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.8 as=4.8 pd=16.6 ps=16.6   $ sense cap, ~0.8 pF
+XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.8 as=4.8 pd=16.6 ps=16.6   $ sense cap, ~0.8 pF: 0.4 pF missed a 0.15 V/us rise
 XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
-XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-XRO RISEB RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6
-* RISEB falls once the sense current exceeds the diode's own 50 nA
-XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
-XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6
-* RISE = NOT RISEB, skewed so that it flips about 1 V under the rail, as soon as the pull-ups lose
+XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ diode, the NB unit's size, weak inversion at 50 nA
+XRO RISEB RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ 1:1 copy of the diode
+* pull-ups at twice the diode's bias: RISEB falls once the sense current exceeds 50 nA
+XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA, as XRI
+XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA, as XRI
+* RISE = NOT RISEB, skewed (strong short PMOS, weak long NMOS) so that it flips about 1 V under
+* the rail; a plain inverter missed a partial fall of RISEB at ff_hot
 XRIP RISE RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XRIN RISE RISEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XRV V1 RISE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising
+XRV V1 RISE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising, far above V1's 50 nA
 
 * reference alive: a PR copy against half as much NB copy
 XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA

@@ -50,7 +50,9 @@ with Magic's extraction of the drawn core and comparator and the other blocks fr
 schematics (kit devices, junction areas, estimated wire loads), from the clean-clone sign-off run
 of commit 93a167c. "Model" figures come from model/navdet_model.py with coefficients from block
 simulations of the extracted blocks (the model bench of the same sign-off run, and `make
-model-record`, doc/design.md sections 11 and 12).
+model-record`, doc/design.md sections 11 and 12). `make model-record` was last run on the cells
+of 1fd116d, before the rail-rise detector, which takes no current from the string or the
+multiplier; it was not run again.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -58,7 +60,7 @@ model-record`, doc/design.md sections 11 and 12).
 | falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.937 / 2.893 / 2.931 | | 2.986 / 2.948 / 2.985 | V | extracted |
 | falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 14.2 / 15.5 / 14.9 | | mV | extracted (30 samples each) |
 | falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.876 / 2.825 / 2.877 | σ 19.0 / 20.4 / 19.6 mV | 3.027 / 2.991 / 3.027 | V | model |
-| rising trip | every corner, -40 to 105 C | 2.980 | 3.023 | 3.030 | V | extracted |
+| rising trip | every corner, -40 to 105 C | 2.980 | 3.023 | 3.031 | V | extracted |
 | hysteresis | every corner, -40 to 105 C | 52.7 | 54.9 | 58.1 | mV | extracted |
 | trip drift, -40 to 105 C | tt, seven temperatures | | 40.2 | | mV | extracted |
 | trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.8 / 46.6 | | mV | model |
@@ -68,7 +70,7 @@ model-record`, doc/design.md sections 11 and 12).
 | release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 66 | 84 | 89 | ns | estimate from .noise |
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
-| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.0 | 15.5 | 20.4 | uA | extracted (ramp bench) |
+| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.2 | 15.7 | 20.7 | uA | extracted (ramp bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
 | bias core settled | 1 us step from 0 V | | 4.29 | 4.97 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.6 | | uA | extracted |
