@@ -388,7 +388,7 @@ row, and medium where a margin or a measurement is at stake.
      - None in this step: the tilt belongs to the step that centres the trip's temperature curve,
        which tilts without moving R_A/R4.
      - drift bench; trip.headroom_v and make op at -40 C on three corners
-     - Open: the next step's. Drift 40.7 mV at tt in this run.
+     - Open: the next step's. Drift 40.2 mV at tt in the clean-clone run of 93a167c.
    * - R5-2
      - Extracted coupling onto N1 and D1 from a full-swing net can undo the ~10 fC edge kick and
        make OKR bounce at the trips.

@@ -53,7 +53,7 @@ at each. Limits are the specification's (signoff/*.limits.toml, byte copies of t
 | of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 201 ns | 54 ns | |
 | the same ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | the same ramp: lowest RST_N after release, up to and held at 3.6 V (own row) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.6 (VDD18: 0.97) | | | met |
+| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.6 (VDD18: 0.97, schematic cells (the kit's plain hd netlists, no cell or routing parasitics), clock running; a lower bound) | | | met |
 | bias core settled after a 1 us step | ≤ 5 us | 4.29 | 4.97 | 4.36 | met |
 | whole circuit with the counter (func.sequence_ok) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
@@ -100,7 +100,7 @@ devices by name): over 1,000 mismatch draws the falling trip's sigma is 19.0 / 2
 error plus 3 sigma stays inside 2.85 to 3.05 V at -40, 27 and 105 C at every corner, 13.9 mV from
 the edge at worst (doc/design.md, section 12).
 
-The release misses its window because the lag from the rising trip to OK18 is 465 to 895 ns
+The release misses its window because the lag from the rising trip to OK18 is 464 to 894 ns
 against the 100 ns that 64 edges leave. Four recorded attempts (doc/records/) did not bring it
 under 100 ns; signoff reads the records and notes the row as unmet and recorded as out of reach,
 and the pending row keeps its figures.

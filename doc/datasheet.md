@@ -74,7 +74,7 @@ multiplier; it was not run again.
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
 | bias core settled | 1 us step from 0 V | | 4.29 | 4.97 | us | extracted |
 | quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.6 | | uA | extracted |
-| quiescent current, VDD18 | 1.8 V, 27 C, tt | | 0.97 | | uA | extracted |
+| quiescent current, VDD18 | 1.8 V, 27 C, tt, after release, CLK at 10 MHz: clock running; a lower bound | | 0.97 | | uA | schematic cells (the kit's plain hd netlists, no cell or routing parasitics) |
 | comparator input offset, σ | 30 samples, tt, navdet.toml / navdet_cmp.toml draw | | 0.64 / 0.50 | | mV | extracted |
 | comparator input offset, σ | 1,000 draws, tt / ss_cold / ff_hot | | 0.64 / 0.63 / 0.67 | | mV | model |
 | model against transistors, falling trip | no mismatch, each corner | 0.26 | 0.31 | 0.44 | mV | model and extracted |
@@ -82,10 +82,10 @@ multiplier; it was not run again.
 | comparator area | navdet_cmp | | 31,313 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.87 to
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.86 to
 7.30 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (465 to 895 ns), most of it the
-comparator's, while the emitters' own RC takes 58 to 200 ns (doc/failures.md, items 47, 59 and
+lag from the rail crossing the static rising trip to OK18 (464 to 894 ns), most of it the
+comparator's, while the emitters' own RC takes 54 to 201 ns (doc/failures.md, items 47, 59 and
 64).
 
 BV is held low while the rail rises fast and for a while after the rise ends, because the
@@ -223,14 +223,13 @@ figures are not repeated here.
 ## What was not verified
 
 - The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
-  0.37 to 0.80 us. It stays listed as unmet in signoff/pending with its four recorded attempts
+  0.36 to 0.80 us. It stays listed as unmet in signoff/pending with its four recorded attempts
   (doc/records/; doc/failures.md 64 and 66 for the larger input pair's and the drawn comparator's shares).
-- The drift stretch target (30 mV) is missed: 40.7 mV at tt.
+- The drift stretch target (30 mV) is missed: 40.2 mV at tt.
 - Mismatch on transistors was run as 30 fixed seeds at each corner, at its own temperature
   only. At ss_cold one of the model's 1,000 draws falls below the 2.85 V limit (2.825 V), none
-  at tt and ff_hot. Drawing the comparator will give its devices other seeds, so the margins
-  are the model's and not this draw's.
-- Only the core is drawn. The bias, comparator, deglitch, level shifter and counter are
+  at tt and ff_hot. The margins are the model's and not this draw's.
+- The core and the comparator are drawn. The bias, deglitch, level shifter and counter are
   simulated from their schematics with estimated wire loads. The counter went through the stock
   OpenROAD flow for timing only, and its GDS is not part of this IP.
 - The comparator's own noise is left out of the jitter estimate, which comes from .noise and not

@@ -419,7 +419,7 @@ schematic with the resistors in their unit segments). The referral runs move eac
 by its schematic name, so benches/model.toml keeps the comparator schematic while every sign-off
 bench runs its extraction; against the record of 49f43fc, with one resistor per load, the
 comparator's terms moved by at most 0.13 mV of trip. The model's drift at tt (40.4 mV over 15 temperatures) agrees with the drift
-bench's 40.7 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
+bench's 40.2 mV over seven (the sign-off run in the README). One draw in 1,000 falls below 2.85 V
 at ss_cold (2.825 V, the same row of random numbers that is lowest at every corner), none at tt
 and ff_hot, and none above 3.05 V. The jitter estimate is the rms noise at EP - EN times
 the model's own dVs/dVos. The noise bench refers the same noise to the rail through .noise's own
