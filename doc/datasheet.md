@@ -94,9 +94,10 @@ rise. A rise that stops inside the hysteresis band therefore leaves reset low. T
 checks this after 5 us dips to 1.5, 2.0 and 2.5 V from the released state, each back in 1 us to
 midway between the part's own trips and to 15 mV under its rising trip: OK18 stays below 10 %
 of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, the clean-clone sign-off run of commit 93a167c). A 20 us power-up
-(0.15 V/us) is blanked as well, the 100 us ramp (36 mV/us) is not. After a 1 us recovery from a
-brown-out to the full rail, OK18 rises 1.5 to 2.2 us after the rail arrives, and reset releases
-64 clocks after that.
+(0.15 V/us, the ramp bench's static rising pass) is blanked as well, the 100 us ramp (36 mV/us)
+is not (same run). After a 1 us recovery from a brown-out to the full rail, OK18 rises 1.5 to
+2.2 us after the rail arrives, and reset releases 64 clocks after that (func and func_midway,
+extracted, same run).
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in

@@ -157,8 +157,10 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   RC, a 0.8 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
   mirror works against 100 nA, so RISEB falls once C·dV/dt approaches 50 nA. A skewed
   inverter turns that into RISE, which empties V1, and BV returns through V1's delay after the
-  rise. A 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it at every corner,
-  and the 100 us ramp (36 mV/us) leaves BV's lead unchanged (3.6 us at ss_cold). The 20 ns RC
+  rise. The ramp bench's 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it,
+  and OKR stays low there at every corner; its 100 us ramp (36 mV/us) does not, and BV leads
+  the rising trip by 18.7 / 3.67 / 34.0 us (bv_lead_us at tt / ss_cold / ff_hot, extracted,
+  clean-clone run of 93a167c). The 20 ns RC
   keeps the 100 MHz ripple off RSEN. After a 1 us recovery from a brown-out OK18 rises 1.5 to
   2.2 us after the rail arrives (func and func_midway in the clean-clone run of 93a167c), so
   reset releases that much later than on a slow ramp. The
@@ -166,8 +168,8 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   2.5 V for 5 us and brings it back in 1 us to midway between the part's own trips and to
   15 mV under its rising trip, and OK18 must stay low on each plateau.
 
-The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.30 /
-4.97 / 4.37 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 1fd116d, the same as
+The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.29 /
+4.97 / 4.36 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 93a167c, the same as
 `signoff sim signoff/navdet.toml startup --corner C --samples 0`, core and comparator extracted;
 4.25 / 4.75 / 4.33 us with the comparator schematic on 65ac0da). EP - EN is
 the last to settle; it took 4.2 to 4.3 us before the input pair was enlarged (section 7).
