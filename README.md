@@ -116,19 +116,24 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
+| dec7394 | 8, this machine | 45.9 min | 292.6 (navdet.toml 278.5, navdet_core.toml 9.0, navdet_cmp.toml 5.2; the fault runs not counted) |
 | 93a167c | 8, this machine | 65.2 min | 434.7 (navdet.toml 411.2, navdet_core.toml 17.1, navdet_cmp.toml 6.4; the fault runs not counted) |
 | 1fd116d | 8, this machine | 37.3 min | 233.7 (navdet.toml 221.0, navdet_core.toml 7.5, navdet_cmp.toml 5.2; the fault runs not counted) |
 | 65ac0da | 8, a faster machine | 22.5 min | 143.9 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
-file written. On the day of 93a167c this machine ran unchanged benches 2 to 2.8 times slower than
-on the day of 1fd116d (the core's own trip run 3.0 against 1.08 min, the 99 trip runs 86 against
-44 CPU-min), so what the rail-rise blank and the longer func_midway record cost cannot be told
-apart from that here. **The 180 CPU-min budget is missed**, and a two-core CI of this machine
-would run far past CI's 120 min limit. The function benches take most of it (func_deep, func,
-func_midway about 40 to 47 CPU-min each) and making them cheaper is the open lever. Every
-bench's `minutes` is at least three times its longest run in the run of 93a167c (closest:
-func_deep 16.4 of 50, func_midway 15.0 of 46, func 14.8 of 45, bvlow 9.6 of 30). On 8 cores
+file written. dec7394 differs from 93a167c only in documents and bench `minutes`, and its clean-clone
+run printed the same figures (ramp release 6.864 to 7.296 us, drift 40.18 mV), so the table above
+stands for both. This machine's speed varies from day to day: the 99 trip runs took 44, 86 and 50
+CPU-min in the runs of 1fd116d, 93a167c and dec7394, and the landed CI of 4aa86c7 took 5007 s,
+1.28 times the 65.2 min of 93a167c, with no per-bench times on record. **The 180 CPU-min budget is
+missed** (292.6 CPU-min in the run of dec7394), and a two-core CI of this machine would run past
+CI's 120 min limit. The function benches take most of it (func_midway, func_deep, bvlow, func_dips,
+func, func_vdd18 and ripple_trip 21 to 28 CPU-min each) and making them cheaper is the open lever.
+The fifteen benches that ran longest in the run of 93a167c (func_deep down to navdet.toml's trip)
+have `minutes` of three times that run's longest times 1.28, for the slowest CI on record, and
+every bench's `minutes` is at least three times its longest run of dec7394 (closest there:
+func_midway 10.3 of 58, func_deep 9.9 of 63, bvlow 8.9 of 37, ripple_trip 7.3 of 31). On 8 cores
 the Makefile runs navdet_core.toml and then navdet_cmp.toml with `-j 1` beside navdet.toml with
 `-j 7`; on fewer than 4 cores it runs them one after the other with `-j` the number of cores.
 
