@@ -719,6 +719,48 @@ def func_return_figures(trip, a):
     return out
 
 
+RISE_CASES = (  # name, start (s), rise time (s), from (V), to (V), in the deck's order
+    ("a_3p2_3p4_0p5us", 16e-6, 0.5e-6, 3.2, 3.4),
+    ("b_3p135_3p35_1us", 40e-6, 1e-6, 3.135, 3.35),
+    ("c_3p3_3p45_0p2us", 56e-6, 0.2e-6, 3.3, 3.45),
+    ("d_3p135_3p465_2us", 80e-6, 2e-6, 3.135, 3.465),
+    ("e_3p3_3p465_0p1us", 100e-6, 0.1e-6, 3.3, 3.465),
+)
+
+
+def rise_figures(a, cases=RISE_CASES):
+    """Fast rises inside the rail's range from the released state: the lowest OK18 level, in %
+    of VDD18, from each rise's start to the next case's start (the last to the record's end),
+    the lowest over all cases, the number below 90 % and the lowest BV. A case whose rail is
+    not where the deck puts it, or a first case that does not start released, proves nothing:
+    an error."""
+    t, rail = a["time"], column(a, "v(vdd33)")
+    ok18, bv = column(a, "v(xdut.ok18)"), column(a, "v(xdut.bv)")
+    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
+    if not cases:
+        raise MeasureError("no rise cases")
+    if value_at(t, ok18, cases[0][1] - 0.1e-6) < 0.9 * v18:
+        raise MeasureError(f"{cases[0][0]}: OK18 not high before the first rise")
+    out, lows = {}, []
+    for k, (name, t_k, t_r, v_from, v_to) in enumerate(cases):
+        if abs(value_at(t, rail, t_k - 0.1e-6) - v_from) > 5e-3:
+            raise MeasureError(f"{name}: the rail is not at {v_from} V before the rise")
+        if abs(value_at(t, rail, t_k + t_r + 1e-6) - v_to) > 5e-3:
+            raise MeasureError(f"{name}: the rail is not at {v_to} V after the rise")
+        stop = cases[k + 1][1] if k + 1 < len(cases) else t[-1]
+        low = 100.0 * extreme(t, ok18, t_k, stop, "min") / v18
+        out[f"{name}_ok18_min_pct"] = low
+        lows.append(low)
+    out["ok18_min_pct"] = min(lows)
+    out["cases_low"] = float(sum(1 for v in lows if v < 90.0))
+    out["bv_min_v"] = extreme(t, bv, cases[0][1], t[-1], "min")
+    return out
+
+
+def bench_rise(run):
+    return rise_figures(load(os.path.join(run, "rise.dat")))
+
+
 def func_vdd18_checks(b):
     """Sequence B (review case 1): VDD33 up first, VDD18 from 0 V at 12..32 us, then a dip of
     VDD18 to 0.9 V at 38..48 us with the rail up. Reset stays low until the 64th edge after
@@ -791,7 +833,7 @@ BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
            "func_midway": bench_func_midway, "func_return": bench_func_return,
            "func_vdd18": bench_func_vdd18,
-           "bvlow": bench_bvlow, "vdd18det": bench_vdd18det}
+           "bvlow": bench_bvlow, "vdd18det": bench_vdd18det, "rise": bench_rise}
 
 
 def emit(figures, out=None):

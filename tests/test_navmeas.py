@@ -727,8 +727,79 @@ def test_func_return_garbled_or_missing_column_fails(tmp_path):
         nm.bench_func_return(str(tmp_path))
 
 
+def rise_rail(top_c=3.45):
+    """The rise bench's rail: power-up at 2..3 us to 3.2 V, then five rises inside the range,
+    each held 10 us and followed by a slow fall to the next start."""
+    return [(0, 0), (2 * US, 0), (3 * US, 3.2),
+            (16 * US, 3.2), (16.5 * US, 3.4), (26.5 * US, 3.4), (36.5 * US, 3.135),
+            (40 * US, 3.135), (41 * US, 3.35), (51 * US, 3.35), (53 * US, 3.3),
+            (56 * US, 3.3), (56.2 * US, top_c), (66.2 * US, top_c), (78.2 * US, 3.135),
+            (80 * US, 3.135), (82 * US, 3.465), (92 * US, 3.465), (98 * US, 3.3),
+            (100 * US, 3.3), (100.1 * US, 3.465), (110 * US, 3.465)]
+
+
+def rise_record(**kw):
+    """An ideal monitor on the rise bench's rail, with BV at the rail."""
+    a = behaviour(rise_rail(**kw), 110 * US, dt=20e-9)
+    a["v(xdut.bv)"] = list(a["v(vdd33)"])
+    return a
+
+
+def test_rise_known_answer(tmp_path):
+    save(tmp_path, "rise.dat", rise_record())
+    fig = nm.bench_rise(str(tmp_path))
+    assert fig["ok18_min_pct"] == pytest.approx(100, abs=1e-6)
+    assert fig["cases_low"] == 0
+    assert fig["bv_min_v"] == pytest.approx(3.135, abs=1e-6)
+    assert len([k for k in fig if k.endswith("_ok18_min_pct")]) == 5
+
+
+def test_rise_lowest_in_both_orders():
+    a = rise_record()
+    # OK18 down to 0.9 V (50 %) after rise a, to 0.54 V (30 %) during d's hold; then swapped
+    one = patch(patch(a, "v(xdut.ok18)", 17 * US, 18 * US, 0.9), "v(xdut.ok18)", 85 * US,
+                86 * US, 0.54)
+    two = patch(patch(a, "v(xdut.ok18)", 17 * US, 18 * US, 0.54), "v(xdut.ok18)", 85 * US,
+                86 * US, 0.9)
+    f1, f2 = nm.rise_figures(one), nm.rise_figures(two)
+    assert f1["ok18_min_pct"] == pytest.approx(30, abs=0.01)
+    assert f2["ok18_min_pct"] == pytest.approx(30, abs=0.01)
+    assert f1["a_3p2_3p4_0p5us_ok18_min_pct"] == pytest.approx(50, abs=0.01)
+    assert f1["d_3p135_3p465_2us_ok18_min_pct"] == pytest.approx(30, abs=0.01)
+    assert f2["a_3p2_3p4_0p5us_ok18_min_pct"] == pytest.approx(30, abs=0.01)
+    assert f1["b_3p135_3p35_1us_ok18_min_pct"] == pytest.approx(100, abs=1e-6)
+    assert f1["cases_low"] == 2 and f2["cases_low"] == 2
+
+
+def test_rise_low_before_the_first_rise_is_not_counted():
+    # OK18 low at 10 us, before the first case: the power-up is not a case
+    fig = nm.rise_figures(patch(rise_record(), "v(xdut.ok18)", 10 * US, 11 * US, 0.0))
+    assert fig["ok18_min_pct"] == pytest.approx(100, abs=1e-6)
+    # a clear during the last fall, 96 us, belongs to case d
+    fig = nm.rise_figures(patch(rise_record(), "v(xdut.ok18)", 96 * US, 97 * US, 0.0))
+    assert fig["d_3p135_3p465_2us_ok18_min_pct"] == pytest.approx(0, abs=1e-6)
+    assert fig["e_3p3_3p465_0p1us_ok18_min_pct"] == pytest.approx(100, abs=1e-6)
+
+
+def test_rise_case_that_proves_nothing_fails(tmp_path):
+    # not released before the first rise
+    with pytest.raises(nm.MeasureError):
+        nm.rise_figures(patch(rise_record(), "v(xdut.ok18)", 15 * US, 16.5 * US, 0.0))
+    # rise c stops at 3.4 V, not 3.45 V
+    with pytest.raises(nm.MeasureError):
+        nm.rise_figures(rise_record(top_c=3.4))
+    a = rise_record()
+    del a["v(xdut.bv)"]
+    save(tmp_path, "rise.dat", a)
+    with pytest.raises(nm.MeasureError):
+        nm.bench_rise(str(tmp_path))
+    (tmp_path / "rise.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    with pytest.raises(nm.MeasureError):
+        nm.bench_rise(str(tmp_path))
+
+
 @pytest.mark.parametrize("bench", ["func", "func_deep", "func_dips", "func_midway",
-                                   "func_return", "func_vdd18"])
+                                   "func_return", "func_vdd18", "rise"])
 def test_func_benches_missing_files_fail(tmp_path, bench):
     with pytest.raises(nm.MeasureError):
         nm.BENCHES[bench](str(tmp_path))
