@@ -24,7 +24,7 @@ XRu rt 0 0 sky130_fd_pr__res_high_po w=1.41 l=28.7
 .param vs = 2.95
 Vb rb 0 dc {vs + 0}
 Xc rb 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
-Xb rb 0 pg vm mb mtap eb en nb bv navdet_bias
+Xb rb 0 pg vm mb mtap eb en nb bv 0 navdet_bias   $ OKF low: not released, the rise blank armed as at power-up
 Vsh rb htap dc 0
 Vsm mtap 0 dc 0
 * the pair's drains on the rail, its tail at ground through a 1 uA sink

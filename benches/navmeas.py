@@ -794,9 +794,26 @@ def check_figures(bench, checks):
     return out
 
 
+def recovery_figures(a, prefix, t_arrive, stop):
+    """Design data for a 1 us recovery edge whose rail arrives at t_arrive: RST_N's first rise
+    through 50 % of VDD18 after the edge starts (and before stop), and the last OK18 rise before
+    it, the one that the counter counts from; both in us after t_arrive."""
+    t, ok18, rst = a["time"], column(a, "v(xdut.ok18)"), column(a, "v(rst_n)")
+    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
+    t_rel = first_crossing(t, rst, 0.5 * v18, "rise", start=t_arrive - 1e-6, stop=stop,
+                           what=f"{prefix}: RST_N release")
+    oks = crossings(t, ok18, 0.5 * v18, "rise", start=t_arrive - 1e-6, stop=t_rel)
+    if not oks:
+        raise MeasureError(f"{prefix}: no OK18 rise before the release")
+    return {f"{prefix}_ok18_us": (oks[-1] - t_arrive) / US,
+            f"{prefix}_release_us": (t_rel - t_arrive) / US}
+
+
 def bench_func(run):
-    return check_figures("func", func_checks(load(os.path.join(run, "func_trip.dat")),
-                                             load(os.path.join(run, "func_a.dat"))))
+    a = load(os.path.join(run, "func_a.dat"))
+    out = check_figures("func", func_checks(load(os.path.join(run, "func_trip.dat")), a))
+    out.update(recovery_figures(a, "recovery", 36 * US, 45 * US))
+    return out
 
 
 def bench_func_deep(run):
@@ -812,9 +829,12 @@ def bench_bvlow(run):
 
 
 def bench_func_midway(run):
-    return check_figures("func_midway",
-                         func_midway_checks(load(os.path.join(run, "func_midway_trip.dat")),
-                                            load(os.path.join(run, "func_midway.dat"))))
+    a = load(os.path.join(run, "func_midway.dat"))
+    out = check_figures("func_midway",
+                        func_midway_checks(load(os.path.join(run, "func_midway_trip.dat")), a))
+    out.update(recovery_figures(a, "recovery1", 29 * US, 38 * US))
+    out.update(recovery_figures(a, "recovery2", 53 * US, a["time"][-1]))
+    return out
 
 
 def bench_func_return(run):

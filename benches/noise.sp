@@ -10,7 +10,7 @@
 Vrail rail 0 dc {vdd} ac 1 pwl(0 0 5u {vdd})
 Rrail rail VDD33 1
 Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
-Xbias VDD33 0 pg vm mb mtap eb en nb bv navdet_bias
+Xbias VDD33 0 pg vm mb mtap eb en nb bv 0 navdet_bias   $ OKF low: not released, the rise blank armed as at power-up
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cw_dp dp 0 2f      $ wire loads between the blocks, estimated as in cells/navdet.spice
 Cw_dn dn 0 2f

@@ -10,7 +10,7 @@ Vr0 vrail_src r1 PWL(0 0 1u {m0*vdd} 30u {m0*vdd})
 Vr1 r1 0 PWL(0 0 10m {m1*vdd} 10.1m {m1*vdd})
 Rrail vrail_src VDD33 1
 Xcore VDD33 0 pg htap ta vm mb ep en eb dp dn nt navdet_core
-Xbias VDD33 0 pg vm mb mtap eb en nb bv navdet_bias
+Xbias VDD33 0 pg vm mb mtap eb en nb bv 0 navdet_bias   $ OKF low: not released, the rise blank armed as at power-up
 Xcmp VDD33 0 dp dn nt nb bv htap mtap okr navdet_cmp
 Cw_dp dp 0 2f      $ wire loads between the blocks, estimated as in cells/navdet.spice
 Cw_dn dn 0 2f

@@ -1,7 +1,7 @@
 * navdet: NAVDET top level
 .subckt navdet VDD33 VDD18 VSS CLK RST_N
 Xcore VDD33 VSS PG HTAP TA VM MB EP EN EB DP DN NT navdet_core
-Xbias VDD33 VSS PG VM MB MTAP EB EN NB BV navdet_bias
+Xbias VDD33 VSS PG VM MB MTAP EB EN NB BV OKF navdet_bias
 Xcmp VDD33 VSS DP DN NT NB BV HTAP MTAP OKR navdet_cmp
 Cw_dp DP VSS 2f     $ wire load, estimated: 20 um, pair to mirror
 Cw_dn DN VSS 2f     $ wire load, estimated: 20 um, pair to mirror

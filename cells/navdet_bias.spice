@@ -1,5 +1,5 @@
 * navdet_bias: NAVDET reference, multiplier resistors, start-up assist and bias-valid flag
-.subckt navdet_bias VDD33 VSS PG VM MB MTAP EB EN NB BV
+.subckt navdet_bias VDD33 VSS PG VM MB MTAP EB EN NB BV OKF
 
 * multiplier resistors
 * VM = VEB1*(1 + R1/R2) + I_B1*R1 with the four PNP units of navdet_core. R2 takes ~2 uA of the
@@ -91,11 +91,13 @@ XW1P W1 V1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 p
 XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
 * rail-rise blank
-* While the rail rises fast, RISEB falls and RISE empties V1, so BV drops and comes back through
-* V1's delay once the rise has ended. A 20 us power-up (0.15 V/us) sets it,
-* the 100 us ramp (36 mV/us) does not. The comparator's first stage follows the rail through its
-* mirror, and for about 0.5 us after a fast rise stops it errs by several mV towards OK, so a rise
-* that stops inside the hysteresis band is decided only after that.
+* While the rail rises fast and the part is not released (NREL high), RISEB falls and RISE
+* empties V1, so BV drops and comes back through V1's delay once the rise has ended. A 20 us
+* power-up (0.15 V/us) sets it, the 100 us ramp (36 mV/us) does not. The comparator's first
+* stage follows the rail through its mirror, and for about 0.5 us after a fast rise stops it errs
+* by several mV towards OK, so a rise that stops inside the hysteresis band is decided only after
+* that. A released part (OKF and BV high) ignores the rise: it is far above its falling trip,
+* and an error towards OK changes nothing there.
 * RFLT is the rail through ~20 ns, which keeps the 100 MHz ripple off RSEN.
 XRF VDD33 RFLT VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ ~0.2 MOhm
 XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ ~0.1 pF
@@ -110,7 +112,15 @@ XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45
 * the rail; a plain inverter missed a partial fall of RISEB at ff_hot
 XRIP RISE RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XRIN RISE RISEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XRV V1 RISE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising, far above V1's 50 nA
+XRV V1 RISE RVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising, far above V1's 50 nA
+XRG RVS NREL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ in series: only a part that is not released; both together still ~uA against 50 nA
+* NREL = NAND(OKF, BV): not released. OKF is the deglitched OK, so a dip shorter than the
+* deglitch, which leaves the part released, does not arm the blank for the return either.
+* Smallest 5 V devices: full-swing static inputs, no static current, ~1 fF more on OKF and BV.
+XNLP1 NREL OKF VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XNLP2 NREL BV VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XNLN1 NREL OKF NLM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+XNLN2 NLM BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
 * reference alive: a PR copy against half as much NB copy
 XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA

@@ -595,6 +595,47 @@ def test_func_midway_known_answer(tmp_path):
     assert fig["check_own_trips_ordered"] == 1
 
 
+def test_recovery_known_answer(tmp_path):
+    # ideal monitor: OK18 1.5 us after the rail passes r = 3.01 V on the 1 us recovery edge,
+    # RST_N on the 64th CLK edge after it (edges at 32.5 ns past each 100 ns)
+    save(tmp_path, "func_trip.dat", trip_pass(both=False))
+    save(tmp_path, "func_a.dat", behaviour(MAIN_RAIL, MAIN_END))
+    fig = nm.bench_func(str(tmp_path))
+    assert fig["recovery_ok18_us"] == pytest.approx(0.51 / 0.8 + 0.5, abs=0.01)   # 2.5 -> 3.3 V
+    assert fig["recovery_release_us"] == pytest.approx(7.5325, abs=0.01)
+    save(tmp_path, "func_midway_trip.dat", trip_pass())
+    a = behaviour(midway_rail(2.98), 61 * US)
+    save(tmp_path, "func_midway.dat", a)
+    fig = nm.bench_func_midway(str(tmp_path))
+    assert fig["recovery1_ok18_us"] == pytest.approx(0.03 / 0.32 + 0.5, abs=0.01)  # 2.98 -> 3.3
+    assert fig["recovery2_ok18_us"] == pytest.approx(0.03 / 0.32 + 0.5, abs=0.01)
+    assert fig["recovery1_release_us"] == pytest.approx(6.9325, abs=0.01)
+    assert fig["recovery2_release_us"] == pytest.approx(6.9325, abs=0.01)
+
+
+def test_recovery_takes_the_last_ok18_rise_before_release(tmp_path):
+    # OK18 rises at 29.59 us, drops at 29.8 us and rises again at 30.6 us after recovery 1: the
+    # counter counts from the second rise; a falling edge is never taken
+    save(tmp_path, "func_midway_trip.dat", trip_pass())
+    a = behaviour(midway_rail(2.98), 61 * US)
+    save(tmp_path, "func_midway.dat", patch(a, "v(xdut.ok18)", 29.8 * US, 30.6 * US, 0.0))
+    fig = nm.bench_func_midway(str(tmp_path))
+    assert fig["recovery1_ok18_us"] == pytest.approx(1.6, abs=0.01)
+    assert fig["recovery2_ok18_us"] == pytest.approx(0.03 / 0.32 + 0.5, abs=0.01)
+
+
+def test_recovery_without_release_fails(tmp_path):
+    save(tmp_path, "func_trip.dat", trip_pass(both=False))
+    a = behaviour(MAIN_RAIL, MAIN_END)
+    save(tmp_path, "func_a.dat", patch(a, "v(rst_n)", 31 * US, 46 * US, 0.0))
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func(str(tmp_path))
+    # RST_N released with no OK18 rise after the recovery edge starts
+    save(tmp_path, "func_a.dat", patch(a, "v(xdut.ok18)", 34 * US, 46 * US, 0.0))
+    with pytest.raises(nm.MeasureError):
+        nm.bench_func(str(tmp_path))
+
+
 def test_func_midway_release_on_plateau_fails():
     # the part's rising trip sits below the plateau: reset releases during it
     a = behaviour(midway_rail(2.98), 61 * US, r=2.96)
@@ -716,15 +757,20 @@ def test_func_return_case_that_proves_nothing_fails(tmp_path):
         nm.func_return_figures(trip, behaviour(rail, 158 * US, dt=20e-9))
 
 
+def missing_column_and_garbled_fail(tmp_path, data, name, file, bench):
+    """A bench's record without column `name`, then a garbled record in its place: both fail."""
+    del data[name]
+    save(tmp_path, file, data)
+    with pytest.raises(nm.MeasureError):
+        bench(str(tmp_path))
+    (tmp_path / file).write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    with pytest.raises(nm.MeasureError):
+        bench(str(tmp_path))
+
+
 def test_func_return_garbled_or_missing_column_fails(tmp_path):
-    a = return_files(tmp_path)
-    del a["v(vdd18)"]
-    save(tmp_path, "func_return.dat", a)
-    with pytest.raises(nm.MeasureError):
-        nm.bench_func_return(str(tmp_path))
-    (tmp_path / "func_return.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
-    with pytest.raises(nm.MeasureError):
-        nm.bench_func_return(str(tmp_path))
+    missing_column_and_garbled_fail(tmp_path, return_files(tmp_path), "v(vdd18)",
+                                    "func_return.dat", nm.bench_func_return)
 
 
 def rise_rail(top_c=3.45):
@@ -788,14 +834,8 @@ def test_rise_case_that_proves_nothing_fails(tmp_path):
     # rise c stops at 3.4 V, not 3.45 V
     with pytest.raises(nm.MeasureError):
         nm.rise_figures(rise_record(top_c=3.4))
-    a = rise_record()
-    del a["v(xdut.bv)"]
-    save(tmp_path, "rise.dat", a)
-    with pytest.raises(nm.MeasureError):
-        nm.bench_rise(str(tmp_path))
-    (tmp_path / "rise.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
-    with pytest.raises(nm.MeasureError):
-        nm.bench_rise(str(tmp_path))
+    missing_column_and_garbled_fail(tmp_path, rise_record(), "v(xdut.bv)", "rise.dat",
+                                    nm.bench_rise)
 
 
 @pytest.mark.parametrize("bench", ["func", "func_deep", "func_dips", "func_midway",

@@ -2,12 +2,12 @@
 * Included by the deck that model/bench.py writes, after the kit header, the cells and
 * .param vrail vta vvm vmb vmt vep (the node voltages at the trip, from the model's last pass)
 * and a list variable temps (temperatures to loop over, set in .control). Port order of navdet_core:
-* VDD33 VSS PG HTAP TA VM MB EP EN EB DP DN NT; of navdet_bias: VDD33 VSS PG VM MB MTAP EB EN NB BV.
+* VDD33 VSS PG HTAP TA VM MB EP EN EB DP DN NT; of navdet_bias: VDD33 VSS PG VM MB MTAP EB EN NB BV OKF (OKF low here: not released).
 
 * emitter sources: the reference running at the rail, every PNP held at VEB = 0
 * Vdpg lets the bench shift the sources' gate line by 1 mV for their gm/Id.
 Vsrail srail 0 {vrail}
-Xsbias srail 0 spg 0 0 0 seb sen snb sbv navdet_bias
+Xsbias srail 0 spg 0 0 0 seb sen snb sbv 0 navdet_bias
 Vdpg spg spgc 0
 Xsrc srail 0 spgc ste ste ste ste sep sen seb 0 0 0 navdet_core
 Vste ste 0 {vep}
@@ -39,7 +39,7 @@ Xstr ttop 0 ttop th tta tvm tvm tta tvm tta 0 0 0 navdet_core
 Vbvm bvm 0 {vvm}
 Vbmb bmb 0 {vmb}
 Vbmt bmt 0 {vmt}
-Xres 0 0 0 bvm bmb bmt 0 0 0 0 navdet_bias
+Xres 0 0 0 bvm bmb bmt 0 0 0 0 0 navdet_bias
 
 .options reltol=1e-6 abstol=1e-15 itl1=500
 .control
