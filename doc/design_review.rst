@@ -5,7 +5,7 @@ This is the project's review table. It holds every serious finding of the first 
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
 revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
 benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OKs after a short loss
-of the rail or a dip (B1 to B3), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
+of the rail or a dip (B1 to B3), the reset of a released part by a fast rise inside the range (B4), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are from the whole monitor with Magic's extraction of the drawn blocks inside the
@@ -322,7 +322,13 @@ row, and medium where a margin or a measurement is at stake.
      - high
      - Rail-rise detector holds BV low until the comparator settles (failure 68).
      - func_return (row dip_returns)
-     - Met at every corner (clean-clone run of 93a167c).
+     - Met at every corner (clean-clone run of fb5ea14).
+   * - B4
+     - A released part reset on a 150 mV rail rise in 0.1 to 2 us inside its range.
+     - high
+     - Blank armed only while not released: NAND(OKF, BV) (failure 69).
+     - rise (row rise_stays_released)
+     - Met at every corner (run of fb5ea14).
    * - R4-1
      - The locked mismatch row ran its 30 seeds at tt alone, while the specification asks for the
        falling trip including the mismatch run at every corner. At ss_cold sample 23 read

@@ -147,29 +147,41 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   Without the lift, EP - EN was +20 mV during the assist and a 1 us rise from 0 V to a rail
   between the trips set OK (failure 46).
 
-- Rail rising (V1): the comparator's first stage follows the rail through its PMOS mirror.
-  While the rail rises, the mirror's gate line D1 lags the rail, and when the rise stops the
-  lag unwinds through the mirror into N1. With the pair's gates held at -0.5 mV by ideal
-  sources, a 0.5 V/us rise from 2.5 to 3.0 V swung stage 1 to +47 mV (about +5 mV at the
-  input) within 0.2 us of its end, and OKR set (scratch lag deck on the schematic comparator).
-  A rise back into the hysteresis band after a dip would therefore be decided during that
-  error. A detector holds BV low while the rail rises fast. RFLT is the rail through a 20 ns
-  RC, a 0.8 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
-  mirror works against 100 nA, so RISEB falls once C·dV/dt approaches 50 nA. A skewed
-  inverter turns that into RISE, which empties V1, and BV returns through V1's delay after the
-  rise. The ramp bench's 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it,
-  and OKR stays low there at every corner; its 100 us ramp (36 mV/us) does not, and BV leads
-  the rising trip by 18.7 / 3.67 / 34.0 us (bv_lead_us at tt / ss_cold / ff_hot, extracted,
-  clean-clone run of 93a167c). The 20 ns RC
-  keeps the 100 MHz ripple off RSEN. After a 1 us recovery from a brown-out OK18 rises 1.5 to
-  2.2 us after the rail arrives (func and func_midway in the clean-clone run of 93a167c), so
-  reset releases that much later than on a slow ramp. The
-  return bench (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and
-  2.5 V for 5 us and brings it back in 1 us to midway between the part's own trips and to
-  15 mV under its rising trip, and OK18 must stay low on each plateau.
+- Rail rising (V1): the comparator's first stage follows the rail through its PMOS mirror. While
+  the rail rises, the mirror's gate line D1 lags the rail, and when the rise stops the lag
+  unwinds through the mirror into N1. With the pair's gates held at -0.5 mV by ideal sources, a
+  0.5 V/us rise from 2.5 to 3.0 V swung stage 1 to +47 mV (about +5 mV at the input) within 0.2
+  us of its end, and OKR set (scratch lag deck on the schematic comparator). A rise back into
+  the hysteresis band after a dip would therefore be decided during that error. While the part
+  is not released, a detector holds BV low while the rail rises fast. RFLT is the rail through a
+  20 ns RC, a 0.8 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
+  mirror works against 100 nA, so RISEB falls once C·dV/dt approaches 50 nA. A skewed inverter
+  turns that into RISE, which empties V1, and BV returns through V1's delay after the rise. The
+  ramp bench's 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it, and OKR stays
+  low there at every corner; its 100 us ramp (36 mV/us) does not, and BV leads the rising trip
+  by 18.7 / 3.67 / 34.0 us (bv_lead_us at tt / ss_cold / ff_hot, extracted, the clean-clone run
+  of fb5ea14). The 20 ns RC keeps the 100 MHz ripple off RSEN. The blank is armed by NREL =
+  NAND(OKF, BV), which drives an NMOS in series with RISE's pull-down on V1: a released part
+  (OKF and BV high) sits far above its falling trip, where an error towards OK changes nothing,
+  and ignores the rise. Armed always, the blank cleared OK18 of a released part for about 1 us
+  (and RST_N for 64 clocks more) on rises of 150 mV or more in 0.1 to 2 us inside 3.135 to 3.465
+  V (failure 69). OKF arms it rather than OKR, so that a dip under the falling trip shorter than
+  the deglitch, which leaves the part released, leaves the blank unarmed for its return as well.
+  The benches that run the bias without the deglitch (startup, noise, coeffs, the model's decks)
+  tie OKF low, which arms the blank as at power-up. The rise bench (benches/rise.sp) raises a
+  released part's rail five times inside the range, and OK18 stays at 100 / 100 / 99.9999 % of
+  VDD18 at tt / ss_cold / ff_hot (same run), and at 100 % at the crossing corners ff_hot_low,
+  ss_res_low and ff_res_high (`signoff sim benches/crossings.toml rise --corner C --at temp=T
+  --samples 0` on the cells of fb5ea14). After a 1 us recovery from a 2.5 V brown-out OK18 rises
+  1.80 to 2.21 us after the rail arrives (func), so reset releases that much later than on a
+  slow ramp. A recovery from midway between the trips sets OK on its edge once the rail is past
+  the rising trip, 0.15 to 0.53 us before the rail arrives (func_midway, same run). The return
+  bench (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and 2.5 V for
+  5 us and brings it back in 1 us to midway between the part's own trips and to 15 mV under its
+  rising trip, and OK18 must stay low on each plateau.
 
-The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.29 /
-4.97 / 4.36 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 93a167c, the same as
+The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.30 /
+4.98 / 4.36 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of fb5ea14, the same as
 `signoff sim signoff/navdet.toml startup --corner C --samples 0`, core and comparator extracted;
 4.25 / 4.75 / 4.33 us with the comparator schematic on 65ac0da). EP - EN is
 the last to settle; it took 4.2 to 4.3 us before the input pair was enlarged (section 7).

@@ -556,3 +556,33 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     and its recovery made the release after a fast recovery 2.4 us late; func_midway's record
     was extended from 61 to 63 us so that the last release falls inside it. All 18 cases hold at
     tt, ss_cold and ff_hot, and the 20 us power-up leaves OKR low at every corner.
+
+69. **A released part reset when its rail rose fast inside its range.** Symptom: from the
+    released state, with the rail never leaving 3.135 to 3.465 V, a rise of about 150 mV or more
+    in 0.1 to 2 us cleared OK18 for about 1 us, and RST_N stayed low for 7.3 us (64 clocks after
+    BV came back). The new rise bench (benches/rise.sp, five rises from 3.2 -> 3.4 V in 0.5 us
+    to 3.3 -> 3.465 V in 0.1 us) read OK18 at 0 % of VDD18 in all five cases at tt and
+    ss_cold and in three at ff_hot (core and comparator extracted). Cause: the rail-rise blank
+    of item 68 emptied V1 on every fast rise, whatever state the part was in; V1 low dropped
+    BV, which cleared OK18 in the level shifter and preset the comparator. Every fast rise in
+    the function benches started below the falling trip, where reset is due anyway, and the
+    ripple bench's 5 ns halves do not pass RFLT. Fix: the blank is armed only while the part is
+    not released. NREL = NAND(OKF, BV) drives an NMOS in series with XRV, so a part with OKF
+    and BV high ignores the rise. OKF (after the deglitch) and not OKR arms it, so that a dip
+    below the falling trip that is shorter than the deglitch, which leaves the part released,
+    does not arm the blank for its return either. navdet_bias takes OKF as a new port; the
+    benches that run the bias without the deglitch tie it low, which arms the blank as before.
+    All five rises leave OK18 at 100 % at tt, ss_cold and ff_hot, and at the crossing corners
+    ff_hot_low, ss_res_low and ff_res_high (`signoff sim signoff/navdet.toml rise --corner C
+    --samples 0`, and benches/crossings.toml for the crossings). One release moved: the
+    recovery from midway to the full rail in func_midway (0.32 V/us) sets OK on the rising edge,
+    once the rail is past the rising trip, and the late blank used to clear it 0.15 to 0.76 us
+    later, so that OK18 rose again 1.45 to 1.62 us after the rail arrived; now OK18 stays up
+    from its first rise (0.15 to 0.53 us before the rail arrives) and reset releases 5.8 to
+    6.2 us after the rail arrives instead of 7.8 to 8.0 us. The recovery from 2.5 V in func
+    (OK18 1.80 to 2.21 us after the rail arrives) and the return bench did not move. On the
+    100 us ramp, RST_N releases at the same time to 1 ns at every corner (90.801 / 90.002 /
+    90.801 us), and the release figures read 6.9158 / 7.2956 / 6.8641 us before and 6.9157 /
+    7.2957 / 6.8650 us after: the static rising trip they count from came out lower at ff_hot
+    (3.0248 -> 3.0247 V as printed), which moves the figure by 0.9 ns; with 1 ns steps on the
+    release pass it was 6.8648 -> 6.8656 us (scratch copies of the ramp deck).
