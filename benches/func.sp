@@ -9,7 +9,9 @@
 * BV rises within 0.5 us of the first plateau with enough headroom, so every plateau holds
 * its settled state for 2.5 us or more. A false OK shorter than the 64 edges never reaches
 * RST_N, so OK18 itself is checked on the plateaus and in the power-down.
-* Post: navmeas.py func prints sequence_ok, failed_checks and a 0/1 figure a check.
+* Post: navmeas.py func prints sequence_ok, failed_checks and a 0/1 figure a check, and as design
+* data recovery_ok18_us and recovery_release_us: OK18's last rise before RST_N's release after
+* the recovery, and that release, in us after the rail arrives at 36 us.
 * Integration: gear, trtol=1, at most 5 ns a step. Coarser steps made the kit's flops take D on
 * the falling clock edge in simulation (doc/failures.md); the release checks catch that.
 .include cells/navdet.spice

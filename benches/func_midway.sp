@@ -5,7 +5,9 @@
 * at 37..42, up to (f+r)/2 at 42..52, recovery at 52..53. Reset must stay low on both plateaus
 * and until 6.3 us after each recovery starts, then release on the 64th edge. The record runs
 * 10 us past the last recovery, because the rail-rise blank holds BV low for up to about 2 us.
-* Post: navmeas.py func_midway prints sequence_ok, failed_checks and a 0/1 figure a check.
+* Post: navmeas.py func_midway prints sequence_ok, failed_checks and a 0/1 figure a check, and as
+* design data recovery1_/recovery2_ok18_us and _release_us: OK18's last rise before RST_N's
+* release after each recovery, and that release, in us after the rail arrives (29 and 53 us).
 .include cells/navdet.spice
 .include build/navdet_seq.spice
 .param mode = 0 fw = 2.95 rw = 3.01 t18on = 0

@@ -9,8 +9,8 @@ of the rail or a dip (B1 to B3), the reset of a released part by a fast rise ins
 reason for none, the test or run that covers it, and the status.
 
 Statuses are from the whole monitor with Magic's extraction of the drawn blocks inside the
-schematic ones: the clean-clone ``make test`` run named in the README (commit 1fd116d, core and
-comparator extracted) for the R5 rows, commit 65ac0da (core extracted) for the R4 rows, and earlier clean-clone runs (2e61ebe,
+schematic ones: the clean-clone ``make test`` run of commit 1fd116d (core and comparator
+extracted) for the R5 rows, that of fb5ea14 for B3 and B4, commit 65ac0da (core extracted) for the R4 rows, and earlier clean-clone runs (2e61ebe,
 5fa9ffd, fbe256f) where a row gives their figures or names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked

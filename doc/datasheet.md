@@ -90,21 +90,22 @@ comparator's, while the emitters' own RC takes 58 to 201 ns (doc/failures.md, it
 64).
 
 BV is held low while the rail rises at about 0.15 V/us or faster, and for about 1 us after the
-rise ends, only in a part that is not released (OKF or BV low): a power-up or a return from
-below the falling trip is decided after the comparator has settled, and a released part ignores
-every rise. The blank is there because the comparator's first stage follows the rail and errs
-towards OK for about 0.5 us after a fast rise, so a rise that stops inside the hysteresis band
-must not be decided during it. The return bench checks this after 5 us dips to 1.5, 2.0 and 2.5
-V from the released state, each back in 1 us to midway between the part's own trips and to 15 mV
-under its rising trip: OK18 stays below 10 % of VDD18 on every plateau at tt, ss_cold and ff_hot
-(extracted, the clean-clone sign-off run of commit fb5ea14). A 20 us power-up (0.15 V/us, the
-ramp bench's static rising pass) is blanked as well, the 100 us ramp (36 mV/us) is not (same
-run). The rise bench raises a released part's rail five times inside 3.135 to 3.465 V, from 3.2
--> 3.4 V in 0.5 us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 / 100 / 99.9999 % of VDD18
-at tt, ss_cold and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the full
-rail, OK18 rises 1.80 to 2.21 us after the rail arrives (func); from midway between the trips,
-OK18 rises on the recovery's edge once the rail is past the rising trip, 0.15 to 0.53 us before
-the rail arrives (func_midway), and reset releases 64 clocks after OK18 (extracted, same run).
+rise ends (0.7 to 1.2 us in the rise bench on 6333a68, before the arming gate), only in a part
+that is not released (OKF or BV low): a power-up or a return from below the falling trip is
+decided after the comparator has settled, and a released part ignores every rise. The blank is
+there because the comparator's first stage follows the rail and errs towards OK for about 0.5 us
+after a fast rise, so a rise that stops inside the hysteresis band must not be decided during
+it. The return bench checks this after 5 us dips to 1.5, 2.0 and 2.5 V from the released state,
+each back in 1 us to midway between the part's own trips and to 15 mV under its rising trip:
+OK18 stays below 10 % of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, the
+clean-clone sign-off run of commit fb5ea14). A 20 us power-up (0.15 V/us, the ramp bench's
+static rising pass) is blanked as well, the 100 us ramp (36 mV/us) is not (same run). The rise
+bench raises a released part's rail five times inside 3.135 to 3.465 V, from 3.2 -> 3.4 V in 0.5
+us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 / 100 / 99.9999 % of VDD18 at tt, ss_cold
+and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the full rail, OK18 rises
+1.80 to 2.21 us after the rail arrives (func); from midway between the trips, OK18 rises on the
+recovery's edge once the rail is past the rising trip, 0.15 to 0.53 us before the rail arrives
+(func_midway), and reset releases 64 clocks after OK18 (extracted, same run).
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
@@ -237,6 +238,9 @@ figures are not repeated here.
 - Mismatch on transistors was run as 30 fixed seeds at each corner, at its own temperature
   only. At ss_cold one of the model's 1,000 draws falls below the 2.85 V limit (2.825 V), none
   at tt and ff_hot. The margins are the model's and not this draw's.
+- The rise bench watches OK18 with CLK held low, not RST_N with the clock running: the counter
+  clears RST_N only when OK18 falls (rtl/navdet_seq.sv), so OK18 stands in for it. Its five
+  rises span 0.15 to 0.33 V in 0.1 to 2 us, not every rise inside the range.
 - The core and the comparator are drawn. The bias, deglitch, level shifter and counter are
   simulated from their schematics with estimated wire loads. The counter went through the stock
   OpenROAD flow for timing only, and its GDS is not part of this IP.

@@ -559,8 +559,8 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
 
 69. **A released part reset when its rail rose fast inside its range.** Symptom: from the
     released state, with the rail never leaving 3.135 to 3.465 V, a rise of about 150 mV or more
-    in 0.1 to 2 us cleared OK18 for about 1 us, and RST_N stayed low for 7.3 us (64 clocks after
-    BV came back). The new rise bench (benches/rise.sp, five rises from 3.2 -> 3.4 V in 0.5 us
+    in 0.1 to 2 us cleared OK18 for about 1 us, and with the clock running RST_N then stays low until 64 clocks
+    after OK18 returns (about 7.3 us in all). The new rise bench (benches/rise.sp, five rises from 3.2 -> 3.4 V in 0.5 us
     to 3.3 -> 3.465 V in 0.1 us) read OK18 at 0 % of VDD18 in all five cases at tt and
     ss_cold and in three at ff_hot (core and comparator extracted). Cause: the rail-rise blank
     of item 68 emptied V1 on every fast rise, whatever state the part was in; V1 low dropped
