@@ -127,6 +127,7 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
+| aaba552 | 8, this machine | 37.6 min | 242.8 (navdet.toml 229.8, navdet_core.toml 8.4, navdet_cmp.toml 4.6; the fault runs not counted) |
 | fb5ea14 | 8, this machine | 56.2 min | 389.2 (navdet.toml 371.3, navdet_core.toml 12.4, navdet_cmp.toml 5.4; the fault runs not counted) |
 | dec7394 | 8, this machine | 45.9 min | 292.6 (navdet.toml 278.5, navdet_core.toml 9.0, navdet_cmp.toml 5.2; the fault runs not counted) |
 | 93a167c | 8, this machine | 65.2 min | 434.7 (navdet.toml 411.2, navdet_core.toml 17.1, navdet_cmp.toml 6.4; the fault runs not counted) |
@@ -134,11 +135,14 @@ and L1).
 | 65ac0da | 8, a faster machine | 22.5 min | 143.9 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
-file written. The run of fb5ea14 added the rise bench (3.3 CPU-min for its three runs). This
+file written. The run of fb5ea14 added the rise bench (3.3 CPU-min for its three runs);
+aaba552 differs from it only in documents, bench headers and three bench `minutes`, and its
+clean-clone run printed the same figures (ramp release 6.9157 / 7.2957 / 6.865 us, start-up
+4.2964 / 4.9757 / 4.3611 us), so the results above stand for both. This
 machine's speed varies from day to day: the 99 trip runs took 44, 86, 50 and 75 CPU-min in the
-runs of 1fd116d, 93a167c, dec7394 and fb5ea14, and the landed CI of 4aa86c7 took 5007 s, 1.28
+runs of 1fd116d, 93a167c, dec7394, fb5ea14 and aaba552 (the last 44.3), and the landed CI of 4aa86c7 took 5007 s, 1.28
 times the 65.2 min of 93a167c, with no per-bench times on record. **The 180 CPU-min budget is
-missed** (389.2 CPU-min in the run of fb5ea14), and a two-core CI of this machine would run past
+missed** (389.2 CPU-min in the run of fb5ea14, 242.8 in that of aaba552), and a two-core CI of this machine would run past
 CI's 120 min limit. The function benches take most of it (func_deep, func_midway, func, bvlow,
 func_dips, ripple_trip and ripple 20 to 44 CPU-min each over their three corners) and making
 them cheaper is the open lever. Every bench's `minutes` is at least 3 × 1.28 times its longest
