@@ -106,7 +106,7 @@ layout-picture: layout
 # Each block's shortest bench at the corners the ranges allow, outside CI (benches/crossings.toml).
 # Each corner is run at its own temperature, which replaces the trip rows' three.
 CROSSINGS         := ss_cold:-40 ff_hot_low:105 ss_res_low:-40 ff_res_high:105
-CROSSINGS_BENCHES := trip startup offset fall rise
+CROSSINGS_BENCHES := trip startup offset fall rise func_short
 
 crossings: setup seq layout
 	@mkdir -p build/crossings

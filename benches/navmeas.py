@@ -684,6 +684,19 @@ def return_cases(vf, vr):
     return cases
 
 
+def fine_trips(trip):
+    """This part's own falling and rising trips from the fine pass of a trip pass run as the
+    trip bench's (coarse, then 0.1 mV/us through +-10 mV about each coarse trip)."""
+    tt, okr = trip["time"], column(trip, "v(xdut.okr)")
+    trail = column(trip, "v(vdd33)")
+    # the fine pass follows the coarse pass's rising trip
+    t_cf = first_crossing(tt, okr, OKR_LEVEL, "fall", start=30e-6, what="coarse falling trip")
+    t_cr = first_crossing(tt, okr, OKR_LEVEL, "rise", start=t_cf, what="coarse rising trip")
+    tf, vf = trip_at(tt, trail, okr, "fall", t_cr + 1e-6, SLOW_RATE, "own falling trip")
+    _, vr = trip_at(tt, trail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "own rising trip")
+    return vf, vr
+
+
 def func_return_figures(trip, a):
     """Dips of 5 us (1 us edges) from the released state, back in 1 us into the hysteresis
     band: the highest OK18 level from the start of the return to the end of the 10 us plateau,
@@ -692,13 +705,7 @@ def func_return_figures(trip, a):
     t, rail = a["time"], column(a, "v(vdd33)")
     ok18 = column(a, "v(xdut.ok18)")
     v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
-    tt, okr = trip["time"], column(trip, "v(xdut.okr)")
-    trail = column(trip, "v(vdd33)")
-    # the fine pass follows the coarse pass's rising trip
-    t_cf = first_crossing(tt, okr, OKR_LEVEL, "fall", start=30e-6, what="coarse falling trip")
-    t_cr = first_crossing(tt, okr, OKR_LEVEL, "rise", start=t_cf, what="coarse rising trip")
-    tf, vf = trip_at(tt, trail, okr, "fall", t_cr + 1e-6, SLOW_RATE, "own falling trip")
-    _, vr = trip_at(tt, trail, okr, "rise", tf + BOUNCE_WINDOW, SLOW_RATE, "own rising trip")
+    vf, vr = fine_trips(trip)
     out = {"own_falling_v": vf, "own_rising_v": vr}
     worst = None
     for name, t_k, dip, level in return_cases(vf, vr):
@@ -716,6 +723,66 @@ def func_return_figures(trip, a):
     out["plateau_ok18_max_pct"] = worst
     out["cases_high"] = float(sum(1 for k, v in out.items()
                                   if k.endswith("_ok18_pct") and v > 10.0))
+    return out
+
+
+SHORT_DIPS = (1.5, 2.0)                 # V
+SHORT_BOTTOMS = (0.0, 0.6, 1.0, 1.5, 2.0)  # us at the bottom
+SHORT_FIRST, SHORT_PITCH = 14e-6, 21e-6
+
+
+def short_cases():
+    """(name, case start, dip level, bottom time) of the short brown-out bench, in the deck's
+    order: each dip with each bottom time."""
+    cases = []
+    for dip in SHORT_DIPS:
+        for b in SHORT_BOTTOMS:
+            t_k = SHORT_FIRST + len(cases) * SHORT_PITCH
+            name = f"dip{dip:.1f}_b{b:.1f}us".replace(".", "p")
+            cases.append((name, t_k, dip, b * US))
+    return cases
+
+
+def func_short_figures(trip, a, cases=None):
+    """Brown-outs (1 us edges) from the released state with a short bottom, back in 1 us to
+    (f + r)/2: the highest OK18 level from the return's start (or from OK18's clear, if that
+    comes later) to the end of the 10 us plateau, in % of VDD18, a case, and over the cases
+    whose OK18 was cleared in the dip (fell below 5 % before the rail arrived on the plateau;
+    the comparator lags a 1.8 V/us fall by about 1 us, so a V-shaped dip clears OK18 during
+    its return). A case not cleared proves nothing about the return and is counted in
+    cases_not_cleared. A case that does not start released, whose rail is not at its dip or
+    plateau, or a run where no case was cleared, is an error."""
+    cases = short_cases() if cases is None else cases
+    t, rail = a["time"], column(a, "v(vdd33)")
+    ok18 = column(a, "v(xdut.ok18)")
+    v18 = value_at(t, column(a, "v(vdd18)"), 5e-6)
+    vf, vr = fine_trips(trip)
+    mid = 0.5 * (vf + vr)
+    out = {"own_falling_v": vf, "own_rising_v": vr}
+    highs, not_cleared = [], 0
+    for name, t_k, dip, b in cases:
+        t_ret = t_k + 1e-6 + b
+        if value_at(t, ok18, t_k - 0.1e-6) < 0.9 * v18:
+            raise MeasureError(f"{name}: OK18 not high before the dip")
+        if abs(value_at(t, rail, t_ret) - dip) > 0.02:
+            raise MeasureError(f"{name}: the rail is not at the {dip} V dip")
+        if abs(value_at(t, rail, t_ret + 6e-6) - mid) > 1e-3:
+            raise MeasureError(f"{name}: the plateau is not at {mid:.4f} V")
+        clears = crossings(t, ok18, 0.05 * v18, "fall", start=t_k, stop=t_ret + 1e-6)
+        if not clears:
+            not_cleared += 1
+            out[f"{name}_ok18_pct"] = 100.0 * extreme(t, ok18, t_ret, t_ret + 11e-6, "max") / v18
+            out[f"{name}_cleared"] = 0.0
+            continue
+        high = 100.0 * extreme(t, ok18, max(t_ret, clears[0]), t_ret + 11e-6, "max") / v18
+        out[f"{name}_ok18_pct"] = high
+        out[f"{name}_cleared"] = 1.0
+        highs.append(high)
+    if not highs:
+        raise MeasureError("no case cleared OK18 in its dip")
+    out["return_ok18_max_pct"] = max(highs)
+    out["cases_high"] = float(sum(1 for v in highs if v > 10.0))
+    out["cases_not_cleared"] = float(not_cleared)
     return out
 
 
@@ -842,6 +909,11 @@ def bench_func_return(run):
                                load(os.path.join(run, "func_return.dat")))
 
 
+def bench_func_short(run):
+    return func_short_figures(load(os.path.join(run, "func_short_trip.dat")),
+                              load(os.path.join(run, "func_short.dat")))
+
+
 def bench_func_vdd18(run):
     return check_figures("func_vdd18",
                          func_vdd18_checks(load(os.path.join(run, "func_vdd18.dat"))))
@@ -852,6 +924,7 @@ BENCHES = {"trip": bench_trip, "drift": bench_drift, "ripple": bench_ripple,
            "fall": bench_fall, "ramp": bench_ramp, "startup": bench_startup,
            "func": bench_func, "func_deep": bench_func_deep, "func_dips": bench_func_dips,
            "func_midway": bench_func_midway, "func_return": bench_func_return,
+           "func_short": bench_func_short,
            "func_vdd18": bench_func_vdd18,
            "bvlow": bench_bvlow, "vdd18det": bench_vdd18det, "rise": bench_rise}
 

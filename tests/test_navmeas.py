@@ -773,6 +773,118 @@ def test_func_return_garbled_or_missing_column_fails(tmp_path):
                                     "func_return.dat", nm.bench_func_return)
 
 
+def short_rail(f=2.95, r=3.01, vdd=3.3, dips=(1.5, 2.0)):
+    """The short brown-out bench's rail: power-up at 2..3 us, then ten 21 us cases from 14 us:
+    dips to 1.5 and 2.0 V held 0, 0.6, 1.0, 1.5 and 2.0 us, each back to (f + r)/2 for 10 us."""
+    pts = [(0, 0), (2 * US, 0), (3 * US, vdd)]
+    k = 0
+    for dip in dips:
+        for b in (0.0, 0.6, 1.0, 1.5, 2.0):
+            t_k = (14 + 21 * k) * US
+            pts += [(t_k, vdd), (t_k + 1 * US, dip)]
+            pts += [(t_k + (1 + b) * US, dip)] if b else []
+            pts += [(t_k + (2 + b) * US, (f + r) / 2), (t_k + (12 + b) * US, (f + r) / 2),
+                    (t_k + (13 + b) * US, vdd)]
+            k += 1
+    return pts + [(224 * US, vdd)]
+
+
+def short_files(tmp_path, f=2.95, r=3.01, **kw):
+    """func_short_trip.dat (the trip bench's coarse and fine pass through f and r) and the
+    record of an ideal monitor with those trips on the short brown-out bench's rail."""
+    trip_files(tmp_path, f, r)
+    os.replace(tmp_path / "trip.dat", tmp_path / "func_short_trip.dat")
+    return behaviour(short_rail(f, r), 224 * US, f=f, r=r, dt=20e-9, **kw)
+
+
+def test_func_short_known_answer(tmp_path):
+    save(tmp_path, "func_short.dat", short_files(tmp_path))
+    fig = nm.bench_func_short(str(tmp_path))
+    assert fig["own_falling_v"] == pytest.approx(2.95, abs=1e-3)
+    assert fig["own_rising_v"] == pytest.approx(3.01, abs=1e-3)
+    assert fig["return_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
+    assert fig["cases_high"] == 0 and fig["cases_not_cleared"] == 0
+    assert len([k for k in fig if k.endswith("_ok18_pct")]) == 10
+    assert [fig[k] for k in fig if k.endswith("us_cleared")] == [1] * 10
+
+
+def test_func_short_false_ok_picks_highest_in_both_orders(tmp_path):
+    a = short_files(tmp_path)
+    # 0.9 V (50 %) 1 us after the 1.5 V V-dip's return arrives (17 us), 0.54 V (30 %) on the
+    # plateau of the 2.0 V dip with a 1.5 us bottom (case 9 from 182 us, arrival 186.5 us)
+    one = patch(patch(a, "v(xdut.ok18)", 17 * US, 17.5 * US, 0.9), "v(xdut.ok18)", 188 * US,
+                188.5 * US, 0.54)
+    two = patch(patch(a, "v(xdut.ok18)", 17 * US, 17.5 * US, 0.54), "v(xdut.ok18)", 188 * US,
+                188.5 * US, 0.9)
+    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    f1, f2 = nm.func_short_figures(trip, one), nm.func_short_figures(trip, two)
+    assert f1["return_ok18_max_pct"] == pytest.approx(50, abs=0.01)
+    assert f2["return_ok18_max_pct"] == pytest.approx(50, abs=0.01)
+    assert f1["dip1p5_b0p0us_ok18_pct"] == pytest.approx(50, abs=0.01)
+    assert f1["dip2p0_b1p5us_ok18_pct"] == pytest.approx(30, abs=0.01)
+    assert f2["dip1p5_b0p0us_ok18_pct"] == pytest.approx(30, abs=0.01)
+    assert f1["dip1p5_b0p6us_ok18_pct"] == pytest.approx(0, abs=1e-6)
+    assert f1["cases_high"] == 2 and f2["cases_high"] == 2
+
+
+def test_func_short_rising_trip_inside_band_fails(tmp_path):
+    # a part that sets OK 40 mV under its own rising trip, below the midway plateau
+    short_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    a = behaviour(short_rail(), 224 * US, r=2.97, dt=20e-9)
+    fig = nm.func_short_figures(trip, a)
+    assert fig["return_ok18_max_pct"] == pytest.approx(100, abs=0.01)
+    assert fig["cases_high"] == 10
+
+
+def test_func_short_case_not_cleared_is_counted_not_judged(tmp_path):
+    a = short_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    # OK18 held high through the 1.0 V-bottom dip to 1.5 V (case 3 from 56 us, return at
+    # 58 us, on the plateau at 59 us) until 60 us: that case proves nothing about the return
+    fig = nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 56 * US, 60 * US, 1.8))
+    assert fig["cases_not_cleared"] == 1 and fig["dip1p5_b1p0us_cleared"] == 0
+    assert fig["dip1p5_b1p0us_ok18_pct"] == pytest.approx(100, abs=0.01)
+    assert fig["return_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
+    assert fig["cases_high"] == 0
+
+
+def test_func_short_late_clear_counts_from_the_clear(tmp_path):
+    a = short_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    # the V-shaped dip to 1.5 V (14 us, return from 15 us) clears OK18 only at 15.5 us, as a
+    # comparator that lags the fall: cleared, and judged from the clear on
+    fig = nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8))
+    assert fig["dip1p5_b0p0us_cleared"] == 1 and fig["cases_not_cleared"] == 0
+    assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(5, abs=0.01)
+    # and a false OK 0.5 us after that clear is caught
+    b = patch(patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8), "v(xdut.ok18)", 16 * US,
+              16.2 * US, 1.8)
+    fig = nm.func_short_figures(trip, b)
+    assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(100, abs=0.01)
+    assert fig["cases_high"] == 1
+
+
+def test_func_short_case_that_proves_nothing_fails(tmp_path):
+    a = short_files(tmp_path)
+    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    # no case cleared OK18 in its dip
+    with pytest.raises(nm.MeasureError):
+        nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 13 * US, 224 * US, 1.8))
+    # not released before the first dip
+    with pytest.raises(nm.MeasureError):
+        nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 13 * US, 14 * US, 0.0))
+    # plateaus placed by other trips than the trip pass's
+    with pytest.raises(nm.MeasureError):
+        nm.func_short_figures(trip, behaviour(short_rail(2.95, 3.02), 224 * US, dt=20e-9))
+    # the rail dips to 2.5 V instead of 2.0 V
+    with pytest.raises(nm.MeasureError):
+        nm.func_short_figures(trip, behaviour(short_rail(dips=(1.5, 2.5)), 224 * US,
+                                              dt=20e-9))
+    missing_column_and_garbled_fail(tmp_path, a, "v(xdut.ok18)", "func_short.dat",
+                                    nm.bench_func_short)
+
+
 def rise_rail(top_c=3.45):
     """The rise bench's rail: power-up at 2..3 us to 3.2 V, then five rises inside the range,
     each held 10 us and followed by a slow fall to the next start."""
@@ -839,7 +951,7 @@ def test_rise_case_that_proves_nothing_fails(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["func", "func_deep", "func_dips", "func_midway",
-                                   "func_return", "func_vdd18", "rise"])
+                                   "func_return", "func_short", "func_vdd18", "rise"])
 def test_func_benches_missing_files_fail(tmp_path, bench):
     with pytest.raises(nm.MeasureError):
         nm.BENCHES[bench](str(tmp_path))
