@@ -729,6 +729,7 @@ def func_return_figures(trip, a):
 SHORT_DIPS = (1.5, 2.0)                 # V
 SHORT_BOTTOMS = (0.0, 0.6, 1.0, 1.5, 2.0)  # us at the bottom
 SHORT_FIRST, SHORT_PITCH = 14e-6, 21e-6
+CLEAR_SETTLE = 0.1e-6   # s: OK18's falling edge through the level shifter takes a few ns
 
 
 def short_cases():
@@ -745,13 +746,13 @@ def short_cases():
 
 def func_short_figures(trip, a, cases=None):
     """Brown-outs (1 us edges) from the released state with a short bottom, back in 1 us to
-    (f + r)/2: the highest OK18 level from the return's start (or from OK18's clear, if that
-    comes later) to the end of the 10 us plateau, in % of VDD18, a case, and over the cases
-    whose OK18 was cleared in the dip (fell below 5 % before the rail arrived on the plateau;
-    the comparator lags a 1.8 V/us fall by about 1 us, so a V-shaped dip clears OK18 during
-    its return). A case not cleared proves nothing about the return and is counted in
-    cases_not_cleared. A case that does not start released, whose rail is not at its dip or
-    plateau, or a run where no case was cleared, is an error."""
+    (f + r)/2: the highest OK18 level from the return's start to the end of the 10 us plateau,
+    in % of VDD18, a case, and over the cases whose OK18 was cleared in the dip (fell below 5 %
+    before the rail arrived on the plateau). The comparator lags a 1.8 V/us fall by about 1 us,
+    so a V-shaped dip clears OK18 during its return; such a case is judged from CLEAR_SETTLE
+    after that clear, once OK18's own falling edge has ended. A case not cleared proves nothing
+    about the return and is counted in cases_not_cleared. A case that does not start released,
+    whose rail is not at its dip or plateau, or a run where no case was cleared, is an error."""
     cases = short_cases() if cases is None else cases
     t, rail = a["time"], column(a, "v(vdd33)")
     ok18 = column(a, "v(xdut.ok18)")
@@ -774,7 +775,8 @@ def func_short_figures(trip, a, cases=None):
             out[f"{name}_ok18_pct"] = 100.0 * extreme(t, ok18, t_ret, t_ret + 11e-6, "max") / v18
             out[f"{name}_cleared"] = 0.0
             continue
-        high = 100.0 * extreme(t, ok18, max(t_ret, clears[0]), t_ret + 11e-6, "max") / v18
+        t_from = max(t_ret, clears[0] + CLEAR_SETTLE)
+        high = 100.0 * extreme(t, ok18, t_from, t_ret + 11e-6, "max") / v18
         out[f"{name}_ok18_pct"] = high
         out[f"{name}_cleared"] = 1.0
         highs.append(high)

@@ -853,10 +853,10 @@ def test_func_short_late_clear_counts_from_the_clear(tmp_path):
     a = short_files(tmp_path)
     trip = nm.load(str(tmp_path / "func_short_trip.dat"))
     # the V-shaped dip to 1.5 V (14 us, return from 15 us) clears OK18 only at 15.5 us, as a
-    # comparator that lags the fall: cleared, and judged from the clear on
+    # comparator that lags the fall: cleared, and judged from 0.1 us after the clear on
     fig = nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8))
     assert fig["dip1p5_b0p0us_cleared"] == 1 and fig["cases_not_cleared"] == 0
-    assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(5, abs=0.01)
+    assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(0, abs=1e-6)
     # and a false OK 0.5 us after that clear is caught
     b = patch(patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8), "v(xdut.ok18)", 16 * US,
               16.2 * US, 1.8)
