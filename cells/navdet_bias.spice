@@ -104,9 +104,9 @@ XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 p
 XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.8 as=4.8 pd=16.6 ps=16.6   $ sense cap, ~0.8 pF: 0.4 pF missed a 0.15 V/us rise
 XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
 XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ diode, the NB unit's size, weak inversion at 50 nA
-* fall clamp: a fast fall pulls RSEN down through XCR, and XRI alone brings it back at about
-* 0.07 V/us; from the -0.35 V where its junction stopped it, a return within about 2 us spent
-* its coupled charge on getting back to rest and was not seen. XCLF, a follower from the rail,
+* fall clamp: a fast fall pulls RSEN down through XCR. On XRI alone it would reach -0.35 V
+* (its junction) and come back at about 0.07 V/us, and a return within about 2 us would spend
+* its coupled charge on getting back to rest and not be seen. XCLF, a follower from the rail,
 * sources the fall's current instead (0.9 uA in a 1.8 V/us fall), so RSEN stays within about
 * 0.3 V of its rest (0.5 V at ss_cold, where VCL needs more than a 1.5 V rail) and any return
 * starts near it. VCL is a copy of XRD's rest plus XCLF's own VGS, less n*VT*ln(8) from XCL2's

@@ -5,12 +5,12 @@ This is the project's review table. It holds every serious finding of the first 
 (F1 to F10 and one item also noted), the second reading's cases 1 to 4, the review of the
 revised plan (R2-1 to R2-5), the third review (R3-1 to R3-4), what the model and the logic
 benches showed (M1, M2, L1 to L3), the bias-valid lows and the false OKs after a short loss
-of the rail or a dip (B1 to B3), the reset of a released part by a fast rise inside the range (B4), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
+of the rail or a dip (B1 to B3), the reset of a released part by a fast rise inside the range (B4), the release in the band after a short brown-out (B5), the fourth review (R4-1 to R4-6) and the fifth (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, and the status.
 
 Statuses are from the whole monitor with Magic's extraction of the drawn blocks inside the
 schematic ones: the clean-clone ``make test`` run of commit 1fd116d (core and comparator
-extracted) for the R5 rows, that of fb5ea14 for B3 and B4, commit 65ac0da (core extracted) for the R4 rows, and earlier clean-clone runs (2e61ebe,
+extracted) for the R5 rows, that of fb5ea14 for B3 and B4, that of 87c3c22 for B5, commit 65ac0da (core extracted) for the R4 rows, and earlier clean-clone runs (2e61ebe,
 5fa9ffd, fbe256f) where a row gives their figures or names another run. "Met" means shown at tt, ss_cold and ff_hot, not over mismatch unless said.
 
 Severity is high where the part would release reset wrongly, never release it, or miss a locked
@@ -329,6 +329,12 @@ row, and medium where a margin or a measurement is at stake.
      - Blank armed only while not released: NAND(OKF, BV) (failure 69).
      - rise (row rise_stays_released)
      - Met at every corner (run of fb5ea14).
+   * - B5
+     - Reset released in the band after a fall to 1.5 or 2.0 V with a bottom under 2 us.
+     - high
+     - Follower clamps the rise sensor through falls (failure 70).
+     - func_short (row short_dip_returns)
+     - Met at every corner (run of 87c3c22).
    * - R4-1
      - The locked mismatch row ran its 30 seeds at tt alone, while the specification asks for the
        falling trip including the mismatch run at every corner. At ss_cold sample 23 read

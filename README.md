@@ -20,13 +20,13 @@ doc/datasheet.md and the design notes are doc/design.md.
         │ string R_hys, R3, R4     │ gain, latch ──OKR─► ──OKF───────────► VDD18 clear ──OK18─► sync + 64 ─► RST_N
         │ emitter sources, pair ───┼─► hyst. switches  │                 │ ◄──BV         │  ▲ CLK 10 MHz
         │ navdet_bias: reference, R1, R2, assist, BV ──┼──BV──────────────────────────────┘
-        │   rail-rise blank, armed unless released ◄──OKF (from navdet_deglitch)
+        │   rail-rise blank with fall clamp, armed unless released ◄──OKF (from navdet_deglitch)
  VSS ───┴──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-All figures below come from one `make test` run on a clean clone of commit fb5ea14 (`bash
+All figures below come from one `make test` run on a clean clone of commit 87c3c22 (`bash
 .ci/run` with an empty HOME: `signoff run` of signoff/navdet.toml, with signoff/navdet_core.toml
 and signoff/navdet_cmp.toml beside it). Every bench simulates Magic's extraction of the two drawn
 blocks, navdet_core (the 1:8 pair, the multiplier units, the string, the emitter sources and the
@@ -40,44 +40,45 @@ at each. Limits are the specification's (signoff/*.limits.toml, byte copies of t
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | falling trip at -40 / 27 / 105 C | 2.85 to 3.05 V | 2.929 / 2.968 / 2.957 | 2.928 / 2.961 / 2.948 | 2.931 / 2.975 / 2.967 | met |
-| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.936 to 2.998 (σ 15.3 mV) | 2.892 to 2.957 (σ 16.1 mV) | 2.938 to 2.998 (σ 16.1 mV) | met |
+| falling trip, 30 fixed-seed mismatch samples at each corner | 2.85 to 3.05 V | 2.950 to 3.002 (σ 12.6 mV) | 2.904 to 2.963 (σ 13.9 mV) | 2.944 to 3.002 (σ 13.4 mV) | met |
 | falling trip in the drawn core's own configuration (navdet_core.toml, DRC and LVS clean) | 2.85 to 3.05 V | | | | met (SIGNOFF PASS) |
 | comparator offset, σ of 30 samples, drawn comparator (navdet_cmp.toml, DRC and LVS clean) | ≤ 1.0 mV | 0.64 | | | met (SIGNOFF PASS) |
 | comparator offset, σ of 30 samples in the whole monitor's configuration | ≤ 1.0 mV | 0.64 | | | met |
-| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 54.9 / 57.8 | 52.8 / 54.7 / 57.3 | 52.9 / 55.2 / 57.9 | met |
-| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.2 | | | met; stretch missed |
+| hysteresis at -40 / 27 / 105 C | 40 to 80 mV | 52.7 / 54.9 / 57.8 | 52.8 / 54.7 / 57.3 | 52.9 / 55.6 / 57.8 | met |
+| trip drift, -40 to 105 C (seven temperatures) | ≤ 60 mV (stretch ≤ 30) | 40.8 | | | met; stretch missed |
 | ripple 200 mVpp 100 MHz on 3.15 V: lowest RST_N | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
 | the same with the troughs on the part's own trip (own row, F10) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.59 | 2.19 | 1.40 | met |
-| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.92 | 7.30 | 6.87 | **missed** (pending, out of reach with four recorded attempts) |
-| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 515 ns | 895 ns | 465 ns | over budget |
-| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 201 ns | 58 ns | |
+| fall 3.3 → 2.7 V in 1 us: reset asserted (below 10 %) | ≤ 5 us | 1.57 | 2.19 | 1.40 | met |
+| ramp 0 → 3.6 V in 100 us: release after the rising trip, worst clock phase | 6.3 to 6.5 us | 6.92 | 7.30 | 6.86 | **missed** (pending, out of reach with four recorded attempts) |
+| the same ramp: lag, rail at the static rising trip → OK18 (design data) | ≤ 85 ns budget | 515 ns | 894 ns | 464 ns | over budget |
+| of which the emitters (EP - EN at its static value) | ≤ 30 ns budget | 63 ns | 201 ns | 59 ns | |
 | the same ramp: highest RST_N before release | ≤ 10 % | 0.002 | 0.001 | 0.003 | met |
 | the same ramp: lowest RST_N after release, up to and held at 3.6 V (own row) | ≥ 90 % | 99.99 | 99.99 | 99.98 | met |
-| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.6 (VDD18: 0.97, schematic cells (the kit's plain hd netlists, no cell or routing parasitics), clock running; a lower bound) | | | met |
+| quiescent current at 3.3 V, 27 C | ≤ 20 uA | 14.7 (VDD18: 0.97, schematic cells (the kit's plain hd netlists, no cell or routing parasitics), clock running; a lower bound) | | | met |
 | bias core settled after a 1 us step | ≤ 5 us | 4.30 | 4.98 | 4.36 | met |
 | whole circuit with the counter (func.sequence_ok) | 1 | 1 | 1 | 1 | met (function_typical and function) |
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
 | 1 us returns into the hysteresis band after 5 us dips to 1.5, 2.0 and 2.5 V: highest OK18 (own row) | ≤ 10 % | 0.0003 | 0.00001 | 0.0002 | met |
-| released part, five fast rises inside 3.135 to 3.465 V (0.15 to 0.33 V in 0.1 to 2 us): lowest OK18 (own row) | ≥ 90 % | 100 | 100 | 99.9999 | met |
+| 1 us returns to midway between the part's own trips after 1 us falls to 1.5 and 2.0 V with 0 to 2 us at the bottom: highest OK18 (own row) | ≤ 10 % | 0.00002 | 0.00002 | 0.0002 | met |
+| released part, five fast rises inside 3.135 to 3.465 V (0.15 to 0.33 V in 0.1 to 2 us): lowest OK18 (own row) | ≥ 90 % | 100 | 100 | 100 | met |
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.179 | 0.180 | 0.178 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.4 | 3.2 | estimate |
-| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.28 | 0.44 | 1.52 | met |
+| model against transistors, falling trip without mismatch (model bench) | ≤ 15 mV | 0.29 | 0.44 | 1.52 | met |
 | logic bench: RTL and gate netlist against the reference model | 0 failures | 0 | | | met (one run, no analog corner) |
 | reset test from unknown flops in Icarus | 0 unknown | 0 | | | met (one run) |
 | routed counter, worst setup / hold slack at ss and ff, 5 % derate | ≥ 0 ns | 77.57 / 0.189 | | | met (one run, four Liberty corners) |
 | detailed router violations | 0 | 0 | | | met (one run) |
 | routed counter proved equal to the simulated netlist; logic benches on it (own rows) | 1; 0 failures; 0 unknown | 1; 0; 0 | | | met (one run) |
 
-The devices that fb5ea14 added to navdet_bias (the rail-rise blank's arming gate) re-drew the
-fixed seeds, so the 30 mismatch samples and navdet_cmp.toml's offset σ differ from those of the
-earlier runs (93a167c: 2.937 to 2.986, 2.893 to 2.948 and 2.931 to 2.985 V; offset σ 0.50 mV);
-the margins stand on the model's 1,000 draws. The model agreement at ff_hot, 1.52 mV
-(0.26 mV in the run of 93a167c), is the resolution of the model bench's transistor trip: its deck
-falls at 1 mV/us with time steps of up to 1 us. With steps of at most 0.05 us, that deck gave
-2.9658 V at ff_hot both before and after the change (scratch copies of model/decks/trip.sp on
-6333a68 and fb5ea14); the trip bench's own falling trips did not move in their printed digits.
+The fall clamp that 87c3c22 added to navdet_bias (four devices) re-drew the fixed seeds, as
+each device added before it did, so the 30 mismatch samples differ from those of the earlier
+runs (fb5ea14: 2.936 to 2.998, 2.892 to 2.957 and 2.938 to 2.998 V); the margins stand on the
+model's 1,000 draws. The model agreement at ff_hot, 1.52 mV (0.26 mV in the run of 93a167c),
+is the resolution of the model bench's transistor trip: its deck falls at 1 mV/us with time
+steps of up to 1 us. With steps of at most 0.05 us, that deck gave 2.9658 V at ff_hot both
+before and after fb5ea14's change (scratch copies of model/decks/trip.sp on 6333a68 and
+fb5ea14).
 
 ### What drawing the comparator moved
 
@@ -111,7 +112,7 @@ devices by name): over 1,000 mismatch draws the falling trip's sigma is 19.0 / 2
 error plus 3 sigma stays inside 2.85 to 3.05 V at -40, 27 and 105 C at every corner, 13.9 mV from
 the edge at worst (doc/design.md, section 12).
 
-The release misses its window because the lag from the rising trip to OK18 is 465 to 895 ns
+The release misses its window because the lag from the rising trip to OK18 is 464 to 894 ns
 against the 100 ns that 64 edges leave. Four recorded attempts (doc/records/) did not bring it
 under 100 ns; signoff reads the records and notes the row as unmet and recorded as out of reach,
 and the pending row keeps its figures.
@@ -127,6 +128,7 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
+| 87c3c22 | 8, this machine | 41.4 min | 270.8 (navdet.toml 257.1, navdet_core.toml 8.9, navdet_cmp.toml 4.8; the fault runs not counted) |
 | aaba552 | 8, this machine | 37.6 min | 242.8 (navdet.toml 229.8, navdet_core.toml 8.4, navdet_cmp.toml 4.6; the fault runs not counted) |
 | fb5ea14 | 8, this machine | 56.2 min | 389.2 (navdet.toml 371.3, navdet_core.toml 12.4, navdet_cmp.toml 5.4; the fault runs not counted) |
 | dec7394 | 8, this machine | 45.9 min | 292.6 (navdet.toml 278.5, navdet_core.toml 9.0, navdet_cmp.toml 5.2; the fault runs not counted) |
@@ -135,19 +137,20 @@ and L1).
 | 65ac0da | 8, a faster machine | 22.5 min | 143.9 |
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
-file written. The run of fb5ea14 added the rise bench (3.3 CPU-min for its three runs);
-aaba552 differs from it only in documents, bench headers and three bench `minutes`, and its
-clean-clone run printed the same figures (ramp release 6.9157 / 7.2957 / 6.865 us, start-up
-4.2964 / 4.9757 / 4.3611 us), so the results above stand for both. This
-machine's speed varies from day to day: the 99 trip runs took 44, 86, 50 and 75 CPU-min in the
-runs of 1fd116d, 93a167c, dec7394, fb5ea14 and aaba552 (the last 44.3), and the landed CI of 4aa86c7 took 5007 s, 1.28
-times the 65.2 min of 93a167c, with no per-bench times on record. **The 180 CPU-min budget is
-missed** (389.2 CPU-min in the run of fb5ea14, 242.8 in that of aaba552), and a two-core CI of this machine would run past
-CI's 120 min limit. The function benches take most of it (func_deep, func_midway, func, bvlow,
-func_dips, ripple_trip and ripple 20 to 44 CPU-min each over their three corners) and making
-them cheaper is the open lever. Every bench's `minutes` is at least 3 × 1.28 times its longest
-run of 93a167c or of fb5ea14, for the slowest CI on record (closest: bvlow 10.7 of 42, func_dips
-11.0 of 43, func_deep 15.6 of 63, ripple_trip 8.2 of 32, all in the run of fb5ea14). On 8 cores
+file written. The run of 87c3c22 added the short brown-out bench (func_short, 7.5 CPU-min for
+its three runs, the longest 2.6 min). This machine's speed varies from day to day: the 99 trip
+runs took 44, 86, 50, 75, 44.3 and 49.7 CPU-min in the runs of 1fd116d, 93a167c, dec7394,
+fb5ea14, aaba552 and 87c3c22, and the landed CI of 4aa86c7 took 5007 s, 1.28 times the 65.2 min
+of 93a167c, with no per-bench times on record. **The 180 CPU-min budget is missed** (270.8
+CPU-min in the run of 87c3c22, 389.2 in that of fb5ea14), and a two-core CI of this machine
+would run past CI's 120 min limit. The function benches take most of it (func_deep, func,
+func_midway, func_dips, bvlow, ramp, ripple_trip and ripple 13 to 26 CPU-min each over their
+three corners in the run of 87c3c22) and making them cheaper is the open lever. Every bench's
+`minutes` is at least 3 × 1.28 times its longest run of 93a167c or of fb5ea14, for the slowest
+CI on record (closest: bvlow 10.7 of 42, func_dips 11.0 of 43, func_deep 15.6 of 63,
+ripple_trip 8.2 of 32, all in the run of fb5ea14); func_short's 20 is 7.7 times its 2.6 min in
+the run of 87c3c22, and more than 3 × 1.28 times 3.7 min, that time scaled by the ratio of the
+fb5ea14 and 87c3c22 runs' totals (389.2 / 270.8 = 1.44). On 8 cores
 the Makefile runs navdet_core.toml and then navdet_cmp.toml with `-j 1` beside navdet.toml with
 `-j 7`; on fewer than 4 cores it runs them one after the other with `-j` the number of cores.
 

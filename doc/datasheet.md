@@ -48,7 +48,7 @@ Unless noted, the figures are the worst over the corners tt (3.3 V, 27 C), ss_co
 also at -40, 27 and 105 C at each corner. "Extracted" means the whole monitor on transistors
 with Magic's extraction of the drawn core and comparator and the other blocks from their
 schematics (kit devices, junction areas, estimated wire loads), from the clean-clone sign-off run
-of commit fb5ea14. "Model" figures come from model/navdet_model.py with coefficients from block
+of commit 87c3c22. "Model" figures come from model/navdet_model.py with coefficients from block
 simulations of the extracted blocks (the model bench of the same sign-off run, and `make
 model-record`, doc/design.md sections 11 and 12). `make model-record` was last run on the cells
 of 1fd116d, before the rail-rise detector, which takes no current from the string or the
@@ -57,61 +57,65 @@ multiplier; it was not run again.
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | falling trip | every corner, -40 to 105 C | 2.928 | 2.968 | 2.975 | V | extracted |
-| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.936 / 2.892 / 2.938 | | 2.998 / 2.957 / 2.998 | V | extracted |
-| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 15.3 / 16.1 / 16.1 | | mV | extracted (30 samples each) |
+| falling trip, 30 mismatch samples at each corner | tt / ss_cold / ff_hot, own temperature | 2.950 / 2.904 / 2.944 | | 3.002 / 2.963 / 3.002 | V | extracted |
+| falling trip, σ over mismatch | tt / ss_cold / ff_hot | | 12.6 / 13.9 / 13.4 | | mV | extracted (30 samples each) |
 | falling trip, 1,000 mismatch draws | tt / ss_cold / ff_hot | 2.876 / 2.825 / 2.877 | σ 19.0 / 20.4 / 19.6 mV | 3.027 / 2.991 / 3.027 | V | model |
 | rising trip | every corner, -40 to 105 C | 2.980 | 3.023 | 3.030 | V | extracted |
-| hysteresis | every corner, -40 to 105 C | 52.7 | 54.9 | 57.9 | mV | extracted |
-| trip drift, -40 to 105 C | tt, seven temperatures | | 40.2 | | mV | extracted |
+| hysteresis | every corner, -40 to 105 C | 52.7 | 54.9 | 57.8 | mV | extracted |
+| trip drift, -40 to 105 C | tt, seven temperatures | | 40.8 | | mV | extracted |
 | trip drift, -40 to 105 C | 15 temperatures, tt / ss_cold / ff_hot | | 40.4 / 34.8 / 46.6 | | mV | model |
 | trip jitter, rms | estimate from .noise | 2.4 | 3.0 | 3.2 | mV | extracted (.noise) |
-| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.40 | 1.59 | 2.19 | us | extracted |
-| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.87 | 6.92 | 7.30 | us | extracted (ramp bench) |
+| reset assert delay | rail 3.3 V to 2.7 V in 1 us | 1.40 | 1.57 | 2.19 | us | extracted |
+| reset release after the rising trip | 0 to 3.6 V in 100 us, worst clock phase | 6.86 | 6.92 | 7.30 | us | extracted (ramp bench) |
 | release jitter, rms | 100 us ramp, the trip jitter over the ramp's 36 mV/us | 66 | 84 | 89 | ns | estimate from .noise |
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
-| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.2 | 15.7 | 20.7 | uA | extracted (ramp bench) |
-| lowest OK18 of a released part, fast rail rises | five rises inside 3.135 to 3.465 V, 0.15 to 0.33 V in 0.1 to 2 us | 99.9999 | | | % of VDD18 | extracted (rise bench) |
+| current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.3 | 15.8 | 20.8 | uA | extracted (ramp bench) |
+| lowest OK18 of a released part, fast rail rises | five rises inside 3.135 to 3.465 V, 0.15 to 0.33 V in 0.1 to 2 us | 100 | | | % of VDD18 | extracted (rise bench) |
+| highest OK18 after a short brown-out, rail back in the hysteresis band | 1 us fall to 1.5 or 2.0 V, 0 to 2 us at the bottom, 1 us return to midway between the part's own trips | | | 0.0002 | % of VDD18 | extracted (func_short bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
 | bias core settled | 1 us step from 0 V | | 4.30 | 4.98 | us | extracted |
-| quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.6 | | uA | extracted |
+| quiescent current, VDD33 | 3.3 V, 27 C, tt, after release | | 14.7 | | uA | extracted |
 | quiescent current, VDD18 | 1.8 V, 27 C, tt, after release, CLK at 10 MHz: clock running; a lower bound | | 0.97 | | uA | schematic cells (the kit's plain hd netlists, no cell or routing parasitics) |
 | comparator input offset, σ | 30 samples, tt, navdet.toml / navdet_cmp.toml draw | | 0.64 / 0.64 | | mV | extracted |
 | comparator input offset, σ | 1,000 draws, tt / ss_cold / ff_hot | | 0.64 / 0.63 / 0.67 | | mV | model |
-| model against transistors, falling trip | no mismatch, each corner; the transistor deck's 1 us steps resolve about 1 mV (README) | 0.28 | 0.28 | 1.52 | mV | model and extracted |
+| model against transistors, falling trip | no mismatch, each corner; the transistor deck's 1 us steps resolve about 1 mV (README) | 0.29 | 0.29 | 1.52 | mV | model and extracted |
 | core area | navdet_core | | 20,273 | | um² | layout |
 | comparator area | navdet_cmp | | 31,313 | | um² | layout |
 | counter, worst setup / hold slack | routed, 10 MHz, ss and ff Liberty, 5 % derate | 77.57 / 0.189 | | | ns | flow (one run) |
 
-The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.87 to
+The release after the rising trip misses its 6.3 to 6.5 us window at every corner (6.86 to
 7.30 us). The counter's share is 6.3 to 6.4 us, depending on the clock's phase. The rest is the
-lag from the rail crossing the static rising trip to OK18 (465 to 895 ns), most of it the
-comparator's, while the emitters' own RC takes 58 to 201 ns (doc/failures.md, items 47, 59 and
+lag from the rail crossing the static rising trip to OK18 (464 to 894 ns), most of it the
+comparator's, while the emitters' own RC takes 59 to 201 ns (doc/failures.md, items 47, 59 and
 64).
 
 BV is held low while the rail rises at about 0.15 V/us or faster, and for about 1 us after the
 rise ends (0.7 to 1.2 us in the rise bench on 6333a68, before the arming gate), only in a part
-that is not released (OKF or BV low): a power-up or a return from below the falling trip is
-decided after the comparator has settled, and a released part ignores every rise. The blank is
-there because the comparator's first stage follows the rail and errs towards OK for about 0.5 us
-after a fast rise, so a rise that stops inside the hysteresis band must not be decided during
-it. The return bench checks this after 5 us dips to 1.5, 2.0 and 2.5 V from the released state,
-each back in 1 us to midway between the part's own trips and to 15 mV under its rising trip:
-OK18 stays below 10 % of VDD18 on every plateau at tt, ss_cold and ff_hot (extracted, the
-clean-clone sign-off run of commit fb5ea14). A 20 us power-up (0.15 V/us, the ramp bench's
-static rising pass) is blanked as well, the 100 us ramp (36 mV/us) is not (same run). The rise
-bench raises a released part's rail five times inside 3.135 to 3.465 V, from 3.2 -> 3.4 V in 0.5
-us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 / 100 / 99.9999 % of VDD18 at tt, ss_cold
-and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the full rail, OK18 rises
-1.80 to 2.21 us after the rail arrives (func); from midway between the trips, OK18 rises on the
-recovery's edge once the rail is past the rising trip, 0.15 to 0.53 us before the rail arrives
-(func_midway), and reset releases 64 clocks after OK18 (extracted, same run).
+that is not released (OKF or BV low); a released part ignores every rise. The blank is there
+because the comparator's first stage follows the rail and errs towards OK for about 0.5 us after
+a fast rise, so a rise that stops inside the hysteresis band must not be decided during it. A
+clamp keeps the fall before it from blinding the detector. The blank covers 1 us returns into
+the band after 1 us falls to 1.5 and 2.0 V with every bottom that was run: 0 (a V-shaped dip),
+0.6, 1.0, 1.5 and 2.0 us in the short brown-out bench, and 5 us in the return bench, which also
+dips to 2.5 V and also returns to 15 mV under the rising trip. OK18 stays below 10 % of VDD18
+from the return on in every case at tt, ss_cold and ff_hot (extracted, the clean-clone sign-off
+run of commit 87c3c22), and in the short brown-out bench at ff_hot_low, ss_res_low and
+ff_res_high as well (`signoff sim benches/crossings.toml func_short`). A 20 us power-up
+(0.15 V/us, the ramp bench's static rising pass) is blanked as well, the 100 us ramp (36 mV/us)
+is not (same run). The rise bench raises a released part's rail five times inside 3.135 to
+3.465 V, from 3.2 -> 3.4 V in 0.5 us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 % of
+VDD18 at tt, ss_cold and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the
+full rail, OK18 rises 1.86 to 2.25 us after the rail arrives (func); from midway between the
+trips, OK18 rises on the recovery's edge once the rail is past the rising trip, 0.15 to 0.53 us
+before the rail arrives (func_midway), and reset releases 64 clocks after OK18 (extracted, same
+run).
 
 The rows marked "ramp bench" come from `signoff sim signoff/navdet.toml ramp --corner C
 --samples 0` at each corner, with the core extracted as above. The rail rises from 0 to 3.6 V in
 100 us and holds at 3.6 V until 103 us, and reset releases at 89.9 to 90.8 us. The current is
 the rail source's average over the last 2 us (20 clock periods). For comparison, the quiescent
-row at 3.3 V and 27 C reads 14.6 uA.
+row at 3.3 V and 27 C reads 14.7 uA.
 
 ### VDD18 detector
 
@@ -232,15 +236,18 @@ figures are not repeated here.
 ## What was not verified
 
 - The release window (6.3 to 6.5 us after the rising trip) is missed at every corner, by
-  0.37 to 0.80 us. It stays listed as unmet in signoff/pending with its four recorded attempts
+  0.36 to 0.80 us. It stays listed as unmet in signoff/pending with its four recorded attempts
   (doc/records/; doc/failures.md 64 and 66 for the larger input pair's and the drawn comparator's shares).
-- The drift stretch target (30 mV) is missed: 40.2 mV at tt.
+- The drift stretch target (30 mV) is missed: 40.8 mV at tt.
 - Mismatch on transistors was run as 30 fixed seeds at each corner, at its own temperature
   only. At ss_cold one of the model's 1,000 draws falls below the 2.85 V limit (2.825 V), none
   at tt and ff_hot. The margins are the model's and not this draw's.
 - The rise bench watches OK18 with CLK held low, not RST_N with the clock running: the counter
   clears RST_N only when OK18 falls (rtl/navdet_seq.sv), so OK18 stands in for it. Its five
   rises span 0.15 to 0.33 V in 0.1 to 2 us, not every rise inside the range.
+- The short brown-out and return benches also watch OK18 with CLK low. Their falls and returns
+  take 1 us and their bottoms are 1.5, 2.0 and 2.5 V; a dip that stays above about 2.5 V, or
+  that falls or returns at other rates, was not run with a short bottom.
 - The core and the comparator are drawn. The bias, deglitch, level shifter and counter are
   simulated from their schematics with estimated wire loads. The counter went through the stock
   OpenROAD flow for timing only, and its GDS is not part of this IP.

@@ -586,3 +586,33 @@ Each: symptom, cause, fix. Schematic simulations (kit devices) unless said.
     7.2957 / 6.8650 us after: the static rising trip they count from came out lower at ff_hot
     (3.0248 -> 3.0247 V as printed), which moves the figure by 0.9 ns; with 1 ns steps on the
     release pass it was 6.8648 -> 6.8656 us (scratch copies of the ramp deck).
+
+70. **Reset released with the rail in the hysteresis band after a brown-out whose bottom lasted
+    under about 2 us.** Symptom: from the released state, a 1 us fall to 1.5 or 2.0 V, a short
+    bottom and a 1 us return to midway between the part's own trips cleared OK18 in the dip and
+    set it again 0.5 to 1.8 us after the rail arrived, with the rail still in the band. The new
+    short brown-out bench (benches/func_short.sp, bottoms of 0, 0.6, 1.0, 1.5 and 2.0 us) read
+    OK18 at 100 % of VDD18 in four cases at tt (1.5 V with 0.6, 1.0 and 1.5 us, 2.0 V with
+    1.5 us), two at ss_cold (1.5 V with 0.6 and 1.0 us) and three at ff_hot (2.0 V with 1.0, 1.5
+    and 2.0 us), core and comparator extracted. Cause: the fall coupled the rail-rise detector's
+    sense node RSEN through XCR from its 0.77 V rest down to -0.35 V, where its junction stopped
+    it, and XRI's bias brought it back at about 0.07 V/us. A return that came sooner spent its
+    coupled charge on lifting RSEN back to rest, RISE stayed at 0 V, and V1 and BV came back
+    with the rail, since the reference stays alive at 1.5 to 2.0 V; the comparator's early OK
+    was then taken. The arming gate of item 69 was not the cause: the bias before it gave the
+    same in all seven cases run on it. The return bench held its bottom for 5 us, long enough
+    for RSEN to recover, and the dip-width bench returns to the full rail. Fix: a fall clamp on
+    RSEN. XCLF, an NMOS follower from the rail of the diode's size, has its gate VCL at a replica
+    of RSEN's rest plus its own VGS, less n·VT·ln 8 from an 8x-wide bottom diode (XCLB, XCL1,
+    XCL2); it sources the fall's current (0.9 uA in a 1.8 V/us fall) and holds RSEN within
+    about 0.3 V of rest (0.5 V at ss_cold on a 1.5 V bottom, where VCL lacks headroom), so
+    every return fires RISE. At rest it carries 4.4 / 3.5 / 5.5 nA (tt / ss_cold / ff_hot),
+    about 4 % of the diode's current. The bench's highest OK18 from the return on went from
+    100.008 / 100.011 / 100.012 % to 0.00002 / 0.00002 / 0.0002 % (`signoff sim
+    signoff/navdet.toml func_short --corner C --samples 0`), and it reads at most 0.0003 % at
+    ff_hot_low, ss_res_low and ff_res_high (benches/crossings.toml). In the clean-clone run of
+    87c3c22 every other row held where it held before; the 100 us ramp's release read 6.916 /
+    7.2955 / 6.8644 us (6.9157 / 7.2957 / 6.8650 us before), start-up 4.2968 / 4.9768 /
+    4.3631 us (4.2964 / 4.9757 / 4.3611), and after a 1 us recovery from 2.5 V to the full rail
+    OK18 rose 1.94 / 2.25 / 1.86 us after the rail arrived (1.89 / 2.21 / 1.80 before); those
+    50 ns were not traced to a node.
