@@ -436,6 +436,24 @@ def patch(data, name, t1, t2, value):
     return out
 
 
+def false_oks_both_orders(a, first, second, name="v(xdut.ok18)"):
+    """Two records: 0.9 V (50 % of 1.8 V) over the window `first` and 0.54 V (30 %) over
+    `second`, then the same with the levels swapped."""
+    one = patch(patch(a, name, *first, 0.9), name, *second, 0.54)
+    two = patch(patch(a, name, *first, 0.54), name, *second, 0.9)
+    return one, two
+
+
+def highest_in_both_orders(f1, f2, worst, first, second, untouched):
+    """The figures of the two records of false_oks_both_orders: the worst is 50 % either way,
+    each case reads its own level, an untouched case reads 0 and two cases are high."""
+    assert f1[worst] == pytest.approx(50, abs=0.01) and f2[worst] == pytest.approx(50, abs=0.01)
+    assert f1[first] == pytest.approx(50, abs=0.01) and f1[second] == pytest.approx(30, abs=0.01)
+    assert f2[first] == pytest.approx(30, abs=0.01) and f2[second] == pytest.approx(50, abs=0.01)
+    assert f1[untouched] == pytest.approx(0, abs=1e-6)
+    assert f1["cases_high"] == 2 and f2["cases_high"] == 2
+
+
 US = 1e-6
 T_LOW = 45 * US + 40 * US * 0.9 / 3.3      # main sequence: the power-down reaches 2.4 V
 MAIN_END = T_LOW + 10 * US
@@ -695,41 +713,17 @@ def return_rail(f=2.95, r=3.01, vdd=3.3):
     return pts + [(158 * US, vdd)]
 
 
-def return_files(tmp_path, f=2.95, r=3.01, **kw):
-    """func_return_trip.dat (the trip bench's coarse and fine pass through f and r) and
-    func_return.dat (an ideal monitor with those trips on the return bench's rail)."""
+def band_files(tmp_path, bench, rail, end, f, r, **kw):
+    """BENCH_trip.dat (the trip bench's coarse and fine pass through f and r) written, and the
+    record of an ideal monitor with those trips on the bench's rail returned."""
     trip_files(tmp_path, f, r)
-    os.replace(tmp_path / "trip.dat", tmp_path / "func_return_trip.dat")
-    a = behaviour(return_rail(f, r), 158 * US, f=f, r=r, dt=20e-9, **kw)
-    return a
+    os.replace(tmp_path / "trip.dat", tmp_path / f"{bench}_trip.dat")
+    return behaviour(rail, end, f=f, r=r, dt=20e-9, **kw)
 
 
-def test_func_return_known_answer(tmp_path):
-    save(tmp_path, "func_return.dat", return_files(tmp_path))
-    fig = nm.bench_func_return(str(tmp_path))
-    assert fig["own_falling_v"] == pytest.approx(2.95, abs=1e-3)
-    assert fig["own_rising_v"] == pytest.approx(3.01, abs=1e-3)
-    assert fig["plateau_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
-    assert fig["cases_high"] == 0
-    assert len([k for k in fig if k.endswith("_ok18_pct")]) == 6
-
-
-def test_func_return_false_ok_picks_highest_in_both_orders(tmp_path):
-    a = return_files(tmp_path)
-    # 0.9 V (50 %) on the 2.0 V dip's mid-band plateau, 0.54 V (30 %) on the 2.5 V dip's last
-    one = patch(patch(a, "v(xdut.ok18)", 75 * US, 76 * US, 0.9), "v(xdut.ok18)", 150 * US,
-                150.5 * US, 0.54)
-    two = patch(patch(a, "v(xdut.ok18)", 75 * US, 76 * US, 0.54), "v(xdut.ok18)", 150 * US,
-                150.5 * US, 0.9)
-    trip = nm.load(str(tmp_path / "func_return_trip.dat"))
-    f1, f2 = nm.func_return_figures(trip, one), nm.func_return_figures(trip, two)
-    assert f1["plateau_ok18_max_pct"] == pytest.approx(50, abs=0.01)
-    assert f2["plateau_ok18_max_pct"] == pytest.approx(50, abs=0.01)
-    assert f1["dip2p0_mid_ok18_pct"] == pytest.approx(50, abs=0.01)
-    assert f1["dip2p5_below_ok18_pct"] == pytest.approx(30, abs=0.01)
-    assert f2["dip2p0_mid_ok18_pct"] == pytest.approx(30, abs=0.01)
-    assert f1["cases_high"] == 2 and f2["cases_high"] == 2
-    assert f1["dip1p5_mid_ok18_pct"] == pytest.approx(0, abs=1e-6)
+def return_files(tmp_path, f=2.95, r=3.01, **kw):
+    """The return bench's trip pass and record (func_return.dat's contents)."""
+    return band_files(tmp_path, "func_return", return_rail(f, r), 158 * US, f, r, **kw)
 
 
 def test_func_return_rising_trip_inside_band_fails(tmp_path):
@@ -742,19 +736,24 @@ def test_func_return_rising_trip_inside_band_fails(tmp_path):
     assert fig["cases_high"] == 3 and fig["dip1p5_mid_ok18_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def each_fails(figures, trip, records):
+    """Every record must make the bench's figures raise MeasureError."""
+    for rec in records:
+        with pytest.raises(nm.MeasureError):
+            figures(trip, rec)
+
+
 def test_func_return_case_that_proves_nothing_fails(tmp_path):
     a = return_files(tmp_path)
     trip = nm.load(str(tmp_path / "func_return_trip.dat"))
-    # OK18 held high through the first dip: the case never asserted
-    with pytest.raises(nm.MeasureError):
-        nm.func_return_figures(trip, patch(a, "v(xdut.ok18)", 15 * US, 32 * US, 1.8))
-    # plateaus placed by other trips than the trip pass's
-    with pytest.raises(nm.MeasureError):
-        nm.func_return_figures(trip, behaviour(return_rail(2.95, 3.02), 158 * US, dt=20e-9))
-    # the rail never dips to 2.0 V
     rail = [(tq, 2.5 if 1.9 < v < 2.1 else v) for tq, v in return_rail()]
-    with pytest.raises(nm.MeasureError):
-        nm.func_return_figures(trip, behaviour(rail, 158 * US, dt=20e-9))
+    each_fails(nm.func_return_figures, trip, [
+        # OK18 held high through the first dip: the case never asserted
+        patch(a, "v(xdut.ok18)", 15 * US, 32 * US, 1.8),
+        # plateaus placed by other trips than the trip pass's
+        behaviour(return_rail(2.95, 3.02), 158 * US, dt=20e-9),
+        # the rail never dips to 2.0 V
+        behaviour(rail, 158 * US, dt=20e-9)])
 
 
 def missing_column_and_garbled_fail(tmp_path, data, name, file, bench):
@@ -790,41 +789,45 @@ def short_rail(f=2.95, r=3.01, vdd=3.3, dips=(1.5, 2.0)):
 
 
 def short_files(tmp_path, f=2.95, r=3.01, **kw):
-    """func_short_trip.dat (the trip bench's coarse and fine pass through f and r) and the
-    record of an ideal monitor with those trips on the short brown-out bench's rail."""
-    trip_files(tmp_path, f, r)
-    os.replace(tmp_path / "trip.dat", tmp_path / "func_short_trip.dat")
-    return behaviour(short_rail(f, r), 224 * US, f=f, r=r, dt=20e-9, **kw)
+    """The short brown-out bench's trip pass and record (func_short.dat's contents)."""
+    return band_files(tmp_path, "func_short", short_rail(f, r), 224 * US, f, r, **kw)
 
 
-def test_func_short_known_answer(tmp_path):
-    save(tmp_path, "func_short.dat", short_files(tmp_path))
-    fig = nm.bench_func_short(str(tmp_path))
+@pytest.mark.parametrize("bench, worst, cases", [("func_return", "plateau_ok18_max_pct", 6),
+                                                  ("func_short", "return_ok18_max_pct", 10)])
+def test_band_benches_known_answer(tmp_path, bench, worst, cases):
+    files = {"func_return": return_files, "func_short": short_files}[bench]
+    save(tmp_path, f"{bench}.dat", files(tmp_path))
+    fig = nm.BENCHES[bench](str(tmp_path))
     assert fig["own_falling_v"] == pytest.approx(2.95, abs=1e-3)
     assert fig["own_rising_v"] == pytest.approx(3.01, abs=1e-3)
-    assert fig["return_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
-    assert fig["cases_high"] == 0 and fig["cases_not_cleared"] == 0
-    assert len([k for k in fig if k.endswith("_ok18_pct")]) == 10
-    assert [fig[k] for k in fig if k.endswith("us_cleared")] == [1] * 10
+    assert fig[worst] == pytest.approx(0, abs=1e-6) and fig["cases_high"] == 0
+    assert len([k for k in fig if k.endswith("_ok18_pct")]) == cases
+    if bench == "func_short":
+        assert fig["cases_not_cleared"] == 0
+        assert [fig[k] for k in fig if k.endswith("us_cleared")] == [1] * 10
 
 
-def test_func_short_false_ok_picks_highest_in_both_orders(tmp_path):
-    a = short_files(tmp_path)
-    # 0.9 V (50 %) 1 us after the 1.5 V V-dip's return arrives (17 us), 0.54 V (30 %) on the
-    # plateau of the 2.0 V dip with a 1.5 us bottom (case 9 from 182 us, arrival 186.5 us)
-    one = patch(patch(a, "v(xdut.ok18)", 17 * US, 17.5 * US, 0.9), "v(xdut.ok18)", 188 * US,
-                188.5 * US, 0.54)
-    two = patch(patch(a, "v(xdut.ok18)", 17 * US, 17.5 * US, 0.54), "v(xdut.ok18)", 188 * US,
-                188.5 * US, 0.9)
-    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
-    f1, f2 = nm.func_short_figures(trip, one), nm.func_short_figures(trip, two)
-    assert f1["return_ok18_max_pct"] == pytest.approx(50, abs=0.01)
-    assert f2["return_ok18_max_pct"] == pytest.approx(50, abs=0.01)
-    assert f1["dip1p5_b0p0us_ok18_pct"] == pytest.approx(50, abs=0.01)
-    assert f1["dip2p0_b1p5us_ok18_pct"] == pytest.approx(30, abs=0.01)
-    assert f2["dip1p5_b0p0us_ok18_pct"] == pytest.approx(30, abs=0.01)
-    assert f1["dip1p5_b0p6us_ok18_pct"] == pytest.approx(0, abs=1e-6)
-    assert f1["cases_high"] == 2 and f2["cases_high"] == 2
+# (bench, windows of the 50 % and 30 % false OKs, the cases they fall in, an untouched case)
+FALSE_OK_CASES = [
+    # 2.0 V dip's mid-band plateau, the 2.5 V dip's last plateau
+    ("func_return", (75 * US, 76 * US), (150 * US, 150.5 * US), "plateau_ok18_max_pct",
+     "dip2p0_mid_ok18_pct", "dip2p5_below_ok18_pct", "dip1p5_mid_ok18_pct"),
+    # 1 us after the 1.5 V V-dip's return arrives (17 us); the plateau of the 2.0 V dip with a
+    # 1.5 us bottom (case 9 from 182 us, arrival 186.5 us)
+    ("func_short", (17 * US, 17.5 * US), (188 * US, 188.5 * US), "return_ok18_max_pct",
+     "dip1p5_b0p0us_ok18_pct", "dip2p0_b1p5us_ok18_pct", "dip1p5_b0p6us_ok18_pct"),
+]
+
+
+@pytest.mark.parametrize("bench, first, second, worst, k1, k2, untouched", FALSE_OK_CASES)
+def test_false_ok_picks_highest_in_both_orders(tmp_path, bench, first, second, worst, k1, k2,
+                                               untouched):
+    files = {"func_return": return_files, "func_short": short_files}[bench]
+    figures = {"func_return": nm.func_return_figures, "func_short": nm.func_short_figures}[bench]
+    one, two = false_oks_both_orders(files(tmp_path), first, second)
+    trip = nm.load(str(tmp_path / f"{bench}_trip.dat"))
+    highest_in_both_orders(figures(trip, one), figures(trip, two), worst, k1, k2, untouched)
 
 
 def test_func_short_rising_trip_inside_band_fails(tmp_path):
@@ -837,30 +840,24 @@ def test_func_short_rising_trip_inside_band_fails(tmp_path):
     assert fig["cases_high"] == 10
 
 
-def test_func_short_case_not_cleared_is_counted_not_judged(tmp_path):
+def test_func_short_clear_in_the_dip(tmp_path):
     a = short_files(tmp_path)
     trip = nm.load(str(tmp_path / "func_short_trip.dat"))
     # OK18 held high through the 1.0 V-bottom dip to 1.5 V (case 3 from 56 us, return at
-    # 58 us, on the plateau at 59 us) until 60 us: that case proves nothing about the return
+    # 58 us, on the plateau at 59 us) until 60 us: that case proves nothing about the return,
+    # and it is counted, not judged
     fig = nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 56 * US, 60 * US, 1.8))
     assert fig["cases_not_cleared"] == 1 and fig["dip1p5_b1p0us_cleared"] == 0
     assert fig["dip1p5_b1p0us_ok18_pct"] == pytest.approx(100, abs=0.01)
-    assert fig["return_ok18_max_pct"] == pytest.approx(0, abs=1e-6)
-    assert fig["cases_high"] == 0
-
-
-def test_func_short_late_clear_counts_from_the_clear(tmp_path):
-    a = short_files(tmp_path)
-    trip = nm.load(str(tmp_path / "func_short_trip.dat"))
+    assert fig["return_ok18_max_pct"] == pytest.approx(0, abs=1e-6) and fig["cases_high"] == 0
     # the V-shaped dip to 1.5 V (14 us, return from 15 us) clears OK18 only at 15.5 us, as a
     # comparator that lags the fall: cleared, and judged from 0.1 us after the clear on
-    fig = nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8))
+    late = patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8)
+    fig = nm.func_short_figures(trip, late)
     assert fig["dip1p5_b0p0us_cleared"] == 1 and fig["cases_not_cleared"] == 0
     assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(0, abs=1e-6)
     # and a false OK 0.5 us after that clear is caught
-    b = patch(patch(a, "v(xdut.ok18)", 14 * US, 15.5 * US, 1.8), "v(xdut.ok18)", 16 * US,
-              16.2 * US, 1.8)
-    fig = nm.func_short_figures(trip, b)
+    fig = nm.func_short_figures(trip, patch(late, "v(xdut.ok18)", 16 * US, 16.2 * US, 1.8))
     assert fig["dip1p5_b0p0us_ok18_pct"] == pytest.approx(100, abs=0.01)
     assert fig["cases_high"] == 1
 
@@ -868,19 +865,15 @@ def test_func_short_late_clear_counts_from_the_clear(tmp_path):
 def test_func_short_case_that_proves_nothing_fails(tmp_path):
     a = short_files(tmp_path)
     trip = nm.load(str(tmp_path / "func_short_trip.dat"))
-    # no case cleared OK18 in its dip
-    with pytest.raises(nm.MeasureError):
-        nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 13 * US, 224 * US, 1.8))
-    # not released before the first dip
-    with pytest.raises(nm.MeasureError):
-        nm.func_short_figures(trip, patch(a, "v(xdut.ok18)", 13 * US, 14 * US, 0.0))
-    # plateaus placed by other trips than the trip pass's
-    with pytest.raises(nm.MeasureError):
-        nm.func_short_figures(trip, behaviour(short_rail(2.95, 3.02), 224 * US, dt=20e-9))
-    # the rail dips to 2.5 V instead of 2.0 V
-    with pytest.raises(nm.MeasureError):
-        nm.func_short_figures(trip, behaviour(short_rail(dips=(1.5, 2.5)), 224 * US,
-                                              dt=20e-9))
+    each_fails(nm.func_short_figures, trip, [
+        # no case cleared OK18 in its dip
+        patch(a, "v(xdut.ok18)", 13 * US, 224 * US, 1.8),
+        # not released before the first dip
+        patch(a, "v(xdut.ok18)", 13 * US, 14 * US, 0.0),
+        # plateaus placed by other trips than the trip pass's
+        behaviour(short_rail(2.95, 3.02), 224 * US, dt=20e-9),
+        # the rail dips to 2.5 V instead of 2.0 V
+        behaviour(short_rail(dips=(1.5, 2.5)), 224 * US, dt=20e-9)])
     missing_column_and_garbled_fail(tmp_path, a, "v(xdut.ok18)", "func_short.dat",
                                     nm.bench_func_short)
 
