@@ -8,7 +8,8 @@
 *   dips 1.5 and 2.0 V, each with b = 0 (a V-shaped dip), 0.6, 1.0, 1.5 and 2.0 us
 * The fall pulls the rail-rise detector's sense node down, so a short bottom tests whether the
 * return is still seen as a rise. OK18 must stay below 10 % of VDD18 from the return's start to
-* the plateau's end in every case where it was cleared in the dip.
+* the plateau's end in every case where it was cleared in the dip (a V-shaped dip clears it only
+* during the return: that case is judged from 0.1 us after the clear).
 * Post: navmeas.py func_short prints the highest OK18 level (% of VDD18) after each return and
 * over all cleared cases, and the number of cases above 10 % and not cleared in the dip.
 .include cells/navdet.spice

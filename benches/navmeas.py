@@ -748,9 +748,10 @@ def func_short_figures(trip, a, cases=None):
     """Brown-outs (1 us edges) from the released state with a short bottom, back in 1 us to
     (f + r)/2: the highest OK18 level from the return's start to the end of the 10 us plateau,
     in % of VDD18, a case, and over the cases whose OK18 was cleared in the dip (fell below 5 %
-    before the rail arrived on the plateau). The comparator lags a 1.8 V/us fall by about 1 us,
-    so a V-shaped dip clears OK18 during its return; such a case is judged from CLEAR_SETTLE
-    after that clear, once OK18's own falling edge has ended. A case not cleared proves nothing
+    before the rail arrived on the plateau). Through the comparator and the deglitch, OK18
+    clears 1.0 to 1.3 us after a 1.8 V/us fall starts, so a V-shaped dip clears it during its
+    return; such a case is judged from CLEAR_SETTLE after that clear, once OK18's own falling
+    edge has ended. A case not cleared proves nothing
     about the return and is counted in cases_not_cleared. A case that does not start released,
     whose rail is not at its dip or plateau, or a run where no case was cleared, is an error."""
     cases = short_cases() if cases is None else cases
