@@ -83,10 +83,14 @@ XMB2 XS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5 ad=0.15 as=0.15 pd=1.6
 * headroom valid, V1 = NOT XS with a slow rise
 * A valid replica must stay valid for ~0.4 us before BV follows, so that EP and EN have left the
 * starved state when the comparator's preset lets go; a starved replica drops V1 at once.
-XV1S VP PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
+* The W=1.5 L=6 copies of PR (XV1S, XRI, XCLB, XRU1/2, XMA1) have a quarter of XMP1's W, but
+* the narrow device carries about half of XMP1's current, not a quarter: XRI reads 99 / 86 /
+* 118 nA against XMP1's 210 / 156 / 283 nA at tt / ss_cold / ff_hot (device probes on a copy of
+* the short brown-out bench at 13.9 us). Their ratios to each other are what the blocks use.
+XV1S VP PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ ~100 nA, a PR copy
 XV1P V1 XS VP VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XV1N V1 XS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XCV1 VSS V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=0.9 as=0.9 pd=3.6 ps=3.6   $ delay cap: ~0.4 us at 50 nA
+XCV1 VSS V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 ad=0.9 as=0.9 pd=3.6 ps=3.6   $ delay cap: V1 rises 0.41 to 0.50 us after RISE ends (same probes)
 XW1P W1 V1 VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ slow edge, small crowbar
 XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
@@ -102,8 +106,8 @@ XW1N W1 V1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.
 XRF VDD33 RFLT VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ ~0.2 MOhm
 XCF VSS RFLT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.8 as=1.8 pd=6.6 ps=6.6   $ ~0.1 pF
 XCR RSEN RFLT RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.8 as=4.8 pd=16.6 ps=16.6   $ sense cap, ~0.8 pF: 0.4 pF missed a 0.15 V/us rise
-XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
-XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ diode, the NB unit's size, weak inversion at 50 nA
+XRI RSEN PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ ~100 nA, a PR copy
+XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ diode, the NB unit's size, weak inversion at ~100 nA
 * fall clamp: a fast fall pulls RSEN down through XCR. On XRI alone it would reach -0.35 V
 * (its junction) and come back at about 0.07 V/us, and a return within about 2 us would spend
 * its coupled charge on getting back to rest and not be seen. XCLF, a follower from the rail,
@@ -111,21 +115,22 @@ XRD RSEN RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 
 * 0.3 V of its rest (0.5 V at ss_cold, where VCL needs more than a 1.5 V rail) and any return
 * starts near it. VCL is a copy of XRD's rest plus XCLF's own VGS, less n*VT*ln(8) from XCL2's
 * 8x width: XCLF carries about 4 % of the diode's current at rest (4.4 / 3.5 / 5.5 nA at tt /
-* ss_cold / ff_hot), which moves the rise threshold by as much.
-XCLB VCL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA, as XRI
+* ss_cold / ff_hot), which moves the rise threshold by as much. (Currents and RSEN levels: the
+* device probes named above.)
+XCLB VCL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ as XRI, so VCL's diodes copy XRD's bias
 XCL1 VCL VCL CLM VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ replica of XCLF, same body bias
 XCL2 CLM CLM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.6 as=9.6 pd=32.6 ps=32.6   $ 8x XRD: CLM sits ~75 mV under RSEN's rest
 XCLF VDD33 VCL RSEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ XRD's size, so its rest current tracks the diode's
 XRO RISEB RSEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=4.6 ps=4.6   $ 1:1 copy of the diode
-* pull-ups at twice the diode's bias: RISEB falls once the sense current exceeds 50 nA
-XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA, as XRI
-XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA, as XRI
+* pull-ups at twice the diode's bias: RISEB falls once the sense current exceeds XRI's (~100 nA)
+XRU1 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ as XRI
+XRU2 RISEB PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ as XRI
 * RISE = NOT RISEB, skewed (strong short PMOS, weak long NMOS) so that it flips about 1 V under
 * the rail; a plain inverter missed a partial fall of RISEB at ff_hot
 XRIP RISE RISEB VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XRIN RISE RISEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XRV V1 RISE RVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising, far above V1's 50 nA
-XRG RVS NREL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ in series: only a part that is not released; both together still ~uA against 50 nA
+XRV V1 RISE RVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ empties V1 while rising, far above XV1S's ~100 nA
+XRG RVS NREL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46   $ in series: only a part that is not released; both together still ~uA against ~100 nA
 * NREL = NAND(OKF, BV): not released. OKF is the deglitched OK, so a dip shorter than the
 * deglitch, which leaves the part released, does not arm the blank for the return either.
 * Smallest 5 V devices: full-swing static inputs, no static current, ~1 fF more on OKF and BV.
@@ -134,8 +139,8 @@ XNLP2 NREL BV VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.1
 XNLN1 NREL OKF NLM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XNLN2 NLM BV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
-* reference alive: a PR copy against half as much NB copy
-XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ 50 nA
+* reference alive: a PR copy (~100 nA) against an NB copy of about a quarter of that
+XMA1 AL PR VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 ad=0.45 as=0.45 pd=3.6 ps=3.6   $ ~100 nA, a PR copy
 XMA2 AL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6   $ 25 nA
 
 * emitter sources alive: a PG copy at 1/5 of a source half against less than half of that from NB

@@ -138,7 +138,7 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
 - Headroom (W1): the replica (XQR in navdet_core) is a 1x unit on TA fed at I_E/8, so its
   emitter EB sits where EP does and starves with the pair, not before it. A common-gate PMOS
   pair (XMD1 at 100 nA, XMD2 4x) against a 20 nA sink flags EB within n·VT·ln 20 (~0.1 V at
-  27 C, ~0.08 V at -40 C) of the rail. V1, its inverse, rises through 50 nA into a small gate,
+  27 C, ~0.08 V at -40 C) of the rail. V1, its inverse, rises through ~100 nA into a small gate,
   so the replica must stay valid ~0.4 us before BV follows; it falls at once. The detector's
   drain node is small because the assist starves the replica every time (failure 41).
 - While BV is low the comparator's regenerative stage is preset to "not OK", and a PG copy
@@ -154,43 +154,46 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   us of its end, and OKR set (scratch lag deck on the schematic comparator). A rise back into
   the hysteresis band after a dip would therefore be decided during that error. While the part
   is not released, a detector holds BV low while the rail rises fast. RFLT is the rail through a
-  20 ns RC, a 0.8 pF gate capacitor couples it into a 50 nA NMOS diode (RSEN), and the diode's
-  mirror works against 100 nA, so RISEB falls once C·dV/dt approaches 50 nA. A skewed inverter
-  turns that into RISE, which empties V1, and BV returns through V1's delay after the rise. The
-  ramp bench's 20 us power-up to 10 mV under the rising trip (0.15 V/us) sets it, and OKR stays
-  low there at every corner; its 100 us ramp (36 mV/us) does not, and BV leads the rising trip
-  by 18.7 / 3.67 / 34.0 us (bv_lead_us at tt / ss_cold / ff_hot, extracted, the clean-clone run
-  of 87c3c22). The 20 ns RC keeps the 100 MHz ripple off RSEN. A fast fall couples RSEN down in
-  the same way. On the diode's bias alone RSEN would come back at about 0.07 V/us from -0.35 V,
-  and a return within about 2 us of a 1 us fall to 1.5 or 2.0 V would spend its coupled charge
-  on that and not fire RISE (failure 70). A follower from the rail (XCLF, the diode's size)
-  therefore sources the fall's current once RSEN is a little under its rest: its gate VCL is a
-  replica of RSEN's rest plus XCLF's VGS, less n·VT·ln 8 from an 8x-wide bottom diode, so at
-  rest it carries about 4 % of the diode's current and moves the rise threshold by as much. RSEN
-  then stays within about 0.3 V of rest through a 1.8 V/us fall (0.5 V at ss_cold, where VCL
-  needs more than the 1.5 V bottom), and every return of the short brown-out bench fires RISE.
-  The blank is armed by NREL = NAND(OKF, BV), which drives an NMOS in series with RISE's
-  pull-down on V1: a released part (OKF and BV high) sits far above its falling trip, where an
-  error towards OK changes nothing, and ignores the rise. Armed always, the blank cleared OK18
-  of a released part for about 1 us (and RST_N for 64 clocks more) on rises of 150 mV or more in
-  0.1 to 2 us inside 3.135 to 3.465 V (failure 69). OKF arms it rather than OKR, so that a dip
-  under the falling trip shorter than the deglitch, which leaves the part released, leaves the
-  blank unarmed for its return as well. The benches that run the bias without the deglitch
-  (startup, noise, coeffs, the model's decks) tie OKF low, which arms the blank as at power-up.
-  The rise bench (benches/rise.sp) raises a released part's rail five times inside the range,
-  and OK18 stays at 100 % of VDD18 at tt, ss_cold and ff_hot (same run), and at 99.9999 to 100 %
-  at the crossing corners ff_hot_low, ss_res_low and ff_res_high (`signoff sim
-  benches/crossings.toml rise func_short --corner C --at temp=T --samples 0` on 87c3c22). After
-  a 1 us recovery from a 2.5 V brown-out OK18 rises 1.86 to 2.25 us after the rail arrives
-  (func), so reset releases that much later than on a slow ramp. A recovery from midway between
-  the trips sets OK on its edge once the rail is past the rising trip, 0.15 to 0.53 us before
-  the rail arrives (func_midway, same run). The return bench (benches/func_return.sp) dips the
-  rail from the released state to 1.5, 2.0 and 2.5 V for 5 us and brings it back in 1 us to
-  midway between the part's own trips and to 15 mV under its rising trip, and OK18 must stay low
-  on each plateau. The short brown-out bench (benches/func_short.sp) falls in 1 us to 1.5 and
-  2.0 V, holds 0, 0.6, 1.0, 1.5 or 2.0 us and returns in 1 us to midway; OK18 stays below 10 %
-  from the return on in all ten cases at tt, ss_cold and ff_hot (same run) and at the three
-  crossing corners (same command).
+  20 ns RC, a 0.8 pF gate capacitor couples it into an NMOS diode (RSEN) biased by a PR copy,
+  and the diode's mirror works against two such copies, so RISEB falls once C·dV/dt exceeds one
+  copy's current, about 100 nA (0.13 V/us on 0.8 pF). The W=1.5 L=6 PR copies carry about half
+  of XMP1's 200 nA, not the quarter their width gives (XRI 99 / 86 / 118 nA at tt / ss_cold /
+  ff_hot, device probes on a copy of the short brown-out bench); their ratios are what the
+  detector uses. A skewed inverter turns that into RISE, which empties V1, and BV returns
+  through V1's delay after the rise. The ramp bench's 20 us power-up to 10 mV under the rising
+  trip (0.15 V/us) sets it, and OKR stays low there at every corner; its 100 us ramp (36 mV/us)
+  does not, and BV leads the rising trip by 18.7 / 3.67 / 34.0 us (bv_lead_us at tt / ss_cold /
+  ff_hot, extracted, the clean-clone run of 87c3c22). The 20 ns RC keeps the 100 MHz ripple off
+  RSEN. A fast fall couples RSEN down in the same way. On the diode's bias alone RSEN would come
+  back at about 0.07 V/us from -0.35 V, and a return within about 2 us of a 1 us fall to 1.5 or
+  2.0 V would spend its coupled charge on that and not fire RISE (failure 70). A follower from
+  the rail (XCLF, the diode's size) therefore sources the fall's current once RSEN is a little
+  under its rest: its gate VCL is a replica of RSEN's rest plus XCLF's VGS, less n·VT·ln 8 from
+  an 8x-wide bottom diode, so at rest it carries about 4 % of the diode's current and moves the
+  rise threshold by as much. RSEN then stays within about 0.3 V of rest through a 1.8 V/us fall
+  (0.5 V at ss_cold, where VCL needs more than the 1.5 V bottom), and every return of the short
+  brown-out bench fires RISE. The blank is armed by NREL = NAND(OKF, BV), which drives an NMOS
+  in series with RISE's pull-down on V1: a released part (OKF and BV high) sits far above its
+  falling trip, where an error towards OK changes nothing, and ignores the rise. Armed always,
+  the blank cleared OK18 of a released part for about 1 us (and RST_N for 64 clocks more) on
+  rises of 150 mV or more in 0.1 to 2 us inside 3.135 to 3.465 V (failure 69). OKF arms it
+  rather than OKR, so that a dip under the falling trip shorter than the deglitch, which leaves
+  the part released, leaves the blank unarmed for its return as well. The benches that run the
+  bias without the deglitch (startup, noise, coeffs, the model's decks) tie OKF low, which arms
+  the blank as at power-up. The rise bench (benches/rise.sp) raises a released part's rail five
+  times inside the range, and OK18 stays at 100 % of VDD18 at tt, ss_cold and ff_hot (same run),
+  and at 99.9999 to 100 % at the crossing corners ff_hot_low, ss_res_low and ff_res_high
+  (`signoff sim benches/crossings.toml rise func_short --corner C --at temp=T --samples 0` on
+  87c3c22). After a 1 us recovery from a 2.5 V brown-out OK18 rises 1.86 to 2.25 us after the
+  rail arrives (func), so reset releases that much later than on a slow ramp. A recovery from
+  midway between the trips sets OK on its edge once the rail is past the rising trip, 0.15 to
+  0.53 us before the rail arrives (func_midway, same run). The return bench
+  (benches/func_return.sp) dips the rail from the released state to 1.5, 2.0 and 2.5 V for 5 us
+  and brings it back in 1 us to midway between the part's own trips and to 15 mV under its
+  rising trip, and OK18 must stay low on each plateau. The short brown-out bench
+  (benches/func_short.sp) falls in 1 us to 1.5 and 2.0 V, holds 0, 0.6, 1.0, 1.5 or 2.0 us and
+  returns in 1 us to midway; OK18 stays below 10 % from the return on in all ten cases at tt,
+  ss_cold and ff_hot (same run) and at the three crossing corners (same command).
 
 The start-up bench's settling (EP - EN within 0.5 mV, NB and PG within 1 %, BV high) is 4.30 /
 4.98 / 4.36 us at tt / ss_cold / ff_hot (the clean-clone sign-off run of 87c3c22, the same as
