@@ -60,7 +60,7 @@ at each. Limits are the specification's (signoff/*.limits.toml, byte copies of t
 | review cases: deep falls, dip widths, midway plateaus, VDD18 order, BV lows (own rows) | 1 | 1 | 1 | 1 | met |
 | 1 us returns into the hysteresis band after 5 us dips to 1.5, 2.0 and 2.5 V: highest OK18 (own row) | ≤ 10 % | 0.0003 | 0.00001 | 0.0002 | met |
 | 1 us returns to midway between the part's own trips after 1 us falls to 1.5 and 2.0 V with 0 to 2 us at the bottom: highest OK18 (own row) | ≤ 10 % | 0.00002 | 0.00002 | 0.0002 | met |
-| released part, five fast rises inside 3.135 to 3.465 V (0.15 to 0.33 V in 0.1 to 2 us): lowest OK18 (own row) | ≥ 90 % | 100 | 100 | 100 | met |
+| released part, five fast rises inside 3.135 to 3.465 V (0.15 to 0.33 V in 0.1 to 2 us): lowest OK18 (own row) | ≥ 90 % | 100 | 100 | 99.9999 | met |
 | cold headroom, rail - V(EP) at the falling trip, -40 C (own row, F4) | ≥ 0.15 V | 0.179 | 0.180 | 0.178 | met |
 | OKR chatter at the trips, -40 / 27 / 105 C (own row, F7) | 0 | 0 | 0 | 0 | met |
 | trip jitter, an estimate from .noise (no limit) | — | 3.0 mV rms | 2.4 | 3.2 | estimate |
@@ -128,6 +128,7 @@ and L1).
 
 | commit | cores | wall time | CPU-min, the runs' times summed |
 |---|---|---|---|
+| e1d4634 | 8, this machine | 42.0 min | 273.4 (navdet.toml 261.5, navdet_core.toml 7.6, navdet_cmp.toml 4.3; the fault runs not counted) |
 | 87c3c22 | 8, this machine | 41.4 min | 270.8 (navdet.toml 257.1, navdet_core.toml 8.9, navdet_cmp.toml 4.8; the fault runs not counted) |
 | aaba552 | 8, this machine | 37.6 min | 242.8 (navdet.toml 229.8, navdet_core.toml 8.4, navdet_cmp.toml 4.6; the fault runs not counted) |
 | fb5ea14 | 8, this machine | 56.2 min | 389.2 (navdet.toml 371.3, navdet_core.toml 12.4, navdet_cmp.toml 5.4; the fault runs not counted) |
@@ -138,11 +139,14 @@ and L1).
 
 A run's time is taken from its folder under build/signoff/*/spec/*/*/, from run.sp to the last
 file written. The run of 87c3c22 added the short brown-out bench (func_short, 7.5 CPU-min for
-its three runs, the longest 2.6 min). This machine's speed varies from day to day: the 99 trip
+its three runs, the longest 2.6 min). e1d4634 differs from 87c3c22 only in comments, documents
+and tests, and its clean-clone run printed the same figures (ramp release 6.91601 / 7.29547 /
+6.86445 us, start-up 4.29683 / 4.97682 / 4.36305 us, short brown-out 1.56e-5 / 2.03e-5 /
+1.75e-4 %), so the results above stand for both. This machine's speed varies from day to day: the 99 trip
 runs took 44, 86, 50, 75, 44.3 and 49.7 CPU-min in the runs of 1fd116d, 93a167c, dec7394,
 fb5ea14, aaba552 and 87c3c22, and the landed CI of 4aa86c7 took 5007 s, 1.28 times the 65.2 min
 of 93a167c, with no per-bench times on record. **The 180 CPU-min budget is missed** (270.8
-CPU-min in the run of 87c3c22, 389.2 in that of fb5ea14), and a two-core CI of this machine
+CPU-min in the run of 87c3c22, 273.4 in that of e1d4634, 389.2 in that of fb5ea14), and a two-core CI of this machine
 would run past CI's 120 min limit. The function benches take most of it (func_deep, func,
 func_midway, func_dips, bvlow, ramp, ripple_trip and ripple 13 to 26 CPU-min each over their
 three corners in the run of 87c3c22) and making them cheaper is the open lever. Every bench's

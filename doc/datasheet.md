@@ -71,7 +71,7 @@ multiplier; it was not run again.
 | RST_N before release | 0 to 3.6 V in 100 us | | | 0.003 | % of VDD18 | extracted (ramp bench) |
 | lowest RST_N after release | rest of the ramp, then 3 us at 3.6 V | 99.98 | | | % of VDD18 | extracted (ramp bench) |
 | current, VDD33 | 3.6 V after release, ss_cold / tt / ff_hot | 12.3 | 15.8 | 20.8 | uA | extracted (ramp bench) |
-| lowest OK18 of a released part, fast rail rises | five rises inside 3.135 to 3.465 V, 0.15 to 0.33 V in 0.1 to 2 us | 100 | | | % of VDD18 | extracted (rise bench) |
+| lowest OK18 of a released part, fast rail rises | five rises inside 3.135 to 3.465 V, 0.15 to 0.33 V in 0.1 to 2 us | 99.9999 | | | % of VDD18 | extracted (rise bench) |
 | highest OK18 after a short brown-out, rail back in the hysteresis band | 1 us fall to 1.5 or 2.0 V, 0 to 2 us at the bottom, 1 us return to midway between the part's own trips | | | 0.0002 | % of VDD18 | extracted (func_short bench) |
 | lowest RST_N under ripple | 200 mVpp, 100 MHz, 0.5 ns edges, 1 ohm, 3.15 V | 99.98 | | | % of VDD18 | extracted |
 | bias core settled | 1 us step from 0 V | | 4.30 | 4.98 | us | extracted |
@@ -104,8 +104,8 @@ run of commit 87c3c22), and in the short brown-out bench at ff_hot_low, ss_res_l
 ff_res_high as well (`signoff sim benches/crossings.toml func_short`). A 20 us power-up
 (0.15 V/us, the ramp bench's static rising pass) is blanked as well, the 100 us ramp (36 mV/us)
 is not (same run). The rise bench raises a released part's rail five times inside 3.135 to
-3.465 V, from 3.2 -> 3.4 V in 0.5 us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 % of
-VDD18 at tt, ss_cold and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the
+3.465 V, from 3.2 -> 3.4 V in 0.5 us to 3.3 -> 3.465 V in 0.1 us, and OK18 stays at 100 / 100 /
+99.9999 % of VDD18 at tt, ss_cold and ff_hot (same run). After a 1 us recovery from a 2.5 V brown-out to the
 full rail, OK18 rises 1.86 to 2.25 us after the rail arrives (func); from midway between the
 trips, OK18 rises on the recovery's edge once the rail is past the rising trip, 0.15 to 0.53 us
 before the rail arrives (func_midway), and reset releases 64 clocks after OK18 (extracted, same

@@ -181,7 +181,7 @@ BV = NOR(J1, W1): the power-on delay has run out and the replica has headroom.
   the part released, leaves the blank unarmed for its return as well. The benches that run the
   bias without the deglitch (startup, noise, coeffs, the model's decks) tie OKF low, which arms
   the blank as at power-up. The rise bench (benches/rise.sp) raises a released part's rail five
-  times inside the range, and OK18 stays at 100 % of VDD18 at tt, ss_cold and ff_hot (same run),
+  times inside the range, and OK18 stays at 100 / 100 / 99.9999 % of VDD18 at tt / ss_cold / ff_hot (same run),
   and at 99.9999 to 100 % at the crossing corners ff_hot_low, ss_res_low and ff_res_high
   (`signoff sim benches/crossings.toml rise func_short --corner C --at temp=T --samples 0` on
   87c3c22). After a 1 us recovery from a 2.5 V brown-out OK18 rises 1.86 to 2.25 us after the
